@@ -1,0 +1,41 @@
+# Numbat-Tune
+CONFIG ?= signoff/numbat.toml
+BENCH ?= job
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all netlists bench job test signoff gmid clean
+
+all: test signoff
+
+# The netlists are the hand-written subcircuits; this checks that every cell that numbat uses has its file.
+netlists:
+	@for cell in nt_ota nt_cmfb nt_div nt_vgbuf nt_bias nt_hold numbat; do \
+	  test -s spice/$$cell.sp || { echo "spice/$$cell.sp is missing"; exit 1; }; \
+	  grep -qi "^\.subckt $$cell " spice/$$cell.sp || { echo "spice/$$cell.sp has no subcircuit $$cell"; exit 1; }; \
+	done; echo "netlists: 7 cells"
+
+# one bench at one corner, e.g. make bench BENCH=wake CORNER=slow
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the main job: the whole filter at typical, printing its code, cutoff, gain and rejection
+job: netlists
+	signoff sim $(CONFIG) tune --corner tt
+	signoff sim $(CONFIG) job --corner tt
+
+test: netlists
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# gm/ID tables of the kit's devices (doc/gmid_table.csv, doc/gmid.png)
+gmid:
+	$(PYTHON) scripts/gmid_sweep.py
+
+clean:
+	rm -rf build/signoff

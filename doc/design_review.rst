@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases
+through it at the worst corner and reported the faults that they could show. Each finding below is kept with
+the case that fails, the fix that the circuit carries, and the test or run that covers it. Rows named here are
+rows of ``signoff/numbat.toml`` or of the locked limits that it includes. A finding that is not covered yet is
+on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - DUMP on a replica of the output mirror's diode. OUT and DUMP then differ by nUT·ln(c/(64−c)), 37 mV at
+       code 16, and the worst DNL is about 9 LSB.
+     - serious
+     - The ladder's terminals are the drains of switch units that stay saturated. DUMP goes to VDD and OUT to
+       the PMOS mirror's diode, so neither voltage reaches the division.
+     - ``dnl`` prints the least VDS − VDSAT of the conducting switch units at every code (row
+       ``dnl_sat_margin``) beside ``dnl_lsb``.
+   * - R2
+     - At slow (ss, 1.08 V, −40 C) a ladder stacked one diode above VSS needs VG of about 1.35 V and leaves
+       the radio's mirror no room.
+     - serious
+     - The ladder's common source end is VSS, so the IREF pin sits one unit's VGS above VSS.
+     - ``dnl`` prints the IREF pin's margin beyond the radio's 0.15 V (row ``dnl_iref_margin``) at every
+       corner.
+   * - R3
+     - Only IREF charges the 5 to 7 pF of ladder gates, so ITUNE settles after about 1.7 us.
+     - serious
+     - A replica unit sets VG through a buffer from VDD that slews with far more current than it draws when
+       settled.
+     - ``wake`` prints VG's settling time (row ``vg_settle_us``) and ``t_wake_us``.
+   * - R4
+     - Bit inverters fed from the replica share the switch gates' charge with VG on a 31 to 32 step and cut
+       ITUNE for about 0.75 us.
+     - serious
+     - The bit inverters run from the VG buffer's output.
+     - ``codestep`` prints the largest ITUNE dip and its recovery (rows ``itune_dip_pct`` and
+       ``itune_recovery_us``).
+   * - R5
+     - HOLD released after a fixed 300 ns, while the tails are still small, lets the loads pull X and Y up.
+     - moderate
+     - HOLD is released by a timer that an ITUNE copy charges, so it waits for ITUNE and stays high without it.
+     - ``wake`` prints the release time and the CM excursion after it (row ``cm_excursion_mv``).
+   * - R6
+     - A floating C1 leaves about 0.7 pF of common-mode capacitance at X and 7 to 28 deg of CM phase margin.
+     - moderate
+     - C1 and C2 are grounded ``cap_cmim`` on every node, outside the drawn core.
+     - ``cmstab`` at codes 16, 32 and 63 (rows ``cm1_pm_deg`` and ``cm2_pm_deg``).
+   * - R7
+     - A typical code of 41 needs code 63 to 65 at slow and 85 C.
+     - moderate
+     - The typical code is designed to 34 to 36 with the real node capacitance.
+     - ``tune`` at −40, 27 and 85 C at every corner (rows ``fc_err_pct`` and ``code_tt``).
+   * - R8
+     - A tune mode with all of gm4 reversed oscillates near 0.90·w0, so a search picks a code about 11% high.
+     - serious, later
+     - The tune mode is not built yet. The rule for it is in the section on later parts of the datasheet.
+     - Not built yet, listed as ``tune-mode`` on ``signoff/pending``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A wake-up time taken from supply current and output CM alone passes while HOLD still shorts the
+       integrator nodes and no signal reaches the output.
+     - serious
+     - ``wake`` applies the 200 kHz tone and also waits until the differential output stays within 5% of its
+       steady-state sine.
+     - ``t_wake_us`` in rows ``wake_us`` and ``wake_iref_late_us``.
+   * - C2
+     - A tune mode that reverses a quarter of gm4 still damps, and with the rest of gm4 off it grows until the
+       pairs compress, at a frequency set by output conductance and supply.
+     - serious, later
+     - Not built yet. The tune mode must switch off the rest of gm4, keep the pairs linear with amplitude
+       control, and be tested with one fixed frequency ratio over all corners and temperatures.
+     - Listed as ``tune-mode`` on ``signoff/pending``.
+   * - C3
+     - The radio's reference arrives 0.4 us after EN, when a fixed pre-charge is over.
+     - serious
+     - The datasheet states 0.4 us as the latest IREF arrival. The VG buffer's slewing and the HOLD timer start
+       from the reference's arrival, not from a fixed time.
+     - ``wake`` with ``iref_delay`` of 0.4 us (row ``wake_iref_late_us``).
+   * - C4
+     - Wake-up tested only from a settled sleep, while after power-up the 50 nA keeper needs about 170 us to
+       bring 14 pF to VCM.
+     - serious
+     - ``wake`` ramps VDD with EN low, enables after 20 us, sleeps for 1 us and enables again, and reports
+       the worse time. VCM has a strong pull-up while HOLD is high.
+     - ``wake`` (rows ``wake_us`` and ``wake_iref_late_us``).
+   * - C5
+     - The VG buffer's stability is never shown, and decaying ringing can still pass every row.
+     - serious
+     - The buffer gets its own loop-gain bench in the filter and slewing states.
+     - ``vgbuf`` (rows ``vgbuf_pm_filter_deg`` and ``vgbuf_pm_slew_deg``).
+   * - C6
+     - No bench drives the input common mode away from VCM, although the pins allow VCM ± 0.1 V.
+     - moderate
+     - ``job`` and ``hd3`` take the input common mode as a parameter.
+     - Rows ``job_gain_icm_db`` and ``hd3_icm_dbc`` at VCM − 0.1 V and VCM + 0.1 V.

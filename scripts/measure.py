@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+"""Figures of the Numbat-Tune benches, computed from the tables that the decks write with wrdata.
+
+Run after a deck as `python3 scripts/measure.py BENCH [FOLDER]` (FOLDER defaults to $SIGNOFF_DIR). It prints
+"name = number" lines and exits non-zero on a missing, garbled or unusable table.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+TONE_HZ = 200e3
+BLOCKER_HZ = 3e6
+EDGE_GUARD = 0.1e-6
+
+
+class BadData(Exception):
+    pass
+
+
+# Tables
+
+def read_table(path, columns):
+    """Columns of a wrdata table written with wr_vecnames and wr_singlescale, by name, as float arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadData(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    # A deck that appends one sweep after another repeats the header line.
+    lines = lines[:1] + [line for line in lines[1:] if lines and line != lines[0]]
+    if len(lines) < 3:
+        raise BadData(f"{path} holds fewer than two rows")
+    header = [name.lower() for name in lines[0]]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise BadData(f"{path}: a row is not numeric ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise BadData(f"{path}: rows do not match the header's {len(header)} columns")
+    if not np.all(np.isfinite(rows)):
+        raise BadData(f"{path}: a value is not finite")
+    found = {}
+    for name in columns:
+        if name.lower() not in header:
+            raise BadData(f"{path} has no column {name}")
+        found[name] = rows[:, header.index(name.lower())]
+    return found
+
+
+def window(time, values, start, stop):
+    """Samples of values with start <= time <= stop."""
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise BadData(f"the window {start:g} to {stop:g} s holds fewer than two samples")
+    return time[keep], values[keep]
+
+
+# Spectra
+
+def tone_amplitude(time, values, frequency, start, stop, points_per_period=64):
+    """Peak amplitude of one frequency over a window that holds a whole number of its periods."""
+    periods = (stop - start) * frequency
+    if periods < 0.999 or abs(periods - round(periods)) > 1e-3:
+        raise BadData(f"the window holds {periods:.4f} periods of {frequency:g} Hz, not a whole number")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise BadData("the record does not cover the window")
+    count = int(round(periods)) * points_per_period
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, values)
+    return 2 * abs(np.sum(samples * np.exp(-2j * math.pi * frequency * grid))) / count
+
+
+def harmonic_dbc(time, values, fundamental, order, start, stop):
+    """Level of a harmonic against the fundamental, in dBc."""
+    resolution = 64 * order
+    first = tone_amplitude(time, values, fundamental, start, stop, resolution)
+    other = tone_amplitude(time, values, fundamental * order, start, stop, resolution // order)
+    if first <= 0:
+        raise BadData("the fundamental is absent")
+    return 20 * math.log10(max(other, 1e-30) / first)
+
+
+def sine_fit(time, values, frequency):
+    """Least-squares offset + a*sin + b*cos at one frequency. Returns a function of time and the amplitude."""
+    phase = 2 * math.pi * frequency * time
+    basis = np.column_stack([np.ones_like(time), np.sin(phase), np.cos(phase)])
+    (offset, sine, cosine), *_ = np.linalg.lstsq(basis, values, rcond=None)
+
+    def fitted(at):
+        angle = 2 * math.pi * frequency * at
+        return offset + sine * np.sin(angle) + cosine * np.cos(angle)
+
+    return fitted, math.hypot(sine, cosine)
+
+
+# Time domain
+
+def settle_time(time, values, start, final, band):
+    """Time from start until values stay within band of final. A record that ends outside the band gives its length."""
+    if band <= 0:
+        raise BadData("the settling band must be positive")
+    time, values = window(time, values, start, time[-1])
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        return time[-1] - start
+    # Interpolate the entry into the band between the last sample outside and the next one.
+    error_out, error_in = abs(values[last] - final) - band, abs(values[last + 1] - final) - band
+    share = error_out / (error_out - error_in) if error_out != error_in else 1.0
+    return time[last] + share * (time[last + 1] - time[last]) - start
+
+
+def edges(time, values, threshold, rising=True):
+    """Times at which values cross threshold upwards (or downwards)."""
+    above = values > threshold
+    found = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return [time[i] + (threshold - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i]) for i in found]
+
+
+def largest_dip(time, values, start, final):
+    """Deepest fall below final after start, as a share of final."""
+    if final == 0:
+        raise BadData("a dip needs a non-zero final value")
+    _, values = window(time, values, start, time[-1])
+    return max(0.0, float(np.max((final - values) / final)))
+
+
+# Divider and loops
+
+def dnl(currents):
+    """DNL of each code step in LSB, with the LSB taken from the end points. currents[c] is code c."""
+    currents = np.asarray(currents, dtype=float)
+    if len(currents) < 3:
+        raise BadData("DNL needs three codes or more")
+    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
+    if not lsb > 0:
+        raise BadData("the output does not rise from the first code to the last")
+    return np.diff(currents) / lsb - 1
+
+
+def phase_margin(frequency, real, imaginary):
+    """Phase margin in degrees and the crossover in Hz of a loop gain T, positive at low frequency."""
+    gain = np.asarray(real) + 1j * np.asarray(imaginary)
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise BadData(f"the loop gain starts at {phase[0]:.0f} deg, so the feedback is positive")
+    if magnitude[0] <= 1:
+        raise BadData("the loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise BadData("the loop gain never falls below one in the sweep")
+    i = below[0]
+    share = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
+    crossover = math.exp(math.log(frequency[i - 1]) + share * (math.log(frequency[i]) - math.log(frequency[i - 1])))
+    return 180 + phase[i - 1] + share * (phase[i] - phase[i - 1]), crossover
+
+
+def cutoff(frequency, gain_db):
+    """The -3 dB frequency against the gain at the lowest frequency, interpolated in log frequency."""
+    drop = np.asarray(gain_db) - gain_db[0]
+    below = np.nonzero(drop < -3)[0]
+    if not len(below) or below[0] == 0:
+        raise BadData("the response never falls 3 dB in the sweep")
+    i = below[0]
+    share = (drop[i - 1] + 3) / (drop[i - 1] - drop[i])
+    return math.exp(math.log(frequency[i - 1]) + share * (math.log(frequency[i]) - math.log(frequency[i - 1])))
+
+
+def worst(values, pick):
+    """The worst of a set of figures: pick is min or max. Refuses an empty set or a value that is not finite."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise BadData(f"no worst of {values}")
+    return pick(values)
+
+
+# Benches
+
+def wake(folder):
+    data = read_table(folder / "wake.txt", ["time", "idd", "vocm", "vod", "en", "vg", "hold", "vxcm"])
+    time, supply = data["time"], float(np.max(data["en"]))
+    rises = edges(time, data["en"], supply / 2, rising=True)
+    falls = edges(time, data["en"], supply / 2, rising=False)
+    if len(rises) < 2 or len(falls) < len(rises):
+        raise BadData(f"wake.txt holds {len(rises)} enable edges, and each needs a fall after it")
+    frequency = TONE_HZ
+    figures = {"t_wake_us": [], "t_idd_us": [], "t_cm_us": [], "t_out_us": [], "vg_settle_us": [],
+               "hold_release_us": [], "cm_excursion_mv": []}
+    for rise in rises:
+        fall = min(edge for edge in falls if edge > rise)
+        # Final values come from the last two tone periods before EN falls.
+        end = fall - EDGE_GUARD
+        tail = end - 2 / frequency
+        if tail < rise + 2e-6:
+            raise BadData("an enabled stretch is too short for two tone periods after 2 us")
+        # The sleep entry's own edge is not part of the wake-up, so each stretch stops just short of it.
+        stretch = lambda name: window(time, data[name], rise, end)
+        t_on, idd = stretch("idd")
+        idd_final = float(np.mean(window(time, data["idd"], tail, end)[1]))
+        cm_final = float(np.mean(window(time, data["vocm"], tail, end)[1]))
+        fitted, amplitude = sine_fit(*window(time, data["vod"], tail, end), frequency)
+        if amplitude < 1e-3:
+            raise BadData("the output carries no tone at the end of an enabled stretch")
+        t_idd = settle_time(t_on, idd, rise, idd_final, 0.02 * abs(idd_final))
+        t_cm = settle_time(*stretch("vocm"), rise, cm_final, 0.010)
+        t_vod, vod = stretch("vod")
+        t_out = settle_time(t_vod, vod - fitted(t_vod), rise, 0.0, 0.05 * amplitude)
+        vg_final = float(np.mean(window(time, data["vg"], tail, end)[1]))
+        t_vg = settle_time(*stretch("vg"), rise, vg_final, 0.01 * abs(vg_final))
+        releases = [edge for edge in edges(time, data["hold"], supply / 2, rising=False) if rise < edge < fall]
+        if not releases:
+            raise BadData("HOLD is never released in an enabled stretch")
+        xcm_final = float(np.mean(window(time, data["vxcm"], tail, end)[1]))
+        _, xcm = window(time, data["vxcm"], releases[0], end)
+        figures["t_idd_us"].append(t_idd * 1e6)
+        figures["t_cm_us"].append(t_cm * 1e6)
+        figures["t_out_us"].append(t_out * 1e6)
+        figures["t_wake_us"].append(max(t_idd, t_cm, t_out) * 1e6)
+        figures["vg_settle_us"].append(t_vg * 1e6)
+        figures["hold_release_us"].append((releases[0] - rise) * 1e6)
+        figures["cm_excursion_mv"].append(float(np.max(np.abs(xcm - xcm_final))) * 1e3)
+    results = {name: worst(values, max) for name, values in figures.items()}
+    # Supply currents: enabled at the end of the first stretch, asleep over the last 10 us of the record.
+    first_fall = min(edge for edge in falls if edge > rises[0])
+    first_end = first_fall - EDGE_GUARD
+    results["idd_on_ua"] = float(np.mean(window(time, data["idd"], first_end - 2 / frequency, first_end)[1])) * 1e6
+    if time[-1] - falls[-1] < 15e-6:
+        raise BadData("the record ends less than 15 us after the last sleep entry")
+    results["idd_off_na"] = float(np.mean(window(time, data["idd"], time[-1] - 10e-6, time[-1])[1])) * 1e9
+    return results
+
+
+def job(folder):
+    data = read_table(folder / "job.txt", ["time", "vid", "vod"])
+    # EN rises at 1 us; two tone periods from 5 us leave the wake-up out.
+    start, stop = 5e-6, 15e-6
+    gains = {}
+    for name, frequency in (("tone", TONE_HZ), ("blocker", BLOCKER_HZ)):
+        into = tone_amplitude(data["time"], data["vid"], frequency, start, stop)
+        out = tone_amplitude(data["time"], data["vod"], frequency, start, stop)
+        if into <= 0:
+            raise BadData(f"the input carries no {name}")
+        gains[name] = 20 * math.log10(max(out, 1e-30) / into)
+    return {"gain_db": gains["tone"], "rejection_db": gains["tone"] - gains["blocker"]}
+
+
+def hd3(folder):
+    data = read_table(folder / "hd3.txt", ["time", "vod"])
+    return {"hd3_dbc": harmonic_dbc(data["time"], data["vod"], TONE_HZ, 3, 5e-6, 15e-6)}
+
+
+def dnl_bench(folder):
+    data = read_table(folder / "dnl.txt", ["code", "itune", "sat_margin", "iref_margin"])
+    codes = data["code"].astype(int)
+    if list(codes) != list(range(64)):
+        raise BadData("dnl.txt must hold codes 0 to 63 in order")
+    steps = dnl(data["itune"])
+    if "SIGNOFF_IREF" not in os.environ:
+        raise BadData("SIGNOFF_IREF is not set, so the divider's gain has no reference")
+    return {"dnl_lsb": float(np.max(np.abs(steps))), "sat_margin_v": worst(data["sat_margin"], min),
+            "iref_margin_v": worst(data["iref_margin"], min),
+            "gain_k": float(data["itune"][63] / (63 / 64 * float(os.environ["SIGNOFF_IREF"])))}
+
+
+def cmstab(folder):
+    results = {}
+    for loop in (1, 2):
+        margins, crossovers = [], []
+        for code in (16, 32, 63):
+            data = read_table(folder / f"cm{loop}_{code}.txt", ["frequency", "tre", "tim"])
+            margin, crossover = phase_margin(data["frequency"], data["tre"], data["tim"])
+            margins.append(margin)
+            crossovers.append(crossover)
+        results[f"pm{loop}_deg"] = worst(margins, min)
+        results[f"fc{loop}_mhz"] = worst(crossovers, min) / 1e6
+    return results
+
+
+def vgbuf(folder):
+    results = {}
+    for state in ("filter", "slew"):
+        data = read_table(folder / f"vgbuf_{state}.txt", ["frequency", "tre", "tim"])
+        margin, crossover = phase_margin(data["frequency"], data["tre"], data["tim"])
+        results[f"pm_{state}_deg"] = margin
+        results[f"fc_{state}_mhz"] = crossover / 1e6
+    return results
+
+
+def tune(folder):
+    data = read_table(folder / "tune.txt", ["frequency", "code", "gdb"])
+    corners = {}
+    for code in sorted(set(data["code"].astype(int))):
+        rows = data["code"].astype(int) == code
+        try:
+            corners[code] = cutoff(data["frequency"][rows], data["gdb"][rows])
+        except BadData:
+            continue
+    if len(corners) < 2:
+        raise BadData("fewer than two codes have a cutoff in the sweep")
+    best = min(corners, key=lambda code: abs(corners[code] - 1e6))
+    codes = sorted(corners)
+    if any(corners[b] <= corners[a] for a, b in zip(codes, codes[1:])):
+        print("note: the cutoff does not rise with every code")
+    return {"code_1mhz": best, "fc_err_pct": abs(corners[best] - 1e6) / 1e4, "fc_best_mhz": corners[best] / 1e6,
+            "fc_min_mhz": corners[codes[0]] / 1e6, "fc_max_mhz": corners[codes[-1]] / 1e6}
+
+
+def codestep(folder):
+    data = read_table(folder / "codestep.txt", ["time", "itune"])
+    step = 2e-6
+    final = float(np.mean(window(data["time"], data["itune"], data["time"][-1] - 0.5e-6, data["time"][-1])[1]))
+    return {"itune_dip_pct": largest_dip(data["time"], data["itune"], step, final) * 100,
+            "recovery_us": settle_time(data["time"], data["itune"], step, final, 0.01 * abs(final)) * 1e6}
+
+
+BENCHES = {"wake": wake, "job": job, "hd3": hd3, "dnl": dnl_bench, "cmstab": cmstab, "tune": tune, "codestep": codestep,
+            "vgbuf": vgbuf}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        sys.exit(f"usage: measure.py {{{','.join(BENCHES)}}} [FOLDER]")
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except BadData as error:
+        sys.exit(f"measure.py {argv[1]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,35 @@
+* numbat: second-order gm-C low-pass with M-2M tuned bias
+.subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM
+
+* bias
+xdiv VDD VSS IREF D5 D4 D3 D2 D1 D0 EN ITUNE nt_div
+xbias VDD VSS EN ITUNE VBN VBC VCM HOLD nt_bias
+
+* Tow-Thomas biquad; the second integrator's nodes are the outputs
+xgm1 VDD VSS INP INN X1P X1N VBN VCMFB1 nt_ota
+xgm2 VDD VSS OUTN OUTP X1P X1N VBN VCMFB1 nt_ota
+xgm3 VDD VSS X1P X1N OUTP OUTN VBN VCMFB2 nt_ota
+xgm4 VDD VSS OUTN OUTP OUTP OUTN VBN VCMFB2 nt_ota
+xcm1 VDD VSS X1P X1N VCM VCMFB1 VBC nt_cmfb
+xcm2 VDD VSS OUTP OUTN VCM VCMFB2 VBC nt_cmfb
+xhold VDD VSS X1P X1N OUTP OUTN VCM HOLD nt_hold
+
+* C1 and C2, grounded
+* Sized with the 0.5 pF load and the device parasitics counted in C2, so C1 = 2*C2 holds on the total.
+xc1p X1P VSS cap_cmim w=52u l=52u
+xc1n X1N VSS cap_cmim w=52u l=52u
+xc2p OUTP VSS cap_cmim w=30u l=30u
+xc2n OUTN VSS cap_cmim w=30u l=30u
+
+* estimated wire loads
+xw1p X1P VSS cparasitic c=20f
+xw1n X1N VSS cparasitic c=20f
+xw2p OUTP VSS cparasitic c=20f
+xw2n OUTN VSS cparasitic c=20f
+xwbn VBN VSS cparasitic c=30f
+xwbc VBC VSS cparasitic c=20f
+xwcm VCM VSS cparasitic c=30f
+xwf1 VCMFB1 VSS cparasitic c=10f
+xwf2 VCMFB2 VSS cparasitic c=10f
+xwit ITUNE VSS cparasitic c=10f
+.ends numbat

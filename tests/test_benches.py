@@ -1,0 +1,70 @@
+"""Benches that copy part of a cell (to break a loop inside it) must hold the same devices as the cell."""
+
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# numbat's pins as the benches wire them
+PINS = {"vdd": "vdd", "vss": "0", "en": "en", "iref": "iref", "d5": "d5", "d4": "d4", "d3": "d3", "d2": "d2",
+        "d1": "d1", "d0": "d0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "vcm": "vcm"}
+SENSE = {"s1p": "x1p", "s1n": "x1n", "s2p": "outp", "s2n": "outn"}
+
+
+def elements(lines, names):
+    found = set()
+    for line in lines:
+        line = line.split(";")[0].strip().lower()
+        if not line or line.startswith("*") or line.startswith("."):
+            continue
+        found.add(" ".join(names.get(word, word) for word in line.split()))
+    return found
+
+
+def numbat_body():
+    lines = (ROOT / "spice/numbat.sp").read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt numbat"))
+    stop = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
+    return elements(lines[start + 1:stop], PINS)
+
+
+def cmstab_copy():
+    lines = (ROOT / "benches/cmstab.sp").read_text().splitlines()
+    start = lines.index("* begin numbat copy")
+    stop = lines.index("* end numbat copy")
+    return elements(lines[start + 1:stop], SENSE)
+
+
+def divider_load():
+    """nt_div's devices on VG: the ladder, the bit inverters and the output mirror, wired as vgbuf's copy is."""
+    lines = (ROOT / "spice/nt_div.sp").read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt nt_div"))
+    stop = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
+    keep = [line for line in lines[start + 1:stop]
+            if line.split() and line.split()[0].lower() not in ("xen1n", "xen1p", "xen2n", "xen2p", "xrep", "xbuf")]
+    return elements(keep, {"vg": "out", "out": "mout", "vss": "0", "vdd": "vdd"})
+
+
+def vgbuf_copy():
+    lines = (ROOT / "benches/vgbuf.sp").read_text().splitlines()
+    keep = [line for line in lines
+            if line.split() and line.split()[0].lower() not in ("xrep", "xbuf") and line.lower().startswith("x")]
+    return elements(keep, {})
+
+
+class VgbufCopy(unittest.TestCase):
+    def test_same_load(self):
+        self.assertEqual(vgbuf_copy(), divider_load())
+
+
+class CmstabCopy(unittest.TestCase):
+    def test_same_filter(self):
+        self.assertEqual(cmstab_copy(), numbat_body())
+
+    def test_a_changed_capacitor_is_seen(self):
+        changed = {line.replace("w=52u", "w=51u") for line in numbat_body()}
+        self.assertNotEqual(cmstab_copy(), changed)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,273 @@
+"""Known-answer tests of the bench measurements in scripts/measure.py."""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+from measure import BadData  # noqa: E402
+
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[key] for key in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    (Path(folder) / name).write_text("\n".join(lines) + "\n")
+
+
+# The -3 dB point of a first-order section lies just below its pole, where the loss is 3.01 dB.
+BELOW_POLE = math.sqrt(10 ** 0.3 - 1)
+
+
+def first_order_db(frequency, corner):
+    return -10 * np.log10(1 + (frequency / corner) ** 2)
+
+
+class Tables(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BadData):
+            measure.read_table(Path(folder) / "none.txt", ["time"])
+
+    def test_garbled_row_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "t.txt"
+            path.write_text("time v\n0 1\n1 x\n2 3\n")
+            with self.assertRaises(BadData):
+                measure.read_table(path, ["time", "v"])
+
+    def test_short_row_and_missing_column_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "t.txt"
+            path.write_text("time v\n0 1\n1\n2 3\n")
+            with self.assertRaises(BadData):
+                measure.read_table(path, ["time", "v"])
+            path.write_text("time v\n0 1\n1 2\n2 3\n")
+            with self.assertRaises(BadData):
+                measure.read_table(path, ["time", "w"])
+
+    def test_nan_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "t.txt"
+            path.write_text("time v\n0 1\n1 nan\n2 3\n")
+            with self.assertRaises(BadData):
+                measure.read_table(path, ["time", "v"])
+
+    def test_repeated_header_of_appended_sweeps(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "t.txt"
+            path.write_text("code v\n0 1\n0 2\ncode v\n1 3\n1 4\n")
+            table = measure.read_table(path, ["code", "v"])
+            self.assertEqual(list(table["v"]), [1, 2, 3, 4])
+
+
+class Spectra(unittest.TestCase):
+    time = np.linspace(0, 20e-6, 20001)
+
+    def test_amplitude_of_a_tone(self):
+        values = 0.3 * np.sin(2 * math.pi * 200e3 * self.time + 0.4) + 0.7
+        self.assertAlmostEqual(measure.tone_amplitude(self.time, values, 200e3, 5e-6, 15e-6), 0.3, delta=1e-4)
+
+    def test_tone_beside_a_blocker(self):
+        values = 0.1 * np.sin(2 * math.pi * 200e3 * self.time) + 0.05 * np.sin(2 * math.pi * 3e6 * self.time)
+        self.assertAlmostEqual(measure.tone_amplitude(self.time, values, 3e6, 5e-6, 15e-6), 0.05, delta=1e-4)
+        self.assertAlmostEqual(measure.tone_amplitude(self.time, values, 200e3, 5e-6, 15e-6), 0.1, delta=1e-4)
+
+    def test_window_of_broken_periods_fails(self):
+        values = np.sin(2 * math.pi * 200e3 * self.time)
+        with self.assertRaises(BadData):
+            measure.tone_amplitude(self.time, values, 200e3, 5e-6, 14e-6)
+
+    def test_third_harmonic(self):
+        phase = 2 * math.pi * 200e3 * self.time
+        for share, expected in ((0.01, -40.0), (0.02, -33.98)):
+            values = 0.025 * (np.sin(phase) + share * np.sin(3 * phase + 1.0))
+            self.assertAlmostEqual(measure.harmonic_dbc(self.time, values, 200e3, 3, 5e-6, 15e-6), expected, delta=0.05)
+
+    def test_second_harmonic_is_not_third(self):
+        phase = 2 * math.pi * 200e3 * self.time
+        values = np.sin(phase) + 0.1 * np.sin(2 * phase)
+        self.assertLess(measure.harmonic_dbc(self.time, values, 200e3, 3, 5e-6, 15e-6), -80)
+
+
+class TimeDomain(unittest.TestCase):
+    time = np.linspace(0, 10e-6, 10001)
+
+    def test_settling_of_an_exponential(self):
+        tau = 0.5e-6
+        values = np.where(self.time < 1e-6, 0.0, 1 - np.exp(-(self.time - 1e-6) / tau))
+        expected = tau * math.log(1 / 0.02)
+        self.assertAlmostEqual(measure.settle_time(self.time, values, 1e-6, 1.0, 0.02), expected, delta=5e-9)
+
+    def test_late_excursion_counts(self):
+        values = np.ones_like(self.time)
+        values[(self.time > 3e-6) & (self.time < 4e-6)] = 1.5
+        self.assertAlmostEqual(measure.settle_time(self.time, values, 1e-6, 1.0, 0.02), 3e-6, delta=2e-9)
+
+    def test_never_settling_gives_the_record(self):
+        values = np.linspace(0, 1, len(self.time))
+        self.assertAlmostEqual(measure.settle_time(self.time, values, 1e-6, 2.0, 0.01), 9e-6, delta=1e-12)
+
+    def test_edges_keep_their_direction(self):
+        values = np.where((self.time > 2e-6) & (self.time < 5e-6), 1.2, 0.0)
+        rises = measure.edges(self.time, values, 0.6, rising=True)
+        falls = measure.edges(self.time, values, 0.6, rising=False)
+        self.assertEqual(len(rises), 1)
+        self.assertEqual(len(falls), 1)
+        self.assertAlmostEqual(rises[0], 2e-6, delta=2e-9)
+        self.assertAlmostEqual(falls[0], 5e-6, delta=2e-9)
+
+    def test_dip(self):
+        values = np.ones_like(self.time) * 2e-6
+        values[(self.time > 3e-6) & (self.time < 3.5e-6)] = 1.8e-6
+        self.assertAlmostEqual(measure.largest_dip(self.time, values, 2e-6, 2e-6), 0.1, delta=1e-9)
+        self.assertEqual(measure.largest_dip(self.time, values, 4e-6, 2e-6), 0.0)
+
+
+class Divider(unittest.TestCase):
+    def test_ideal_ladder(self):
+        self.assertLess(np.max(np.abs(measure.dnl(np.arange(64) * 1e-7))), 1e-9)
+
+    def test_raised_code_signs(self):
+        currents = np.arange(64) * 1.0
+        currents[32] += 0.5
+        steps = measure.dnl(currents)
+        self.assertAlmostEqual(steps[31], 0.5, delta=0.02)
+        self.assertAlmostEqual(steps[32], -0.5, delta=0.02)
+
+    def test_falling_output_fails(self):
+        with self.assertRaises(BadData):
+            measure.dnl(np.arange(64)[::-1] * 1.0)
+
+
+class Loops(unittest.TestCase):
+    frequency = np.logspace(3, 9, 601)
+
+    def two_poles(self, gain, first, second, sign=1.0):
+        s = 2j * math.pi * self.frequency
+        loop = sign * gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+        return loop.real, loop.imag
+
+    def test_two_pole_margin(self):
+        gain, first, second = 1000.0, 1e4, 20e6
+        real, imaginary = self.two_poles(gain, first, second)
+        # Crossover and margin of the same loop, solved directly.
+        grid = np.logspace(3, 9, 200001)
+        magnitude = gain / np.sqrt((1 + (grid / first) ** 2) * (1 + (grid / second) ** 2))
+        crossing = grid[np.argmin(np.abs(magnitude - 1))]
+        expected = 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+        margin, crossover = measure.phase_margin(self.frequency, real, imaginary)
+        self.assertAlmostEqual(margin, expected, delta=0.3)
+        self.assertAlmostEqual(crossover / crossing, 1.0, delta=0.01)
+
+    def test_positive_feedback_fails(self):
+        real, imaginary = self.two_poles(1000.0, 1e4, 20e6, sign=-1.0)
+        with self.assertRaises(BadData):
+            measure.phase_margin(self.frequency, real, imaginary)
+
+    def test_no_crossing_fails(self):
+        real, imaginary = self.two_poles(1e12, 1e4, 1e12)
+        with self.assertRaises(BadData):
+            measure.phase_margin(self.frequency, real, imaginary)
+
+    def test_cutoff_of_first_order(self):
+        frequency = np.logspace(4, 7, 121)
+        self.assertAlmostEqual(measure.cutoff(frequency, first_order_db(frequency, 1e6)) / 1e6, BELOW_POLE, delta=0.001)
+
+    def test_cutoff_of_butterworth(self):
+        frequency = np.logspace(4, 7, 121)
+        gain = -10 * np.log10(1 + (frequency / 0.5e6) ** 4)
+        self.assertAlmostEqual(measure.cutoff(frequency, gain) / 0.5e6, BELOW_POLE ** 0.5, delta=0.001)
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        for values in ([1.0, 3.0, 2.0], [3.0, 2.0, 1.0]):
+            self.assertEqual(measure.worst(values, min), 1.0)
+            self.assertEqual(measure.worst(values, max), 3.0)
+
+    def test_empty_or_not_finite_fails(self):
+        for values in ([], [1.0, float("nan")], [float("inf")]):
+            with self.assertRaises(BadData):
+                measure.worst(values, max)
+
+
+class Benches(unittest.TestCase):
+    def test_job(self):
+        time = np.linspace(0, 15e-6, 30001)
+        tone, blocker = np.sin(2 * math.pi * 200e3 * time), np.sin(2 * math.pi * 3e6 * time)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "job.txt", {"time": time, "vid": 0.025 * tone + 0.025 * blocker,
+                                            "vod": 0.025 * 0.9 * tone + 0.025 * 0.1 * blocker})
+            figures = measure.job(Path(folder))
+        self.assertAlmostEqual(figures["gain_db"], 20 * math.log10(0.9), delta=0.01)
+        self.assertAlmostEqual(figures["rejection_db"], 20 * math.log10(9), delta=0.01)
+
+    def test_tune_picks_the_nearest_code(self):
+        frequency = np.logspace(3, 7, 401)
+        columns = {"frequency": [], "code": [], "gdb": []}
+        for code in range(16, 64):
+            columns["frequency"].append(frequency)
+            columns["code"].append(np.full_like(frequency, code))
+            columns["gdb"].append(first_order_db(frequency, code * 1e6 / 35.2))
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "tune.txt", {key: np.concatenate(value) for key, value in columns.items()})
+            figures = measure.tune(Path(folder))
+        self.assertEqual(figures["code_1mhz"], 35)
+        self.assertAlmostEqual(figures["fc_err_pct"], 100 * abs(1 - 35 / 35.2 * BELOW_POLE), delta=0.02)
+
+    def test_dnl_bench_needs_every_code(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "dnl.txt", {"code": np.arange(63), "itune": np.arange(63) * 1e-7,
+                                            "sat_margin": np.full(63, 0.1), "iref_margin": np.full(63, 0.2)})
+            with self.assertRaises(BadData):
+                measure.dnl_bench(Path(folder))
+
+    def test_codestep(self):
+        time = np.linspace(0, 6e-6, 6001)
+        itune = np.full_like(time, 2.5e-6)
+        late = time > 2e-6
+        itune[late] = 2.5e-6 * (1 - 0.2 * np.exp(-(time[late] - 2e-6) / 0.2e-6))
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "codestep.txt", {"time": time, "itune": itune})
+            figures = measure.codestep(Path(folder))
+        self.assertAlmostEqual(figures["itune_dip_pct"], 20, delta=0.1)
+        self.assertAlmostEqual(figures["recovery_us"], 0.2 * math.log(20), delta=0.01)
+
+    def test_wake(self):
+        time = np.linspace(0, 70e-6, 140001)
+        enabled = ((time > 20e-6) & (time < 34e-6)) | ((time > 35e-6) & (time < 49e-6))
+        en = np.where(enabled, 1.2, 0.0)
+        since = np.zeros_like(time)
+        for rise in (20e-6, 35e-6):
+            since = np.where(time > rise, time - rise, since)
+        settle = 1 - np.exp(-since / 0.1e-6)
+        idd = np.where(enabled, 40e-6 * settle, 100e-9)
+        # a spike as EN falls, which belongs to the sleep entry
+        for fall in (34e-6, 49e-6):
+            idd[(time > fall - 2e-9) & (time < fall + 5e-9)] = 80e-6
+        vocm = np.where(enabled, 0.65 - 0.3 * np.exp(-since / 0.2e-6), 0.4)
+        # The tone reaches the output 1 us after each enable, as if HOLD released late.
+        reach = np.where(enabled & (since > 1e-6), 1.0, 0.0)
+        vod = reach * 0.025 * np.sin(2 * math.pi * 200e3 * time)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "wake.txt", {"time": time, "idd": idd, "vocm": vocm, "vod": vod, "en": en,
+                                             "vg": np.where(enabled, 0.8 * settle, 0.0),
+                                             "hold": np.where(enabled & (since > 1e-6), 0.0, 1.2),
+                                             "vxcm": vocm})
+            figures = measure.wake(Path(folder))
+        self.assertAlmostEqual(figures["t_idd_us"], 0.1 * math.log(50), delta=0.01)
+        self.assertAlmostEqual(figures["t_cm_us"], 0.2 * math.log(30), delta=0.01)
+        self.assertAlmostEqual(figures["t_out_us"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["t_wake_us"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["hold_release_us"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["idd_on_ua"], 40, delta=0.01)
+        self.assertAlmostEqual(figures["idd_off_na"], 100, delta=0.01)
+
+
+if __name__ == "__main__":
+    unittest.main()
