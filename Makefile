@@ -4,7 +4,7 @@ BENCH ?= job
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists bench job test signoff gmid clean
+.PHONY: all netlists bench block job test signoff gmid clean
 
 all: test signoff
 
@@ -18,6 +18,10 @@ netlists:
 # one bench at one corner, e.g. make bench BENCH=wake CORNER=slow
 bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one block bench at one corner, e.g. make block BENCH=cmloop CORNER=fast
+block: netlists
+	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 # the main job: the whole filter at typical, printing its code, cutoff, gain and rejection
 job: netlists

@@ -9,8 +9,12 @@
 vbench vbench 0 {vdd}
 
 * enable and code drivers
-xenbuf en enin vbench 0 sg13g2_buf_1
-xirbuf iren irenin vbench 0 sg13g2_buf_1
+* EN and the radio's enable come from single-stage kit inverters. The internal node of a kit buffer, idle at
+* exactly zero drain-source voltage, stalled whole-filter transients at random times.
+eenbar enbar 0 vbench enin 1
+eirenbar irenbar 0 vbench irenin 1
+xendrive en enbar vbench 0 sg13g2_inv_1
+xirdrive iren irenbar vbench 0 sg13g2_inv_1
 * A deck's .control sets a bit by altering its gain, 0 or 1.
 eb5 b5in 0 vbench 0 {b5}
 eb4 b4in 0 vbench 0 {b4}

@@ -9,7 +9,6 @@ RUN_FOLDER is the out folder of `signoff run` or `signoff sim`; the plots go to 
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -31,20 +30,18 @@ def find(run, bench, corner, name):
 
 def tuning(run):
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
-    for corner in ("tt", "slow", "fast"):
-        hits = sorted(Path(run).glob(f"**/spec/tune/{corner}/tune.txt"))
+    # the fastest and slowest cutoffs against typical
+    for folder, label in (("fast_temp_-40", "fast, -40 C"), ("tt", "tt, 27 C"), ("slow_temp_85", "slow, 85 C")):
+        hits = sorted(Path(run).glob(f"**/spec/tune/{folder}/tune.txt"))
         if not hits:
-            continue
+            sys.exit(f"plots.py: no tune/{folder}/tune.txt under {run}")
         data = measure.read_table(hits[0], ["frequency", "code", "gdb"])
         codes, cutoffs = [], []
         for code in range(1, 64):
             rows = data["code"].astype(int) == code
-            try:
-                cutoffs.append(measure.cutoff(data["frequency"][rows], data["gdb"][rows]) / 1e6)
-                codes.append(code)
-            except measure.BadData:
-                continue
-        axis.plot(codes, cutoffs, label=corner)
+            cutoffs.append(measure.cutoff(data["frequency"][rows], data["gdb"][rows]) / 1e6)
+            codes.append(code)
+        axis.plot(codes, cutoffs, label=label)
     axis.axhline(1.0, color="grey", linewidth=0.6)
     axis.set_xlabel("code")
     axis.set_ylabel("-3 dB cutoff (MHz)")
@@ -57,20 +54,20 @@ def tuning(run):
 
 def wake(run):
     data = measure.read_table(find(run, "wake", "tt", "wake.txt"), ["time", "idd", "vod", "en", "hold", "vocm"])
-    keep = (data["time"] > 19e-6) & (data["time"] < 26e-6)
+    keep = (data["time"] > 19.5e-6) & (data["time"] < 26e-6)
     time = (data["time"][keep] - 20e-6) * 1e6
-    figure, axes = plt.subplots(3, 1, figsize=(5, 4.6), dpi=110, sharex=True)
+    figure, axes = plt.subplots(4, 1, figsize=(5, 5.6), dpi=110, sharex=True)
     axes[0].plot(time, data["en"][keep], label="EN")
     axes[0].plot(time, data["hold"][keep], label="HOLD")
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=7)
     axes[1].plot(time, data["idd"][keep] * 1e6)
     axes[1].set_ylabel("IDD (uA)")
-    axes[2].plot(time, data["vod"][keep] * 1e3, label="OUTP - OUTN")
-    axes[2].plot(time, (data["vocm"][keep] - np.mean(data["vocm"][keep][-50:])) * 1e3, label="output CM - final")
-    axes[2].set_ylabel("mV")
-    axes[2].set_xlabel("time from EN (us)")
-    axes[2].legend(fontsize=7)
+    axes[2].plot(time, data["vocm"][keep])
+    axes[2].set_ylabel("output CM (V)")
+    axes[3].plot(time, data["vod"][keep] * 1e3)
+    axes[3].set_ylabel("OUTP - OUTN (mV)")
+    axes[3].set_xlabel("time from EN (us)")
     axes[0].set_title("Wake-up after power-up, tt, schematic")
     figure.tight_layout()
     figure.savefig(DOC / "wake.png")

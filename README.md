@@ -16,7 +16,26 @@ INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
 
 ## Results
 
-RESULTS_TABLE
+All figures are from `signoff run signoff/numbat.toml` (the CI run) on the schematic with estimated wire
+loads, worst over the tt, slow and fast corners unless a corner is named. No block is drawn yet, and the
+Verilog-A model is not built yet.
+
+| Requirement | Limit | Result | Worst at |
+|---|---|---|---|
+| Wake-up: supply current within 2%, output CM within 10 mV, output within 5% of its sine | at most 2 us | 1.41 us (1.16 us at tt) | slow |
+| Cutoff of the best code, distance from 1 MHz, at −40, 27 and 85 C | at most 3% | 1.34% | tt, −40 C |
+| 1 MHz code at typical | 32 to 44 | 35 | tt |
+| Untrimmed DNL, 20 mismatch samples | at most 0.5 LSB | 0.30 LSB | tt |
+| HD3, 50 mVpp at 200 kHz | at most −40 dBc | −57.9 dBc | slow |
+| Input-referred noise, 1 kHz to 1 MHz | at most 200 uVrms | 124 uVrms | tt |
+| Enabled supply current | at most 60 uA | 41.7 uA | tt |
+| Power-down supply current | at most 500 nA | 237 nA | fast, 85 C |
+| 200 kHz tone against a 3 MHz blocker, from enable | at least 17 dB | 19.0 dB | tt |
+| 200 kHz gain | −1 to 1 dB | −0.57 dB | slow |
+| Common-mode loop phase margin, codes 16, 32 and 63 | at least 45 deg | 78 deg (X1), 70 deg (output) | fast |
+| Stretch: wake-up | at most 1 us | 1.41 us, missed | slow |
+| Stretch: HD3 | at most −45 dBc | −57.9 dBc | slow |
+| Model cutoff against the transistors | within 3% | not built yet | |
 
 The full table, with every corner, is in the [datasheet](doc/datasheet.md). Rows that are not met yet, and parts
 that are not built yet, are listed in `signoff/pending`, which CI prints.

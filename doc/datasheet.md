@@ -25,6 +25,8 @@ INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
 | OUTP, OUTN | output | 0.5 pF per side, no DC load | filtered output, common mode at VCM |
 | VCM | output | gate loads only | common-mode reference for the stage in front |
 
+The top cell is `.subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM` in `spice/numbat.sp`.
+
 The radio sources IREF into the pin, for example from a PMOS mirror. The filter times its wake-up from the
 arrival of IREF, so a reference that comes up to 0.4 us late costs at most that much more wake-up time.
 
@@ -42,10 +44,11 @@ Note that the VCM pre-charge group stays on in that state.
 
 ## Tuning
 
-ITUNE is IREF·k·code/64 with k between 0.94 and 1.05 over 20 mismatch samples at tt. Every OTA tail carries
+ITUNE is IREF·k·code/64 with k between 0.93 and 1.05 over 20 mismatch samples at tt (`dnl`). Every OTA tail carries
 1.25·ITUNE and the input pairs work at gm/ID of about 11, so the cutoff rises with about the 0.65th power of
 the code. The code that puts the cutoff nearest 1 MHz is found once per part and temperature range (the start-up
-search that does this on chip is a later part). The curve below comes from `tune` in the sign-off run.
+search that does this on chip is a later part). The curves below come from `tune` in the sign-off run and are
+plotted by `scripts/plots.py`. At slow and 85 C the top code reaches just 1.01 MHz.
 
 ![Cutoff against code](tuning.png)
 
@@ -56,6 +59,8 @@ again. The wake-up time ends when the supply current is within 2% of final, the 
 and the differential output within 5% of its steady-state 200 kHz sine.
 
 ![Wake-up after power-up](wake.png)
+
+The plot comes from `wake` at tt in the sign-off run, plotted by `scripts/plots.py`.
 
 ## Performance
 
@@ -68,7 +73,34 @@ corners of the table that follows. A figure with a model or extracted layout say
 | slow | ss | 1.08 V | −40 C | wcs |
 | fast | ff | 1.32 V | 85 C | bcs |
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Wake-up (`wake`) | at most 2 us | 1.16 us | 1.41 us | 1.09 us |
+| Wake-up with IREF 0.4 us after EN (`wake`) | at most 2 us | 1.56 us | 1.81 us | 1.49 us |
+| VG within 1% after enable (`wake`) | at most 0.5 us | 0.38 us | 0.40 us | 0.44 us |
+| Output CM move after HOLD falls (`wake`) | at most 50 mV | 7.8 mV | 1.1 mV | 15.6 mV |
+| 1 MHz code at the corner's temperature (`job`) | 32 to 44 at tt | 35 | 30 | 38 |
+| Cutoff error of the best code at −40 / 27 / 85 C (`tune`) | at most 3% | 1.34 / 0.55 / 0.17% | 0.77 / 0.09 / 0.21% | 1.27 / 0.53 / 0.21% |
+| Untrimmed DNL, worst of 20 samples (`dnl`) | at most 0.5 LSB | 0.30 LSB | | |
+| Least VDS − VDSAT of a conducting switch unit (`dnl`) | at least 0.05 V | 0.23 V | 0.14 V | 0.34 V |
+| IREF pin's room beyond the source's 0.15 V (`dnl`) | at least 0 V | 0.38 V | 0.27 V | 0.49 V |
+| HD3 (`hd3`) | at most −40 dBc | −62.6 dBc | −57.9 dBc | −65.9 dBc |
+| HD3, input CM at VCM ± 0.1 V (`hd3`) | at most −40 dBc | −62.4 dBc | −57.7 dBc | −65.6 dBc |
+| Input-referred noise (`noise`) | at most 200 uVrms | 124 uVrms | | |
+| 200 kHz gain (`job`) | −1 to 1 dB | −0.53 dB | −0.57 dB | −0.54 dB |
+| 200 kHz gain, input CM at VCM ± 0.1 V (`job`) | −1 to 1 dB | −0.68 dB | −0.74 dB | −0.74 dB |
+| Blocker rejection at 3 MHz (`job`) | at least 17 dB | 19.0 dB | | |
+| Enabled supply current (`wake`) | at most 60 uA at tt | 41.7 uA | 34.0 uA | 47.7 uA |
+| Power-down supply current (`wake`) | at most 500 nA at fast | 34 nA | 18 nA | 237 nA |
+| CM loop phase margin at X1 (`cmstab`) | at least 45 deg | 79 deg | 81 deg | 78 deg |
+| CM loop phase margin at the output (`cmstab`) | at least 45 deg | 71 deg | 73 deg | 70 deg |
+| VG buffer phase margin, filter state (`vgbuf`) | at least 45 deg | 66 deg | 71 deg | 74 deg |
+| VG buffer phase margin, slewing state (`vgbuf`) | at least 45 deg | 54 deg | 98 deg | 54 deg |
+| ITUNE dip on a 31 to 32 step (`codestep`) | at most 5% | 8.4% | 13.6% | 12.2% |
+| ITUNE recovery after that step (`codestep`) | at most 2 us | 0.16 us | 0.21 us | 0.13 us |
+
+The ITUNE dip is not met yet and stands on the pending list. The section on the code-step glitch in the
+design notes gives its cause.
 
 ## Design
 
@@ -76,7 +108,7 @@ RESULTS_TABLE
 |---|---|---|
 | `nt_ota` | NMOS pair, PMOS loads on VCMFB, tail of five bias units | pair w=3.25u l=8u at gm/ID 11.3 (19 uS at 1.7 uA per side); loads 5 × w=1u l=3u per side; tail units w=1u l=4u |
 | `nt_cmfb` | two differential pairs comparing each output with VCM, six-unit PMOS master on VCMFB | sense devices w=2u l=2u, tails 3 units a pair, 1.5·ITUNE in all |
-| `nt_div` | 25 ladder units w=1.8u l=14u (25 um²), replica unit, bit inverters supplied from VG, PMOS output mirror w=20u l=2u | unit current sigma about 0.5%, DNL 0.33 LSB worst of 20 samples at tt |
+| `nt_div` | 25 ladder units w=1.8u l=14u (25 um²) and a replica unit; per bit a VDD inverter and two drivers supplied from VG with current-limited pull-downs; PMOS output mirror w=20u l=2u with an `rhigh` filter | unit current sigma about 0.5%, DNL 0.30 LSB worst of 20 samples at tt |
 | `nt_vgbuf` | class-AB follower: an input pair whose sources are held by flipped followers of the other input, 1:10 output mirrors | about 3.4 uA settled, tens of microamps of pull-up while VG is low |
 | `nt_bias` | ITUNE diode of 4 units, VBC copy, VCM reference and 29-unit pre-charge group, keeper, HOLD timer, enable logic | VCM 0.69 V at tt, 0.79 V at slow, 0.59 V at fast |
 | `nt_hold` | transmission gates from X1P, X1N, OUTP, OUTN to VCM | w=6u l=0.13u each device |

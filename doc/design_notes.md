@@ -24,19 +24,43 @@ no recovery). The hard-switched tail and a sink of only a few microamps let the 
 states, and the bench's lumped capacitor did not see the inverters' switching charge. The buffer was rebuilt
 as described in the datasheet, and its bench now drives the real ladder load.
 
+## ITUNE glitch on a code step
+
+With the rebuilt buffer, a 31 to 32 step still dipped ITUNE by 50.6% at tt for about 0.17 us (`codestep`).
+The true gate of each bit waited for the slow edge of its complement, so bits 0 to 4 left OUT before bit 5
+joined it, and the fast code edges coupled a sub-nanosecond spike into OUT. Each bit now has a small VDD
+inverter, so its true and complement drivers start together. The pull-downs are current-limited by series
+devices gated from VG, so a joining bit is in before the leaving bits are out, and an `rhigh` resistor
+(w=0.5u l=4u) between OUT and the ITUNE device's gate removes the spike. The dip is now 8.4% at tt, 13.6% at
+slow and 12.2% at fast (`codestep`), still above the 5% of the row, which stays open. The rest comes from the
+six switch gates that every step charges from VG (VG falls by about 110 mV for about 50 ns) and from the
+switch units' channel charge. A longer resistor trades the dip against ITUNE's settling at wake-up (6.3% with
+l=32u, at 30 ns more wake-up). A step the other way (32 to 31) dips by 22.8% and overshoots by 1.29 times
+(a block run at tt, not a bench of the configuration). Supplying the drivers from a second, stiffer copy of VG is
+the next thing to try.
+
 ## Wake-up figure held by the sleep-entry edge
 
 The first `wake` post-processing gave t_wake_us = 14 us at tt because the supply current was judged up to the
 EN falling edge, whose own spike (up to about 80 uA for a few nanoseconds) lies outside the 2% band. Each
 enabled stretch is now judged up to 0.1 us before EN falls, which gives 1.19 us at tt.
 
-## HOLD timer inverter stalling the transient
+## Transients and operating points that stalled
 
 The first HOLD timer fed its slow ramp (about 1 V/us) into a plain inverter. Whole-filter transients stopped
 with "timestep too small" at the release of HOLD in about one run in ten (`job` at tt with the input common mode
-0.1 V high, `wake` at slow and fast), each time while that inverter crossed its high-gain region. Shunts of
-1 TOhm and 10 aF on every node only moved the failure to other runs. A Schmitt trigger on the ramp snaps the
-output over and removes the stall, and it also bounds the crowbar current of the slow input.
+0.1 V high, `wake` at slow and fast), each time while that inverter crossed its high-gain region. A Schmitt
+trigger on the ramp snaps the output over, which removed that stall and also bounds the crowbar current of the
+slow input. Shunts of 1 TOhm and 10 aF on every node only moved the failures to other runs, so they were taken
+out again.
+
+Two more causes were found in the set-up rather than the circuit. The benches' EN came from a kit buffer, whose
+internal node idles at exactly zero drain-source voltage, and the remaining stalls all named that node. EN and
+the radio's enable now come from single-stage kit inverters. Operating points at some codes at −40 C failed even
+through ngspice's transient fallback, because idle nodes (the VCM pre-charge group, the VG buffer's bias) carry
+only leakage there. A shunt of 100 GOhm on every node (`rshunt` in the configuration's options) lets them
+converge and adds a few nanoamps at most to the supply current. After both changes the whole sign-off run
+completed every simulation.
 
 ## Typical code at the edge of its range
 
@@ -47,6 +71,9 @@ code 63 above 1 MHz at slow and 85 C.
 
 ## Open items of the first cut
 
+- At slow and 85 C the top code gives 1.01 MHz (`tune`), so the code range has almost no margin there. A larger
+  ratio of tail current to ITUNE, or slightly smaller capacitors with the typical code kept at 34 to 36, would
+  restore it.
 - VCM is 0.593 V at fast (`bias` block bench). With the input common mode 0.1 V below that, gm1's tail keeps
   only 0.5 mV of VDS − VDSAT (`ota` block bench, fast). `job` still meets its gain at fast with the input common
   mode 0.1 V low (−0.73 dB), but VCM should rise to about 0.63 V at fast.
