@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases
-through it at the worst corner and reported the faults that they could show. Each finding below is kept with
+The plan was reviewed twice before and during the first cut, by working concrete cases through it at the worst
+corner, with real loads, and keeping only the faults that a case could show. Each finding below is kept with
 the case that fails, the fix that the circuit carries, and the test or run that covers it. Rows named here are
 rows of ``signoff/numbat.toml`` or of the locked limits that it includes. A finding that is not covered yet is
-on ``signoff/pending``.
+on ``signoff/pending``. The second review's cases were found by reading alone. Cases C1 and C3 to C6 are covered
+by the rows named below, which the sign-off run simulates at all three corners. Case C2 concerns the tune mode,
+which is not built, and was not simulated.
 
 First review
 ------------
@@ -110,7 +112,8 @@ Second review
    * - C5
      - The VG buffer's stability is never shown, and decaying ringing can still pass every row.
      - serious
-     - The buffer gets its own loop-gain bench in the filter and slewing states.
+     - The buffer gets its own loop-gain bench, with the real ladder load, in the filter and slewing states.
+       The design has no regulated OUT/DUMP stage and no VCM buffer, so no other loop needs the same.
      - ``vgbuf`` (rows ``vgbuf_pm_filter_deg`` and ``vgbuf_pm_slew_deg``).
    * - C6
      - No bench drives the input common mode away from VCM, although the pins allow VCM ± 0.1 V.

@@ -4,7 +4,8 @@ Numbat-Tune is a fully differential second-order gm-C low-pass filter (Butterwor
 receiver of a duty-cycled radio, on IHP SG13G2. Four identical transconductors form a Tow-Thomas biquad on
 grounded MIM capacitors, and their bias comes from a 6-bit M-2M current divider made of one `sg13_lv_nmos` unit,
 whose units are also its bit switches. The tuning code is a pin that the radio holds through sleep, so the
-filter needs no relock and is filtering within about 1.5 us of enable.
+filter needs no relock. It is filtering 1.41 us after enable at the worst corner, or 1.81 us when the reference
+current arrives 0.4 us late.
 
 ```
 IREF ──► nt_div ── ITUNE = IREF·code/64 ──► nt_bias ──► VBN, VBC, VCM, HOLD
@@ -37,7 +38,7 @@ Verilog-A model is not built yet.
 | Stretch: HD3 | at most −45 dBc | −57.9 dBc | slow |
 | Model cutoff against the transistors | within 3% | not built yet | |
 
-The full table, with every corner, is in the [datasheet](doc/datasheet.md). Rows that are not met yet, and parts
+The datasheet (`doc/datasheet.md`) gives every row at every corner. Rows that are not met yet, and parts
 that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
@@ -56,7 +57,7 @@ line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: `nt_ota`, `nt_cmfb`, `nt_div`, `nt_vgbuf`, `nt_bias`, `nt_hold` and the top `numbat` |
+| `spice/` | one SPICE subcircuit a block: `nt_ota`, `nt_cmfb`, `nt_div`, `nt_vgbuf`, `nt_bias`, `nt_hold` and the top `numbat` |
 | `benches/` | ngspice decks, one a bench, and `benches/blocks/` for the block benches used while designing |
 | `scripts/` | `measure.py` (figures from the benches' tables), `gmid_sweep.py` (gm/ID tables), `plots.py` (datasheet curves) |
 | `signoff/` | the configuration `numbat.toml`, the locked limits it includes, and `pending` |

@@ -40,7 +40,7 @@ arrival of IREF, so a reference that comes up to 0.4 us late costs at most that 
 | 1 to 0 | sleep entry | the bias gates go to VSS and HOLD rises |
 
 If EN is high while IREF is absent, HOLD stays high and the filter waits. It starts as soon as IREF arrives.
-Note that the VCM pre-charge group stays on in that state.
+Note that the VCM pre-charge group stays on in that state and draws about 86 uA at fast (`bias` block bench).
 
 ## Tuning
 

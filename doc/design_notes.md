@@ -36,8 +36,9 @@ slow and 12.2% at fast (`codestep`), still above the 5% of the row, which stays 
 six switch gates that every step charges from VG (VG falls by about 110 mV for about 50 ns) and from the
 switch units' channel charge. A longer resistor trades the dip against ITUNE's settling at wake-up (6.3% with
 l=32u, at 30 ns more wake-up). A step the other way (32 to 31) dips by 22.8% and overshoots by 1.29 times
-(a block run at tt, not a bench of the configuration). Supplying the drivers from a second, stiffer copy of VG is
-the next thing to try.
+(a block run at tt, not a bench of the configuration). The next thing to try is a stiffer VG line for the drivers,
+whose level must still match VG within about a millivolt, because the switch gates must sit at VG for the
+division to hold.
 
 ## Wake-up figure held by the sleep-entry edge
 
@@ -89,5 +90,5 @@ code 63 above 1 MHz at slow and 85 C.
 - The VG buffer is its own cell, `nt_vgbuf`, inside `nt_div`, so that its loop can be broken in a bench.
 - Inside `nt_bias` a switch joins the ITUNE pin to the VBN diode, so ITUNE and VBN are two nets that are equal
   while enabled.
-- The regular part of `nt_div` (the ladder units and the bit inverters) was first typed out by a short script
-  that was not kept. The file has been edited by hand since.
+- The regular parts of `nt_div` (the ladder units and the bit drivers) were typed out during design by short
+  scripts that were not kept. From here on the file is maintained by hand.
