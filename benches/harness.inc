@@ -15,6 +15,7 @@ eenbar enbar 0 vbench enin 1
 eirenbar irenbar 0 vbench irenin 1
 xendrive en enbar vbench 0 sg13g2_inv_1
 xirdrive iren irenbar vbench 0 sg13g2_inv_1
+
 * A deck's .control sets a bit by altering its gain, 0 or 1.
 eb5 b5in 0 vbench 0 {b5}
 eb4 b4in 0 vbench 0 {b4}

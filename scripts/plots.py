@@ -9,7 +9,6 @@ RUN_FOLDER is the out folder of `signoff run` or `signoff sim`; the plots go to 
 import sys
 from pathlib import Path
 
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
@@ -32,10 +31,7 @@ def tuning(run):
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
     # the fastest and slowest cutoffs against typical
     for folder, label in (("fast_temp_-40", "fast, -40 C"), ("tt", "tt, 27 C"), ("slow_temp_85", "slow, 85 C")):
-        hits = sorted(Path(run).glob(f"**/spec/tune/{folder}/tune.txt"))
-        if not hits:
-            sys.exit(f"plots.py: no tune/{folder}/tune.txt under {run}")
-        data = measure.read_table(hits[0], ["frequency", "code", "gdb"])
+        data = measure.read_table(find(run, "tune", folder, "tune.txt"), ["frequency", "code", "gdb"])
         codes, cutoffs = [], []
         for code in range(1, 64):
             rows = data["code"].astype(int) == code

@@ -5,7 +5,7 @@ receiver of a duty-cycled radio, on IHP SG13G2. Four identical transconductors f
 grounded MIM capacitors, and their bias comes from a 6-bit M-2M current divider made of one `sg13_lv_nmos` unit,
 whose units are also its bit switches. The tuning code is a pin that the radio holds through sleep, so the
 filter needs no relock. It is filtering 1.41 us after enable at the worst corner, or 1.81 us when the reference
-current arrives 0.4 us late.
+current arrives 0.4 us late (`wake` in the sign-off run below).
 
 ```
 IREF ──► nt_div ── ITUNE = IREF·code/64 ──► nt_bias ──► VBN, VBC, VCM, HOLD

@@ -20,7 +20,7 @@ INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
 | VDD, VSS | supply | 1.08 to 1.32 V, −40 to 85 C | single supply |
 | EN | input | CMOS level | 1 runs the filter, 0 puts it to sleep |
 | D5..D0 | input | CMOS level, static | tuning code, D5 is the MSB |
-| IREF | input, current into the pin | 5 uA while enabled, 0 in sleep, valid at most 0.4 us after EN rises | reference current; the pin sits one unit's VGS above VSS (0.66 V at tt) and leaves the source at least 0.42 V of room at 1.08 V |
+| IREF | input, current into the pin | 5 uA while enabled, 0 in sleep, valid at most 0.4 us after EN rises | reference current; the pin sits one unit's VGS above VSS (0.67 V at tt) and leaves the source at least 0.42 V of room at 1.08 V (`dnl` in the sign-off run) |
 | INP, INN | input | 2 kOhm source per side, common mode VCM ± 0.1 V | 50 mVpp differential nominal |
 | OUTP, OUTN | output | 0.5 pF per side, no DC load | filtered output, common mode at VCM |
 | VCM | output | gate loads only | common-mode reference for the stage in front |
@@ -34,7 +34,7 @@ arrival of IREF, so a reference that comes up to 0.4 us late costs at most that 
 
 | EN | State | What happens |
 |---|---|---|
-| 0 | sleep | IREF is off, VG and every bias gate sit at VSS, the OTAs and CMFB draw no current, and HOLD ties X1 and OUT to VCM, which a keeper of about 30 nA holds |
+| 0 | sleep | IREF is off, VG and every bias gate sit at VSS, the OTAs and CMFB draw no current, and HOLD ties X1 and OUT to VCM, which a keeper of about 28 nA at fast holds (`bias` block bench) |
 | 0 to 1 | pre-charge | the VG buffer slews the ladder gates as soon as IREF arrives, a group of 29 VCM units drives VCM and the held nodes hard, and HOLD stays high until a timer charged by an eighth of ITUNE trips |
 | 1 | filter | HOLD is low and the two CM loops hold the outputs at VCM; a code change moves the cutoff within 2 us |
 | 1 to 0 | sleep entry | the bias gates go to VSS and HOLD rises |
@@ -45,9 +45,9 @@ Note that the VCM pre-charge group stays on in that state and draws about 86 uA 
 ## Tuning
 
 ITUNE is IREF·k·code/64 with k between 0.93 and 1.05 over 20 mismatch samples at tt (`dnl`). Every OTA tail carries
-1.25·ITUNE and the input pairs work at gm/ID of about 11, so the cutoff rises with about the 0.65th power of
-the code. The code that puts the cutoff nearest 1 MHz is found once per part and temperature range (the start-up
-search that does this on chip is a later part). The curves below come from `tune` in the sign-off run and are
+1.25·ITUNE and the input pairs work at gm/ID of about 11 at tt (`ota` block bench), so the cutoff rises more
+slowly than the code, as the curves below show. The code that puts the cutoff nearest 1 MHz is found once per
+part and temperature range (the start-up search that does this on chip is a later part). The curves below come from `tune` in the sign-off run and are
 plotted by `scripts/plots.py`. At slow and 85 C the top code reaches just 1.01 MHz.
 
 ![Cutoff against code](tuning.png)
@@ -106,13 +106,13 @@ design notes gives its cause.
 
 | Block | Contents | Sizing |
 |---|---|---|
-| `nt_ota` | NMOS pair, PMOS loads on VCMFB, tail of five bias units | pair w=3.25u l=8u at gm/ID 11.3 (19 uS at 1.7 uA per side); loads 5 × w=1u l=3u per side; tail units w=1u l=4u |
+| `nt_ota` | NMOS pair, PMOS loads on VCMFB, tail of five bias units | pair w=3.25u l=8u at gm/ID 11.3, 19 uS at 1.7 uA per side (`ota` block bench, tt); loads 5 × w=1u l=3u per side; tail units w=1u l=4u |
 | `nt_cmfb` | two differential pairs comparing each output with VCM, six-unit PMOS master on VCMFB | sense devices w=2u l=2u, tails 3 units a pair, 1.5·ITUNE in all |
-| `nt_div` | 25 ladder units w=1.8u l=14u (25 um²) and a replica unit; per bit a VDD inverter and two drivers supplied from VG with current-limited pull-downs; PMOS output mirror w=20u l=2u with an `rhigh` filter | unit current sigma about 0.5%, DNL 0.30 LSB worst of 20 samples at tt |
-| `nt_vgbuf` | class-AB follower: an input pair whose sources are held by flipped followers of the other input, 1:10 output mirrors | about 3.4 uA settled, tens of microamps of pull-up while VG is low |
-| `nt_bias` | ITUNE diode of 4 units, VBC copy, VCM reference and 29-unit pre-charge group, keeper, HOLD timer, enable logic | VCM 0.69 V at tt, 0.79 V at slow, 0.59 V at fast |
+| `nt_div` | 25 ladder units w=1.8u l=14u (25 um²) and a replica unit; per bit a VDD inverter and two drivers supplied from VG with current-limited pull-downs; PMOS output mirror w=20u l=2u with an `rhigh` filter | unit current sigma about 0.5% by the kit's matching coefficients; DNL 0.30 LSB worst of 20 samples at tt (`dnl`) |
+| `nt_vgbuf` | class-AB follower: an input pair whose sources are held by flipped followers of the other input, 1:10 output mirrors | a small settled current, with a pull-up that grows steeply while VG is below the replica |
+| `nt_bias` | ITUNE diode of 4 units, VBC copy, VCM reference and 29-unit pre-charge group, keeper, HOLD timer, enable logic | VCM 0.69 V at tt, 0.79 V at slow, 0.59 V at fast (`bias` block bench) |
 | `nt_hold` | transmission gates from X1P, X1N, OUTP, OUTN to VCM | w=6u l=0.13u each device |
-| `numbat` | C1 and C2 as grounded `cap_cmim` | C1 52 × 52 um (4.1 pF), C2 30 × 30 um (1.35 pF) plus the 0.5 pF load |
+| `numbat` | C1 and C2 as grounded `cap_cmim` | C1 52 × 52 um (4.1 pF at the kit's 1.5 fF/um²), C2 30 × 30 um (1.35 pF) plus the 0.5 pF load |
 
 Every device size comes from the gm/ID tables in `gmid_table.csv` (plotted in `gmid.png`), which
 `scripts/gmid_sweep.py` sweeps from the kit's `sg13_lv_nmos` and `sg13_lv_pmos`.

@@ -60,7 +60,7 @@ internal node idles at exactly zero drain-source voltage, and the remaining stal
 the radio's enable now come from single-stage kit inverters. Operating points at some codes at −40 C failed even
 through ngspice's transient fallback, because idle nodes (the VCM pre-charge group, the VG buffer's bias) carry
 only leakage there. A shunt of 100 GOhm on every node (`rshunt` in the configuration's options) lets them
-converge and adds a few nanoamps at most to the supply current. After both changes the whole sign-off run
+converge. It adds 4 nA to the sleep current at fast (`wake` at fast: 237 nA with it, 233 nA without). After both changes the whole sign-off run
 completed every simulation.
 
 ## Typical code at the edge of its range
