@@ -4,16 +4,16 @@ BENCH ?= job
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists bench block job test signoff gmid clean
+.PHONY: all netlists bench block job sweep test signoff gmid clean
 
 all: test signoff
 
 # The netlists are the hand-written subcircuits; this checks that every cell that numbat uses has its file.
 netlists:
-	@for cell in nt_ota nt_cmfb nt_div nt_vgbuf nt_bias nt_hold numbat; do \
+	@for cell in nt_ota nt_cmfb nt_div nt_bitdrv nt_vgbuf nt_itune nt_bias nt_hold numbat; do \
 	  test -s spice/$$cell.sp || { echo "spice/$$cell.sp is missing"; exit 1; }; \
 	  grep -qi "^\.subckt $$cell " spice/$$cell.sp || { echo "spice/$$cell.sp has no subcircuit $$cell"; exit 1; }; \
-	done; echo "netlists: 7 cells"
+	done; echo "netlists: 9 cells"
 
 # one bench at one corner, e.g. make bench BENCH=wake CORNER=slow
 bench: netlists
@@ -27,6 +27,10 @@ block: netlists
 job: netlists
 	signoff sim $(CONFIG) tune --corner tt
 	signoff sim $(CONFIG) job --corner tt
+
+# the cutoff at all 64 codes at every corner and temperature, for the datasheet (outside CI)
+sweep: netlists
+	signoff sim benches/blocks/blocks.toml sweep --at temp=-40,27,85
 
 test: netlists
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

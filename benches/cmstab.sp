@@ -1,4 +1,5 @@
 Numbat-Tune common-mode loops broken in the CMFB sense lines
+.include ../spice/nt_itune.sp
 .include harness.inc
 .param acsig=0 inj1=1 inj2=0
 
@@ -8,7 +9,7 @@ venir irenin 0 {vdd}
 
 * The filter as in numbat, except that each CMFB senses its node through a pair of injection sources.
 * begin numbat copy
-xdiv vdd 0 iref d5 d4 d3 d2 d1 d0 en itune nt_div
+xitune vdd 0 iref d5 d4 d3 d2 d1 d0 en itune nt_itune
 xbias vdd 0 en itune vbn vbc vcm hold nt_bias
 xgm1 vdd 0 inp inn x1p x1n vbn vcmfb1 nt_ota
 xgm2 vdd 0 outn outp x1p x1n vbn vcmfb1 nt_ota

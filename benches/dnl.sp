@@ -1,4 +1,5 @@
-nt_div output current at all 64 codes
+nt_itune output current at all 64 codes
+.include ../spice/nt_itune.sp
 
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 
@@ -24,7 +25,38 @@ ed2 d2 0 vdd 0 {b2}
 ed1 d1 0 vdd 0 {b1}
 ed0 d0 0 vdd 0 {b0}
 
-xdut vdd 0 iref d5 d4 d3 d2 d1 d0 en itune nt_div
+xdut vdd 0 iref d5 d4 d3 d2 d1 d0 en itune nt_itune
+
+* saturation voltage of each bit's conducting switch and of the termination
+* The core's devices are renumbered once it is extracted, so each switch gets a bench-side unit at its own
+* gate, drain and source voltages, read from labelled nets, and the margin takes that unit's VDSAT.
+bgs5 gs5 0 v={b5}*v(xdut.t5)+(1-{b5})*v(xdut.c5)
+bgs4 gs4 0 v={b4}*v(xdut.t4)+(1-{b4})*v(xdut.c4)
+bgs3 gs3 0 v={b3}*v(xdut.t3)+(1-{b3})*v(xdut.c3)
+bgs2 gs2 0 v={b2}*v(xdut.t2)+(1-{b2})*v(xdut.c2)
+bgs1 gs1 0 v={b1}*v(xdut.t1)+(1-{b1})*v(xdut.c1)
+bgs0 gs0 0 v={b0}*v(xdut.t0)+(1-{b0})*v(xdut.c0)
+bds5 ds5 0 v={b5}*v(xdut.xcore.out)+(1-{b5})*v(vdd)
+bds4 ds4 0 v={b4}*v(xdut.xcore.out)+(1-{b4})*v(vdd)
+bds3 ds3 0 v={b3}*v(xdut.xcore.out)+(1-{b3})*v(vdd)
+bds2 ds2 0 v={b2}*v(xdut.xcore.out)+(1-{b2})*v(vdd)
+bds1 ds1 0 v={b1}*v(xdut.xcore.out)+(1-{b1})*v(vdd)
+bds0 ds0 0 v={b0}*v(xdut.xcore.out)+(1-{b0})*v(vdd)
+bss5 ss5 0 v=v(xdut.xcore.n5)
+bss4 ss4 0 v=v(xdut.xcore.n4)
+bss3 ss3 0 v=v(xdut.xcore.n3)
+bss2 ss2 0 v=v(xdut.xcore.n2)
+bss1 ss1 0 v=v(xdut.xcore.n1)
+bss0 ss0 0 v=v(xdut.xcore.n0)
+bsst sst 0 v=v(xdut.xcore.nt)
+bgst gst 0 v=v(xdut.vg)
+xsat5 ds5 gs5 ss5 0 sg13_lv_nmos w=1.8u l=14u
+xsat4 ds4 gs4 ss4 0 sg13_lv_nmos w=1.8u l=14u
+xsat3 ds3 gs3 ss3 0 sg13_lv_nmos w=1.8u l=14u
+xsat2 ds2 gs2 ss2 0 sg13_lv_nmos w=1.8u l=14u
+xsat1 ds1 gs1 ss1 0 sg13_lv_nmos w=1.8u l=14u
+xsat0 ds0 gs0 ss0 0 sg13_lv_nmos w=1.8u l=14u
+xsatt vdd gst sst 0 sg13_lv_nmos w=1.8u l=14u
 
 * nt_bias input diode
 vsense itune load 0
@@ -54,13 +86,13 @@ while code < 64
   op
 
   * margin of each bit's conducting switch
-  let m0 = bit0 * (@n.xdut.xso0.nsg13_lv_nmos[vds] - @n.xdut.xso0.nsg13_lv_nmos[vdss]) + (1 - bit0) * (@n.xdut.xsd0.nsg13_lv_nmos[vds] - @n.xdut.xsd0.nsg13_lv_nmos[vdss])
-  let m1 = bit1 * (@n.xdut.xso1.nsg13_lv_nmos[vds] - @n.xdut.xso1.nsg13_lv_nmos[vdss]) + (1 - bit1) * (@n.xdut.xsd1.nsg13_lv_nmos[vds] - @n.xdut.xsd1.nsg13_lv_nmos[vdss])
-  let m2 = bit2 * (@n.xdut.xso2.nsg13_lv_nmos[vds] - @n.xdut.xso2.nsg13_lv_nmos[vdss]) + (1 - bit2) * (@n.xdut.xsd2.nsg13_lv_nmos[vds] - @n.xdut.xsd2.nsg13_lv_nmos[vdss])
-  let m3 = bit3 * (@n.xdut.xso3.nsg13_lv_nmos[vds] - @n.xdut.xso3.nsg13_lv_nmos[vdss]) + (1 - bit3) * (@n.xdut.xsd3.nsg13_lv_nmos[vds] - @n.xdut.xsd3.nsg13_lv_nmos[vdss])
-  let m4 = bit4 * (@n.xdut.xso4.nsg13_lv_nmos[vds] - @n.xdut.xso4.nsg13_lv_nmos[vdss]) + (1 - bit4) * (@n.xdut.xsd4.nsg13_lv_nmos[vds] - @n.xdut.xsd4.nsg13_lv_nmos[vdss])
-  let m5 = bit5 * (@n.xdut.xso5.nsg13_lv_nmos[vds] - @n.xdut.xso5.nsg13_lv_nmos[vdss]) + (1 - bit5) * (@n.xdut.xsd5.nsg13_lv_nmos[vds] - @n.xdut.xsd5.nsg13_lv_nmos[vdss])
-  let mt = @n.xdut.xt2.nsg13_lv_nmos[vds] - @n.xdut.xt2.nsg13_lv_nmos[vdss]
+  let m0 = v(ds0) - v(ss0) - @n.xsat0.nsg13_lv_nmos[vdss]
+  let m1 = v(ds1) - v(ss1) - @n.xsat1.nsg13_lv_nmos[vdss]
+  let m2 = v(ds2) - v(ss2) - @n.xsat2.nsg13_lv_nmos[vdss]
+  let m3 = v(ds3) - v(ss3) - @n.xsat3.nsg13_lv_nmos[vdss]
+  let m4 = v(ds4) - v(ss4) - @n.xsat4.nsg13_lv_nmos[vdss]
+  let m5 = v(ds5) - v(ss5) - @n.xsat5.nsg13_lv_nmos[vdss]
+  let mt = v(vdd) - v(sst) - @n.xsatt.nsg13_lv_nmos[vdss]
   let sat_margin = m0
   let sat_margin = (sat_margin + m1 - abs(sat_margin - m1)) / 2
   let sat_margin = (sat_margin + m2 - abs(sat_margin - m2)) / 2

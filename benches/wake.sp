@@ -18,7 +18,7 @@ let idd = -i(vvdd)
 let vocm = (v(outp) + v(outn)) / 2
 let vod = v(outp) - v(outn)
 let en = v(en)
-let vg = v(xdut.xdiv.vg)
+let vg = v(xdut.xitune.vg)
 let hold = v(xdut.hold)
 let vxcm = (v(xdut.x1p) + v(xdut.x1n)) / 2
 wrdata wake.txt idd vocm vod en vg hold vxcm

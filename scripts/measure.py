@@ -308,16 +308,35 @@ def tune(folder):
     codes = sorted(corners)
     if any(corners[b] <= corners[a] for a, b in zip(codes, codes[1:])):
         print("note: the cutoff does not rise with every code")
-    return {"code_1mhz": best, "fc_err_pct": abs(corners[best] - 1e6) / 1e4, "fc_best_mhz": corners[best] / 1e6,
-            "fc_min_mhz": corners[codes[0]] / 1e6, "fc_max_mhz": corners[codes[-1]] / 1e6}
+    return {"code_1mhz": best, "fc_err_pct": abs(corners[best] - 1e6) / 1e4, "fc_best_mhz": corners[best] / 1e6}
+
+
+def largest_overshoot(time, values, start, final):
+    """Highest rise above final after start, as a ratio to final (1 when it never rises above)."""
+    if final == 0:
+        raise BadData("an overshoot needs a non-zero final value")
+    _, values = window(time, values, start, time[-1])
+    return max(1.0, float(np.max(values / final)))
+
+
+# code steps of the codestep bench: 31 to 32 at 2 us, 32 to 31 at 6 us, each settled for 0.5 us before the next
+CODE_STEPS = ((2e-6, 6e-6), (6e-6, 10e-6))
 
 
 def codestep(folder):
     data = read_table(folder / "codestep.txt", ["time", "itune"])
-    step = 2e-6
-    final = float(np.mean(window(data["time"], data["itune"], data["time"][-1] - 0.5e-6, data["time"][-1])[1]))
-    return {"itune_dip_pct": largest_dip(data["time"], data["itune"], step, final) * 100,
-            "recovery_us": settle_time(data["time"], data["itune"], step, final, 0.01 * abs(final)) * 1e6}
+    time, itune = data["time"], data["itune"]
+    if time[-1] < CODE_STEPS[-1][1] - 1e-9:
+        raise BadData(f"codestep.txt ends at {time[-1]:g} s, before the last step has settled")
+    dips, overshoots, recoveries = [], [], []
+    for step, stop in CODE_STEPS:
+        final = float(np.mean(window(time, itune, stop - 0.5e-6, stop)[1]))
+        span_time, span = window(time, itune, step, stop)
+        dips.append(largest_dip(span_time, span, step, final) * 100)
+        overshoots.append(largest_overshoot(span_time, span, step, final))
+        recoveries.append(settle_time(span_time, span, step, final, 0.01 * abs(final)) * 1e6)
+    return {"itune_dip_pct": worst(dips, max), "dip_up_pct": dips[0], "dip_down_pct": dips[1],
+            "overshoot": worst(overshoots, max), "recovery_us": worst(recoveries, max)}
 
 
 BENCHES = {"wake": wake, "job": job, "hd3": hd3, "dnl": dnl_bench, "cmstab": cmstab, "tune": tune, "codestep": codestep,

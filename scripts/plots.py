@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Datasheet curves from the tables that the benches leave in a sign-off run folder.
 
-    python3 scripts/plots.py RUN_FOLDER     e.g. build/signoff/numbat
+    python3 scripts/plots.py RUN_FOLDER SWEEP_FOLDER    e.g. build/signoff/numbat build/signoff/blocks.sim.sweep
 
-RUN_FOLDER is the out folder of `signoff run` or `signoff sim`; the plots go to doc/.
+RUN_FOLDER is the out folder of `signoff run`, SWEEP_FOLDER that of `make sweep`; the plots go to doc/.
 """
 
 import sys
@@ -31,7 +31,7 @@ def tuning(run):
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
     # the fastest and slowest cutoffs against typical
     for folder, label in (("fast_temp_-40", "fast, -40 C"), ("tt", "tt, 27 C"), ("slow_temp_85", "slow, 85 C")):
-        data = measure.read_table(find(run, "tune", folder, "tune.txt"), ["frequency", "code", "gdb"])
+        data = measure.read_table(find(run, "sweep", folder, "tune.txt"), ["frequency", "code", "gdb"])
         codes, cutoffs = [], []
         for code in range(1, 64):
             rows = data["code"].astype(int) == code
@@ -70,7 +70,7 @@ def wake(run):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) != 3:
         sys.exit(__doc__)
-    tuning(sys.argv[1])
+    tuning(sys.argv[2])
     wake(sys.argv[1])

@@ -1,4 +1,4 @@
-* VG buffer of nt_div: class-AB follower with flipped-follower input sources
+* VG buffer of nt_itune: class-AB follower with flipped-follower input sources
 .subckt nt_vgbuf VDD VSS INP FB OUT EN ENB
 
 * bias from the replica gate, 1/12 of IREF

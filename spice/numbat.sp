@@ -1,8 +1,10 @@
 * numbat: second-order gm-C low-pass with M-2M tuned bias
+.include nt_itune.sp
+
 .subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM
 
 * bias
-xdiv VDD VSS IREF D5 D4 D3 D2 D1 D0 EN ITUNE nt_div
+xitune VDD VSS IREF D5 D4 D3 D2 D1 D0 EN ITUNE nt_itune
 xbias VDD VSS EN ITUNE VBN VBC VCM HOLD nt_bias
 
 * Tow-Thomas biquad; the second integrator's nodes are the outputs

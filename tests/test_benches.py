@@ -1,4 +1,4 @@
-"""Benches that copy part of a cell (to break a loop inside it) must hold the same devices as the cell."""
+"""Benches that break a loop inside a parent cell must wire the same cells as the parent does."""
 
 import unittest
 from pathlib import Path
@@ -35,26 +35,28 @@ def cmstab_copy():
     return elements(lines[start + 1:stop], SENSE)
 
 
-def divider_load():
-    """nt_div's devices on VG: the ladder, the bit inverters and the output mirror, wired as vgbuf's copy is."""
-    lines = (ROOT / "spice/nt_div.sp").read_text().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt nt_div"))
+def itune_wiring():
+    """nt_itune's instances without its enable buffer, on the nets that vgbuf names them."""
+    lines = (ROOT / "spice/nt_itune.sp").read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt nt_itune"))
     stop = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
-    keep = [line for line in lines[start + 1:stop]
-            if line.split() and line.split()[0].lower() not in ("xen1n", "xen1p", "xen2n", "xen2p", "xrep", "xbuf")]
-    return elements(keep, {"vg": "out", "out": "mout", "vss": "0", "vdd": "vdd"})
+    keep = [line for line in lines[start + 1:stop] if line.split() and not line.split()[0].lower().startswith("xen")]
+    return elements(keep, {"vg": "out", "vss": "0", "eni": "en"})
 
 
-def vgbuf_copy():
+def vgbuf_wiring():
+    """vgbuf's instances, with the broken feedback line joined again."""
     lines = (ROOT / "benches/vgbuf.sp").read_text().splitlines()
-    keep = [line for line in lines
-            if line.split() and line.split()[0].lower() not in ("xrep", "xbuf") and line.lower().startswith("x")]
-    return elements(keep, {})
+    return elements([line for line in lines if line.lower().startswith("x")], {"fb": "out"})
 
 
-class VgbufCopy(unittest.TestCase):
-    def test_same_load(self):
-        self.assertEqual(vgbuf_copy(), divider_load())
+class VgbufWiring(unittest.TestCase):
+    def test_same_load_as_nt_itune(self):
+        self.assertEqual(vgbuf_wiring(), itune_wiring())
+
+    def test_a_moved_driver_is_seen(self):
+        moved = {line.replace(" d1 t1 ", " d0 t1 ") for line in itune_wiring()}
+        self.assertNotEqual(vgbuf_wiring(), moved)
 
 
 class CmstabCopy(unittest.TestCase):

@@ -227,16 +227,45 @@ class Benches(unittest.TestCase):
             with self.assertRaises(BadData):
                 measure.dnl_bench(Path(folder))
 
-    def test_codestep(self):
-        time = np.linspace(0, 6e-6, 6001)
-        itune = np.full_like(time, 2.5e-6)
-        late = time > 2e-6
-        itune[late] = 2.5e-6 * (1 - 0.2 * np.exp(-(time[late] - 2e-6) / 0.2e-6))
+    @staticmethod
+    def two_steps(up_dip, down_dip, down_overshoot):
+        """ITUNE through a 31 to 32 step at 2 us and a 32 to 31 step at 6 us, each with its own dip."""
+        time = np.linspace(0, 10e-6, 10001)
+        itune = np.full_like(time, 2.4e-6)
+        up = (time > 2e-6) & (time <= 6e-6)
+        itune[up] = 2.5e-6 * (1 - up_dip * np.exp(-(time[up] - 2e-6) / 0.2e-6))
+        down = time > 6e-6
+        since = time[down] - 6e-6
+        itune[down] = 2.4e-6 * (1 - down_dip * np.exp(-since / 0.1e-6) + down_overshoot * np.exp(-since / 0.4e-6))
+        return time, itune
+
+    def test_codestep_worse_step_either_way(self):
+        for up_dip, down_dip in ((0.2, 0.05), (0.05, 0.2)):
+            time, itune = self.two_steps(up_dip, down_dip, 0.0)
+            with tempfile.TemporaryDirectory() as folder:
+                write_table(folder, "codestep.txt", {"time": time, "itune": itune})
+                figures = measure.codestep(Path(folder))
+            # the first sample after each step lies 1 ns in, a share of a percent up the recovery
+            self.assertAlmostEqual(figures["itune_dip_pct"], 20, delta=0.25)
+            self.assertAlmostEqual(figures["dip_up_pct"], 100 * up_dip, delta=0.25)
+            self.assertAlmostEqual(figures["dip_down_pct"], 100 * down_dip, delta=0.25)
+        self.assertAlmostEqual(figures["recovery_us"], 0.2 * math.log(5), delta=0.01)
+
+    def test_codestep_overshoot(self):
+        time, itune = self.two_steps(0.1, 0.0, 0.3)
         with tempfile.TemporaryDirectory() as folder:
             write_table(folder, "codestep.txt", {"time": time, "itune": itune})
             figures = measure.codestep(Path(folder))
-        self.assertAlmostEqual(figures["itune_dip_pct"], 20, delta=0.1)
-        self.assertAlmostEqual(figures["recovery_us"], 0.2 * math.log(20), delta=0.01)
+        self.assertAlmostEqual(figures["overshoot"], 1.3, delta=0.005)
+        self.assertAlmostEqual(figures["recovery_us"], 0.4 * math.log(30), delta=0.01)
+
+    def test_codestep_short_record_fails(self):
+        time, itune = self.two_steps(0.1, 0.1, 0.0)
+        keep = time < 7e-6
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "codestep.txt", {"time": time[keep], "itune": itune[keep]})
+            with self.assertRaises(BadData):
+                measure.codestep(Path(folder))
 
     def test_wake(self):
         time = np.linspace(0, 70e-6, 140001)

@@ -1,10 +1,11 @@
-nt_div wake-up, sleep and second wake-up at code 35
+nt_itune wake-up, sleep and second wake-up at code 35
+.include ../../spice/nt_itune.sp
 
 .param iref_delay=0
 .param ton1=1u toff1=6u ton2=7u tend=10u
 
 * supplies
-* The EN and code drivers and the IREF mirror have their own sources, so i(vdd) is nt_div's current alone.
+* The EN and code drivers and the IREF mirror have their own sources, so i(vdd) is nt_itune's current alone.
 vdd vdd 0 {vdd}
 vlog vlog 0 {vdd}
 vbench vbench 0 {vdd}
@@ -31,7 +32,7 @@ xb2 d2 0 vlog 0 sg13g2_buf_1
 xb1 d1 one vlog 0 sg13g2_buf_1
 xb0 d0 one vlog 0 sg13g2_buf_1
 
-xdut vdd 0 iref d5 d4 d3 d2 d1 d0 en itune nt_div
+xdut vdd 0 iref d5 d4 d3 d2 d1 d0 en itune nt_itune
 
 * nt_bias input diode
 vsense itune load 0
