@@ -36,10 +36,10 @@ test: netlists
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff: netlists
-	@for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # gm/ID tables of the kit's devices (doc/gmid_table.csv, doc/gmid.png)
 gmid:
