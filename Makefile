@@ -4,9 +4,9 @@ BENCH ?= job
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists bench block job sweep test signoff gmid clean
+.PHONY: all netlists layout bench block job sweep test signoff gmid clean
 
-all: test signoff
+all: test layout signoff
 
 # The netlists are the hand-written subcircuits; this checks that every cell that numbat uses has its file.
 netlists:
@@ -14,6 +14,11 @@ netlists:
 	  test -s spice/$$cell.sp || { echo "spice/$$cell.sp is missing"; exit 1; }; \
 	  grep -qi "^\.subckt $$cell " spice/$$cell.sp || { echo "spice/$$cell.sp has no subcircuit $$cell"; exit 1; }; \
 	done; echo "netlists: 9 cells"
+
+# the drawn divider core (build/layout/nt_div.gds, doc/nt_div_layout.png), then our own LU.b and wide-metal checks
+layout:
+	$(PYTHON) layout/nt_div.py
+	$(PYTHON) layout/rules.py build/layout/nt_div.gds nt_div
 
 # one bench at one corner, e.g. make bench BENCH=wake CORNER=slow
 bench: netlists

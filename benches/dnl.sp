@@ -1,5 +1,8 @@
 nt_itune output current at all 64 codes
 .include ../spice/nt_itune.sp
+* A configuration that lists these cells supplies them and drops the copies included here.
+.include ../spice/nt_vgbuf.sp
+.include ../spice/nt_bitdrv.sp
 
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 
