@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the divider core nt_div into build/layout/nt_div.gds and makes its datasheet picture doc/nt_div_layout.png.
-
-The 26 ladder units and their dummies are one NMOS unit stepped in a 5 by 11 array inside a substrate-tie ring,
-and the output mirror with its filter resistor sits beside it in an n-well with an n-tap ring. The script prints
-each unit group's centroid offset from the centre of the array.
-"""
+"""Draws the divider core nt_div into build/layout/nt_div.gds and makes its datasheet picture doc/nt_div_layout.png."""
 
 import struct
 import sys

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Measures latch-up rule LU.b and the wide-metal spacing rules of SG13G2 on a GDS and prints each rule's least margin.
+"""LU.b and the wide-metal spacing rules of "SG13G2 Open Source Layout Rules" (5.16, 5.17, 5.25, 7.2.2) on a GDS.
 
-    python3 layout/rules.py GDS [CELL]
-
-The rules are those of "SG13G2 Open Source Layout Rules" (sections 5.16, 5.17, 5.25 and 7.2.2). The exit code is 1 on
-a violation and 2 on a file that cannot be read or holds no cell.
+    python3 layout/rules.py GDS [CELL]      exit 1 on a violation, 2 on a file that cannot be read
 """
 
 import math
