@@ -39,12 +39,12 @@ bgs3 gs3 0 v={b3}*v(xdut.t3)+(1-{b3})*v(xdut.c3)
 bgs2 gs2 0 v={b2}*v(xdut.t2)+(1-{b2})*v(xdut.c2)
 bgs1 gs1 0 v={b1}*v(xdut.t1)+(1-{b1})*v(xdut.c1)
 bgs0 gs0 0 v={b0}*v(xdut.t0)+(1-{b0})*v(xdut.c0)
-bds5 ds5 0 v={b5}*v(xdut.xcore.out)+(1-{b5})*v(vdd)
-bds4 ds4 0 v={b4}*v(xdut.xcore.out)+(1-{b4})*v(vdd)
-bds3 ds3 0 v={b3}*v(xdut.xcore.out)+(1-{b3})*v(vdd)
-bds2 ds2 0 v={b2}*v(xdut.xcore.out)+(1-{b2})*v(vdd)
-bds1 ds1 0 v={b1}*v(xdut.xcore.out)+(1-{b1})*v(vdd)
-bds0 ds0 0 v={b0}*v(xdut.xcore.out)+(1-{b0})*v(vdd)
+bds5 ds5 0 v={b5}*v(xdut.xcore.out)+(1-{b5})*v(xdut.xcore.dump)
+bds4 ds4 0 v={b4}*v(xdut.xcore.out)+(1-{b4})*v(xdut.xcore.dump)
+bds3 ds3 0 v={b3}*v(xdut.xcore.out)+(1-{b3})*v(xdut.xcore.dump)
+bds2 ds2 0 v={b2}*v(xdut.xcore.out)+(1-{b2})*v(xdut.xcore.dump)
+bds1 ds1 0 v={b1}*v(xdut.xcore.out)+(1-{b1})*v(xdut.xcore.dump)
+bds0 ds0 0 v={b0}*v(xdut.xcore.out)+(1-{b0})*v(xdut.xcore.dump)
 bss5 ss5 0 v=v(xdut.xcore.n5)
 bss4 ss4 0 v=v(xdut.xcore.n4)
 bss3 ss3 0 v=v(xdut.xcore.n3)
@@ -53,13 +53,14 @@ bss1 ss1 0 v=v(xdut.xcore.n1)
 bss0 ss0 0 v=v(xdut.xcore.n0)
 bsst sst 0 v=v(xdut.xcore.nt)
 bgst gst 0 v=v(xdut.vg)
-xsat5 ds5 gs5 ss5 0 sg13_lv_nmos w=1.8u l=14u
-xsat4 ds4 gs4 ss4 0 sg13_lv_nmos w=1.8u l=14u
-xsat3 ds3 gs3 ss3 0 sg13_lv_nmos w=1.8u l=14u
-xsat2 ds2 gs2 ss2 0 sg13_lv_nmos w=1.8u l=14u
-xsat1 ds1 gs1 ss1 0 sg13_lv_nmos w=1.8u l=14u
-xsat0 ds0 gs0 ss0 0 sg13_lv_nmos w=1.8u l=14u
-xsatt vdd gst sst 0 sg13_lv_nmos w=1.8u l=14u
+xsat5 ds5 gs5 ss5 0 sg13_lv_nmos w=2.2u l=17u
+xsat4 ds4 gs4 ss4 0 sg13_lv_nmos w=2.2u l=17u
+xsat3 ds3 gs3 ss3 0 sg13_lv_nmos w=2.2u l=17u
+xsat2 ds2 gs2 ss2 0 sg13_lv_nmos w=2.2u l=17u
+xsat1 ds1 gs1 ss1 0 sg13_lv_nmos w=2.2u l=17u
+xsat0 ds0 gs0 ss0 0 sg13_lv_nmos w=2.2u l=17u
+bdst dst 0 v=v(xdut.xcore.dump)
+xsatt dst gst sst 0 sg13_lv_nmos w=2.2u l=17u
 
 * nt_bias input diode
 vsense itune load 0
@@ -95,7 +96,7 @@ while code < 64
   let m3 = v(ds3) - v(ss3) - @n.xsat3.nsg13_lv_nmos[vdss]
   let m4 = v(ds4) - v(ss4) - @n.xsat4.nsg13_lv_nmos[vdss]
   let m5 = v(ds5) - v(ss5) - @n.xsat5.nsg13_lv_nmos[vdss]
-  let mt = v(vdd) - v(sst) - @n.xsatt.nsg13_lv_nmos[vdss]
+  let mt = v(dst) - v(sst) - @n.xsatt.nsg13_lv_nmos[vdss]
   let sat_margin = m0
   let sat_margin = (sat_margin + m1 - abs(sat_margin - m1)) / 2
   let sat_margin = (sat_margin + m2 - abs(sat_margin - m2)) / 2

@@ -32,28 +32,28 @@ STRAP = 0.22             # Metal1 strap that takes a Via1
 LINE = 0.20              # Metal2 and Metal3 lines
 LINE_PITCH = 0.42
 
-# ladder unit, w=1.8u l=14u, source on the left
-UNIT_W, UNIT_L = 1.8, 14.0
+# ladder unit, w=2.2u l=17u, source on the left
+UNIT_W, UNIT_L = 2.2, 17.0
 SOURCE_DRAIN = CONT_IN_ACTIV + CONT_SIZE + CONT_TO_GATE
 UNIT_LENGTH = 2 * SOURCE_DRAIN + UNIT_L
 HEAD_TOP = UNIT_W + GATE_CONT_TO_ACTIV + CONT_SIZE + POLY_AROUND_CONT
-X_PITCH, Y_PITCH = 14.9, 2.55
+X_PITCH, Y_PITCH = UNIT_LENGTH + 0.22, UNIT_W + 0.75
 
 # local heights of the straps, the gate via and the Metal3 tracks inside one row
 SOURCE_Y = 0.21
-DRAIN_Y = 1.57
-GATE_Y = 2.02
-TRACK_Y = (0.60, 1.05, 2.39)
+DRAIN_Y = UNIT_W - 0.23
+GATE_Y = UNIT_W + 0.22
+TRACK_Y = (0.60, 1.05, UNIT_W + 0.59)
 
 UNITS = {  # drain, gate, source, as in the schematic
     "XREP": ("IREF", "IREF", "VSS"),
     "XR4": ("A4", "VG", "VSS"), "XR3": ("A3", "VG", "A4"), "XR2": ("A2", "VG", "A3"),
     "XR1": ("A1", "VG", "A2"), "XR0": ("A0", "VG", "A1"),
-    "XT1": ("NT", "VG", "A0"), "XT2": ("VDD", "VG", "NT"),
+    "XT1": ("NT", "VG", "A0"), "XT2": ("DUMP", "VG", "NT"),
     "XB5": ("N5", "VG", "VSS"), "XB4": ("N4", "VG", "A4"), "XB3": ("N3", "VG", "A3"),
     "XB2": ("N2", "VG", "A2"), "XB1": ("N1", "VG", "A1"), "XB0": ("N0", "VG", "A0"),
     **{f"XSO{bit}": ("OUT", f"T{bit}", f"N{bit}") for bit in range(6)},
-    **{f"XSD{bit}": ("VDD", f"C{bit}", f"N{bit}") for bit in range(6)},
+    **{f"XSD{bit}": ("DUMP", f"C{bit}", f"N{bit}") for bit in range(6)},
     "DUMMY": ("VSS", "VSS", "VSS"),
 }
 
@@ -81,21 +81,25 @@ GROUPS = {
 
 # Metal3 tracks that join a net's lines across the columns: array row (0 at the bottom) and track in that row
 TRACKS = {
-    "VDD": (2, 0), "N0": (3, 0), "A0": (3, 1), "N2": (4, 0), "A2": (4, 1), "NT": (4, 2),
+    "DUMP": (2, 0), "N0": (3, 0), "A0": (3, 1), "N2": (4, 0), "A2": (4, 1), "NT": (4, 2),
     "N4": (5, 0), "A4": (5, 1), "VG": (5, 2), "N3": (6, 0), "A1": (6, 1), "A3": (6, 2),
     "N1": (7, 0), "OUT": (8, 1),
 }
 
 # Metal2 line order inside a column, left to right
 LINE_ORDER = ["VSS", "IREF", "VG", "A0", "A1", "A2", "A3", "A4", "NT",
-              "N0", "N1", "N2", "N3", "N4", "N5", "OUT", "VDD",
+              "N0", "N1", "N2", "N3", "N4", "N5", "OUT", "DUMP",
               "T0", "T1", "T2", "T3", "T4", "T5", "C0", "C1", "C2", "C3", "C4", "C5"]
 
-# output mirror, fingers bottom to top: A is XOD (gate and drain on OUT), B is XOC, dummies at the ends
+# PMOS fingers bottom to top: XDD (DUMP diode), then the mirror pair XOD (A, gate and drain on OUT) and XOC (B)
+# as AABBBBAA, each group between dummies. XDD only holds DUMP near OUT, so it is not matched to the pair.
 MIRROR_W, MIRROR_L = 5.0, 2.0
-MIRROR_GATES = ["VDD", "OUT", "OUT", "OUTF", "OUTF", "OUTF", "OUTF", "OUT", "OUT", "VDD"]
-MIRROR_STRIPES = ["VDD", "VDD", "OUT", "VDD", "ITUNE", "VDD", "ITUNE", "VDD", "OUT", "VDD", "VDD"]
-MIRROR_LINES = {"OUT": 0.66, "VDD": 2.5, "ITUNE": 4.1}
+MIRROR_GATES = ["VDD", "DUMP", "DUMP", "DUMP", "DUMP", "VDD",
+                "OUT", "OUT", "OUTF", "OUTF", "OUTF", "OUTF", "OUT", "OUT", "VDD"]
+MIRROR_STRIPES = ["VDD", "VDD", "DUMP", "VDD", "DUMP", "VDD", "VDD",
+                  "OUT", "VDD", "ITUNE", "VDD", "ITUNE", "VDD", "OUT", "VDD", "VDD"]
+MIRROR_LINES = {"OUT": 0.66, "DUMP": 1.58, "VDD": 2.5, "ITUNE": 4.1}
+DIODES = ("OUT", "DUMP")
 
 # filter resistor, rhigh w=0.5u l=4u
 RES_W, RES_L = 0.5, 4.0
@@ -148,8 +152,9 @@ def nmos_unit():
     xs = spread(0.61, UNIT_LENGTH - 0.61, CONT_SIZE, 0.7)
     for x in xs:
         square(cell, CONT, x, y, CONT_SIZE)
-    box(cell, METAL1, xs[0] - CONT_SIZE / 2 - M1_ENDCAP, GATE_Y - STRAP / 2, xs[-1] + CONT_SIZE / 2 + M1_ENDCAP,
-        GATE_Y + STRAP / 2)
+    # The strap starts by the first Metal2 line, whose gate via it must enclose, and meets a dummy's tie.
+    box(cell, METAL1, min(xs[0] - CONT_SIZE / 2 - M1_ENDCAP, 0.5), GATE_Y - STRAP / 2,
+        xs[-1] + CONT_SIZE / 2 + M1_ENDCAP, GATE_Y + STRAP / 2)
     return cell
 
 
@@ -309,8 +314,9 @@ def draw_mirror(top, x0, y0):
         xs = spread(x0 + CONT_IN_ACTIV, x0 + MIRROR_W - CONT_IN_ACTIV, CONT_SIZE, 0.34)
         for x in xs:
             square(top, CONT, x, y, CONT_SIZE)
-        left = x0 - head - CONT_SIZE / 2 - M1_ENDCAP if net == "OUT" else xs[0] - CONT_SIZE / 2 - M1_ENDCAP
-        right = x0 + MIRROR_W + head + CONT_SIZE / 2 + M1_ENDCAP if index in (0, fingers) else xs[-1] + CONT_SIZE / 2 + M1_ENDCAP
+        left = x0 - head - CONT_SIZE / 2 - M1_ENDCAP if net in DIODES else xs[0] - CONT_SIZE / 2 - M1_ENDCAP
+        beside_dummy = index < fingers - 1 and MIRROR_GATES[index] == "VDD"
+        right = x0 + MIRROR_W + head + CONT_SIZE / 2 + M1_ENDCAP if beside_dummy or index == fingers else xs[-1] + CONT_SIZE / 2 + M1_ENDCAP
         box(top, METAL1, left, y - 0.13, right, y + 0.13)
         via(top, VIA1, x0 + MIRROR_LINES[net], y)
 
@@ -318,7 +324,7 @@ def draw_mirror(top, x0, y0):
     gate_spans = {}
     for index, net in enumerate(MIRROR_GATES):
         bottom = y0 + stripe_outer + index * (MIRROR_L + stripe_inner)
-        on_left = net == "OUT"
+        on_left = net in DIODES
         left = x0 - head - CONT_SIZE / 2 - POLY_AROUND_CONT if on_left else x0 - POLY_ENDCAP
         right = x0 + MIRROR_W + POLY_ENDCAP if on_left else x0 + MIRROR_W + head + CONT_SIZE / 2 + POLY_AROUND_CONT
         box(top, GATPOLY, left, bottom, right, bottom + MIRROR_L)
@@ -327,10 +333,10 @@ def draw_mirror(top, x0, y0):
             square(top, CONT, x, y, CONT_SIZE)
         gate_spans.setdefault(net, []).append((bottom, bottom + MIRROR_L))
         if net == "VDD":
-            stripe = stripe_y[0] if index == 0 else stripe_y[-1]
+            stripe = stripe_y[-1] if index == fingers - 1 else stripe_y[index]
             box(top, METAL1, x - CONT_SIZE / 2 - M1_ENDCAP, min(stripe, bottom + 0.02), x + CONT_SIZE / 2 + M1_ENDCAP,
                 max(stripe, bottom + MIRROR_L - 0.02))
-    for net, on_left in (("OUT", True), ("OUTF", False)):
+    for net, on_left in (("OUT", True), ("DUMP", True), ("OUTF", False)):
         spans = gate_spans[net]
         x = x0 - head if on_left else x0 + MIRROR_W + head
         low, high = min(s[0] for s in spans) + 0.02, max(s[1] for s in spans) - 0.02
@@ -389,7 +395,7 @@ def build():
     via(top, VIA1, mirror_x + MIRROR_LINES["VDD"], mirror["ring"]["bottom_tie"])
     via(top, VIA1, mirror_x + MIRROR_LINES["VDD"], mirror["ring"]["top_tie"])
     via(top, VIA1, plus[0], plus[1])
-    for net in ("OUT", "VDD"):
+    for net in ("OUT", "DUMP"):
         y = track_y(net)
         x = mirror_x + MIRROR_LINES[net]
         via(top, VIA2, x, y)
@@ -418,7 +424,7 @@ def build():
             label(top, METAL2, net, x, ring["bottom"] + 0.1)
         elif net == "N5":
             label(top, METAL2, net, x, origin(column, 5)[1] + SOURCE_Y)
-    for net in ("OUT", "NT", "A0", "A1", "A2", "A3", "A4", "N0", "N1", "N2", "N3", "N4"):
+    for net in ("OUT", "DUMP", "NT", "A0", "A1", "A2", "A3", "A4", "N0", "N1", "N2", "N3", "N4"):
         xs = [x for (_, name), x in lines.items() if name == net]
         label(top, METAL3, net, (min(xs) + max(xs)) / 2, track_y(net))
     return library, top

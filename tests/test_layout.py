@@ -42,7 +42,7 @@ class Labels(unittest.TestCase):
         _, top = nt_div.build()
         labels = Counter(label.text for label in top.labels)
         ports = ["VDD", "VSS", "IREF", "VG", "ITUNE"] + [f"{kind}{bit}" for kind in "TC" for bit in range(6)]
-        probed = ["OUT", "NT"] + [f"A{bit}" for bit in range(5)] + [f"N{bit}" for bit in range(6)]
+        probed = ["OUT", "DUMP", "NT"] + [f"A{bit}" for bit in range(5)] + [f"N{bit}" for bit in range(6)]
         for name in ports + probed:
             self.assertEqual(labels[name], 1, name)
         self.assertTrue(all(label.texttype == 25 for label in top.labels))
