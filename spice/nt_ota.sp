@@ -2,8 +2,8 @@
 .subckt nt_ota VDD VSS INP INN OUTP OUTN VBN VCMFB
 
 * input pair
-XM1 OUTN INP TAIL VSS sg13_lv_nmos w=3.25u l=8u $ gm/ID near 11.3 at 1.7 uA for 19 uS, L=8u for gds and 26 um2 for 1/f noise
-XM2 OUTP INN TAIL VSS sg13_lv_nmos w=3.25u l=8u $ gm/ID near 11.3 at 1.7 uA for 19 uS, L=8u for gds and 26 um2 for 1/f noise
+XM1 OUTN INP TAIL VSS sg13_lv_nmos w=10u l=8u $ gm/ID near 17 at 1.6 uA, so gm grows nearly as fast as the tail over the code range; 80 um2 for 1/f noise
+XM2 OUTP INN TAIL VSS sg13_lv_nmos w=10u l=8u $ gm/ID near 17 at 1.6 uA, so gm grows nearly as fast as the tail over the code range; 80 um2 for 1/f noise
 
 * tail, 1.25 ITUNE
 XT1 TAIL VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode

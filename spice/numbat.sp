@@ -17,11 +17,12 @@ xcm2 VDD VSS OUTP OUTN VCM VCMFB2 VBC nt_cmfb
 xhold VDD VSS X1P X1N OUTP OUTN VCM HOLD nt_hold
 
 * C1 and C2, grounded
-* Sized with the 0.5 pF load and the device parasitics counted in C2, so C1 = 2*C2 holds on the total.
-xc1p X1P VSS cap_cmim w=52u l=52u
-xc1n X1N VSS cap_cmim w=52u l=52u
-xc2p OUTP VSS cap_cmim w=30u l=30u
-xc2n OUTN VSS cap_cmim w=30u l=30u
+* Sized on the node totals, with the 0.5 pF load and about 1.3 pF of input-pair gates and wiring in C2,
+* for Q near 0.72 at typical.
+xc1p X1P VSS cap_cmim w=64.1u l=64.1u
+xc1n X1N VSS cap_cmim w=64.1u l=64.1u
+xc2p OUTP VSS cap_cmim w=35.6u l=35.6u
+xc2n OUTN VSS cap_cmim w=35.6u l=35.6u
 
 * estimated wire loads
 xw1p X1P VSS cparasitic c=20f
