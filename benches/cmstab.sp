@@ -18,10 +18,10 @@ xgm4 vdd 0 outn outp outp outn vbn vcmfb2 nt_ota
 xcm1 vdd 0 s1p s1n vcm vcmfb1 vbc nt_cmfb
 xcm2 vdd 0 s2p s2n vcm vcmfb2 vbc nt_cmfb
 xhold vdd 0 x1p x1n outp outn vcm hold nt_hold
-xc1p x1p 0 cap_cmim w=64.1u l=64.1u
-xc1n x1n 0 cap_cmim w=64.1u l=64.1u
-xc2p outp 0 cap_cmim w=35.6u l=35.6u
-xc2n outn 0 cap_cmim w=35.6u l=35.6u
+xc1p x1p 0 cap_cmim w=63.1u l=63.1u
+xc1n x1n 0 cap_cmim w=63.1u l=63.1u
+xc2p outp 0 cap_cmim w=35.2u l=35.2u
+xc2n outn 0 cap_cmim w=35.2u l=35.2u
 xw1p x1p 0 cparasitic c=20f
 xw1n x1n 0 cparasitic c=20f
 xw2p outp 0 cparasitic c=20f

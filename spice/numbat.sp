@@ -19,10 +19,10 @@ xhold VDD VSS X1P X1N OUTP OUTN VCM HOLD nt_hold
 * C1 and C2, grounded
 * Sized on the node totals, with the 0.5 pF load and about 1.3 pF of input-pair gates and wiring in C2,
 * for Q near 0.72 at typical.
-xc1p X1P VSS cap_cmim w=64.1u l=64.1u
-xc1n X1N VSS cap_cmim w=64.1u l=64.1u
-xc2p OUTP VSS cap_cmim w=35.6u l=35.6u
-xc2n OUTN VSS cap_cmim w=35.6u l=35.6u
+xc1p X1P VSS cap_cmim w=63.1u l=63.1u
+xc1n X1N VSS cap_cmim w=63.1u l=63.1u
+xc2p OUTP VSS cap_cmim w=35.2u l=35.2u
+xc2n OUTN VSS cap_cmim w=35.2u l=35.2u
 
 * estimated wire loads
 xw1p X1P VSS cparasitic c=20f

@@ -64,7 +64,7 @@ class CmstabCopy(unittest.TestCase):
         self.assertEqual(cmstab_copy(), numbat_body())
 
     def test_a_changed_capacitor_is_seen(self):
-        changed = {line.replace("w=64.1u", "w=64u") for line in numbat_body()}
+        changed = {line.replace("w=63.1u", "w=62u") for line in numbat_body()}
         self.assertNotEqual(cmstab_copy(), changed)
 
 
