@@ -1,4 +1,4 @@
-* Numbat-Tune bias: ITUNE diode, VBC copy, VCM reference and keeper, HOLD timer, enable logic
+* Numbat-Tune bias: ITUNE diode, VBC copy, VCM target and follower, HOLD timer, enable logic
 .subckt nt_bias VDD VSS EN ITUNE VBN VBC VCM HOLD
 
 * enable buffer
@@ -39,21 +39,23 @@ XMB4 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMVBCOFF VBC enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * HOLD timer
-* An eighth of ITUNE charges the timer cap, so the release follows ITUNE and never comes without it.
-XMT timer pg VDD VDD sg13_lv_pmos w=0.5u l=4u
-XCT timer VSS cap_cmim w=11u l=11u
-XMTRST timer enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* An eighth of ITUNE discharges the timer cap from VDD, so the release follows ITUNE and never comes without
+* it. The timer runs down rather than up so that its enabled state is 0 V, which keeps the Schmitt trigger's
+* hysteresis out of the path that an operating point search takes from zero. The leakage of an off PMOS holds
+* the timer at VDD while IREF is absent, where it would otherwise drift on the sink's leakage.
+XMT timer VBN VSS VSS sg13_lv_nmos w=0.5u l=4u $ half a bias unit, ITUNE/8
+XCT timer VSS cap_cmim w=8u l=8u
+XMTRST timer eni VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTK timer VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ off, its leakage outweighs XMT's
 * Schmitt trigger on the slow timer ramp
 * Its feedback pair snaps the output over, because a plain inverter sat in its high-gain region for tens of
-* nanoseconds and stalled the transient there. The long PMOS limits the crowbar current.
-XMTS1P ts1 timer VDD VDD sg13_lv_pmos w=0.3u l=1u
-XMTS2P tb timer ts1 VDD sg13_lv_pmos w=0.3u l=1u
-XMTS3P ts1 tb VSS VDD sg13_lv_pmos w=0.3u l=0.13u
-XMTS1N tn1 timer VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMTS2N tb timer tn1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMTS3N tn1 tb VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-XMTI2N td tb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMTI2P td tb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* nanoseconds and stalled the transient there. The long NMOS limits the crowbar current.
+XMTS1P ts1 timer VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMTS2P td timer ts1 VDD sg13_lv_pmos w=0.3u l=0.13u
+XMTS3P ts1 td VSS VDD sg13_lv_pmos w=0.3u l=0.13u
+XMTS1N tn1 timer VSS VSS sg13_lv_nmos w=0.3u l=1u
+XMTS2N td timer tn1 VSS sg13_lv_nmos w=0.3u l=1u
+XMTS3N tn1 td VDD VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * HOLD = not (enabled and timer done)
 XMH1N HOLD eni hn VSS sg13_lv_nmos w=1u l=0.13u
@@ -61,44 +63,37 @@ XMH2N hn td VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMH1P HOLD eni VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMH2P HOLD td VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
-* pre-charge = enabled and HOLD
-XMPR1N preb eni pn VSS sg13_lv_nmos w=1u l=0.13u
-XMPR2N pn HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMPR1P preb eni VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMPR2P preb HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMPRIN pre preb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMPRIP pre preb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMPRDN preg pre VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMPRDP preg pre VDD VDD sg13_lv_pmos w=1u l=0.13u
+* VCM target
+* A PMOS diode over three tail units held in triode by half of ITUNE. The PMOS gate-source voltage follows
+* the input pair's across process and temperature about 0.2 V higher, and the triode units add a little of
+* the tail's saturation voltage, so the target tracks what the tails and loads need at every code. The
+* diode's n-well sits at VDD so that its body effect lowers VCM at low supply, where the loads have less room.
+XMVR vt pg VDD VDD sg13_lv_pmos w=4u l=4u $ two pg units, half for the diode and half for the level shift
+XMVD vts vts vt VDD sg13_lv_pmos w=1.5u l=4u $ gm/ID near 8 at ITUNE/2
+XMVK1 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
+XMVK2 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
+XMVK3 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
 
-* VCM reference
-* Each unit is a long PMOS source into an NMOS diode pair, which tracks the NMOS threshold.
-XMVP VCM enb VDD VDD sg13_lv_pmos w=0.6u l=8u
-XMVT VCM VCM vcmm VSS sg13_lv_nmos w=2u l=4u
-XMVB vcmm vcmm vcms VSS sg13_lv_nmos w=3u l=1u
-XMVS vcms eni VSS VSS sg13_lv_nmos w=1u l=0.13u
+* VCM follower
+* A PMOS follower drives VCM, because an NMOS one would need its gate above VDD at slow. The level shift and
+* the follower run at one current density, so VCM sits at the target. VCM and the held nodes wait at VDD in
+* sleep, and at wake-up the follower pulls them down with several tens of microamps, so no pre-charge
+* current is needed and nothing is drawn until IREF arrives. The sinks of the target and the level shift sit
+* on VBC, which settles after pg, so the follower's gate never dips below its final level and VCM never
+* undershoots.
+XMVL vg vg vt VDD sg13_lv_pmos w=5u l=1u $ level shift at ITUNE/2, one finger of XMVF
+XMVL1 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+XMVL2 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+XMVF VSS vg VCM VDD sg13_lv_pmos w=20u l=1u ng=4 $ four level-shift fingers at 2 ITUNE
+XMVS VCM pg VDD VDD sg13_lv_pmos w=8u l=4u $ four pg units, 2 ITUNE, for a 0.1 us settling tail on the held nodes
 XCV VCM VSS cap_cmim w=32u l=32u
 
-* pre-charge group, 29 units
-* The group repeats the unit on its own node, which keeps VCM at the same value when the group is cut off
-* at the release of HOLD. The switch to VCM opens two gate delays before the group turns off, to keep the
-* gate kick on the group node out of VCM. m= is fine here because only the mean of the group matters.
-XMGP grp preg VDD VDD sg13_lv_pmos w=0.6u l=8u m=29
-XMGT grp grp gm VSS sg13_lv_nmos w=2u l=4u m=29
-XMGB gm gm gs VSS sg13_lv_nmos w=3u l=1u m=29
-XMGS gs eni VSS VSS sg13_lv_nmos w=1u l=0.13u m=29
-XMGN grp pre VCM VSS sg13_lv_nmos w=4u l=0.13u
-XMGQ grp preb VCM VDD sg13_lv_pmos w=12u l=0.13u
-
-* sleep keeper, about 30 nA
-* Long keeper diodes keep VCM within about 0.15 V of its filter value in sleep.
-XMK1 k1 VSS VDD VDD sg13_lv_pmos w=0.15u l=40u
-XMK2 k2 VSS k1 VDD sg13_lv_pmos w=0.15u l=40u
-XMK3 k3 VSS k2 VDD sg13_lv_pmos w=0.15u l=40u
-XMK4 k4 VSS k3 VDD sg13_lv_pmos w=0.15u l=40u
-XMK5 k5 VSS k4 VDD sg13_lv_pmos w=0.15u l=40u
-XMK6 VCM VSS k5 VDD sg13_lv_pmos w=0.15u l=40u
-XMKT VCM VCM km VSS sg13_lv_nmos w=0.15u l=40u
-XMKB km km VSS VSS sg13_lv_nmos w=0.15u l=12u
+* sleep state
+* In sleep VCM is switched to VDD rather than held by a keeper current, so the power-down current carries no
+* keeper, and VCM is already high when the supply has just come up.
+XMVUP VCM eni VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMVOFF1 vt eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMVOFF2 vts eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMVOFF3 vg eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 .ends
