@@ -237,6 +237,39 @@ def wake(folder):
     return results
 
 
+def noiref(folder):
+    """Supply current while EN is high and IREF absent, and the wake-up once IREF arrives."""
+    data = read_table(folder / "noiref.txt", ["time", "idd", "vocm", "vod", "en", "iren"])
+    time, supply = data["time"], float(np.max(data["en"]))
+    enables = edges(time, data["en"], supply / 2, rising=True)
+    arrivals = edges(time, data["iren"], supply / 2, rising=True)
+    if len(enables) != 1 or len(arrivals) != 1:
+        raise BadData(f"noiref.txt holds {len(enables)} EN and {len(arrivals)} IREF rises, not one of each")
+    enable, arrival = enables[0], arrivals[0]
+    # EN's own edge has settled 5 us before IREF arrives.
+    if arrival - enable < 5.1e-6:
+        raise BadData("IREF arrives less than 5.1 us after EN, too soon to see the waiting current")
+    if edges(time, data["en"], supply / 2, rising=False):
+        raise BadData("EN falls in noiref.txt, so the record has no settled end")
+    waiting = float(np.mean(window(time, data["idd"], arrival - 5e-6, arrival - EDGE_GUARD)[1]))
+    end = time[-1]
+    tail = end - 2 / TONE_HZ
+    if tail < arrival + 2e-6:
+        raise BadData("the record ends too soon after IREF arrives for two tone periods after 2 us")
+    stretch = lambda name: window(time, data[name], arrival, end)
+    idd_final = float(np.mean(window(time, data["idd"], tail, end)[1]))
+    cm_final = float(np.mean(window(time, data["vocm"], tail, end)[1]))
+    fitted, amplitude = sine_fit(*window(time, data["vod"], tail, end), TONE_HZ)
+    if amplitude < 1e-3:
+        raise BadData("the output carries no tone at the end of the record")
+    t_idd = settle_time(*stretch("idd"), arrival, idd_final, 0.02 * abs(idd_final))
+    t_cm = settle_time(*stretch("vocm"), arrival, cm_final, 0.010)
+    t_vod, vod = stretch("vod")
+    t_out = settle_time(t_vod, vod - fitted(t_vod), arrival, 0.0, 0.05 * amplitude)
+    return {"idd_noiref_ua": waiting * 1e6, "t_recover_us": max(t_idd, t_cm, t_out) * 1e6,
+            "t_idd_us": t_idd * 1e6, "t_cm_us": t_cm * 1e6, "t_out_us": t_out * 1e6, "idd_on_ua": idd_final * 1e6}
+
+
 def job(folder):
     data = read_table(folder / "job.txt", ["time", "vid", "vod"])
     # EN rises at 1 us; two tone periods from 5 us leave the wake-up out.
@@ -339,8 +372,8 @@ def codestep(folder):
             "overshoot": worst(overshoots, max), "recovery_us": worst(recoveries, max)}
 
 
-BENCHES = {"wake": wake, "job": job, "hd3": hd3, "dnl": dnl_bench, "cmstab": cmstab, "tune": tune, "codestep": codestep,
-            "vgbuf": vgbuf}
+BENCHES = {"wake": wake, "noiref": noiref, "job": job, "hd3": hd3, "dnl": dnl_bench, "cmstab": cmstab, "tune": tune,
+           "codestep": codestep, "vgbuf": vgbuf}
 
 
 def main(argv):

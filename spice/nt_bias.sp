@@ -38,15 +38,32 @@ XMB3 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMB4 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMVBCOFF VBC enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
+* ITUNE detector
+* One bias unit against a long PMOS pair of a few tens of nanoamps, ten times the unit's leakage at fast.
+* While EN is high and IREF is still absent, run stays low and holds the timer, VCM and the target's nodes as
+* in sleep, because they would otherwise drift on leakage (VCM fell to 0.4 V in 10 us at fast) and the timer
+* could release HOLD without IREF.
+XMID nok VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, ITUNE/4
+XMIP1 ni1 VSS VDD VDD sg13_lv_pmos w=0.15u l=40u
+XMIP2 nok VSS ni1 VDD sg13_lv_pmos w=0.15u l=40u
+XMIIN iok nok VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMIIP iok nok VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* run = enabled and ITUNE present
+XMRN1 runb eni rn VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRN2 rn iok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRP1 runb eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMRP2 runb iok VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMRIN run runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRIP run runb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
 * HOLD timer
 * An eighth of ITUNE discharges the timer cap from VDD, so the release follows ITUNE and never comes without
 * it. The timer runs down rather than up so that its enabled state is 0 V, which keeps the Schmitt trigger's
-* hysteresis out of the path that an operating point search takes from zero. The leakage of an off PMOS holds
-* the timer at VDD while IREF is absent, where it would otherwise drift on the sink's leakage.
+* hysteresis out of the path that an operating point search takes from zero.
 XMT timer VBN VSS VSS sg13_lv_nmos w=0.5u l=4u $ half a bias unit, ITUNE/8
-XCT timer VSS cap_cmim w=8u l=8u
-XMTRST timer eni VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMTK timer VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ off, its leakage outweighs XMT's
+XCT timer VSS cap_cmim w=10u l=10u
+XMTRST timer run VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * Schmitt trigger on the slow timer ramp
 * Its feedback pair snaps the output over, because a plain inverter sat in its high-gain region for tens of
 * nanoseconds and stalled the transient there. The long NMOS limits the crowbar current.
@@ -56,6 +73,11 @@ XMTS3P ts1 td VSS VDD sg13_lv_pmos w=0.3u l=0.13u
 XMTS1N tn1 timer VSS VSS sg13_lv_nmos w=0.3u l=1u
 XMTS2N td timer tn1 VSS sg13_lv_nmos w=0.3u l=1u
 XMTS3N tn1 td VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+* Gate capacitors of a few femtofarads on the trigger's nodes, which have no wire load in the schematic. With
+* no capacitance on its loop, transients stalled with "timestep too small" as the trigger snapped over.
+XMTC1 VSS td VSS VSS sg13_lv_nmos w=1u l=1u
+XMTC2 VSS ts1 VSS VSS sg13_lv_nmos w=1u l=1u
+XMTC3 VSS tn1 VSS VSS sg13_lv_nmos w=1u l=1u
 
 * HOLD = not (enabled and timer done)
 XMH1N HOLD eni hn VSS sg13_lv_nmos w=1u l=0.13u
@@ -68,7 +90,7 @@ XMH2P HOLD td VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 * the input pair's across process and temperature about 0.2 V higher, and the triode units add a little of
 * the tail's saturation voltage, so the target tracks what the tails and loads need at every code. The
 * diode's n-well sits at VDD so that its body effect lowers VCM at low supply, where the loads have less room.
-XMVR vt pg VDD VDD sg13_lv_pmos w=4u l=4u $ two pg units, half for the diode and half for the level shift
+XMVR vt pg VDD VDD sg13_lv_pmos w=6u l=4u $ three pg units, ITUNE/2 for the diode and ITUNE for the level shift
 XMVD vts vts vt VDD sg13_lv_pmos w=1.5u l=4u $ gm/ID near 8 at ITUNE/2
 XMVK1 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
 XMVK2 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
@@ -81,19 +103,21 @@ XMVK3 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
 * current is needed and nothing is drawn until IREF arrives. The sinks of the target and the level shift sit
 * on VBC, which settles after pg, so the follower's gate never dips below its final level and VCM never
 * undershoots.
-XMVL vg vg vt VDD sg13_lv_pmos w=5u l=1u $ level shift at ITUNE/2, one finger of XMVF
+XMVL vg vg vt VDD sg13_lv_pmos w=10u l=1u ng=2 $ level shift at ITUNE, two fingers of XMVF
 XMVL1 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
 XMVL2 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+XMVL3 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+XMVL4 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
 XMVF VSS vg VCM VDD sg13_lv_pmos w=20u l=1u ng=4 $ four level-shift fingers at 2 ITUNE
 XMVS VCM pg VDD VDD sg13_lv_pmos w=8u l=4u $ four pg units, 2 ITUNE, for a 0.1 us settling tail on the held nodes
 XCV VCM VSS cap_cmim w=32u l=32u
 
-* sleep state
-* In sleep VCM is switched to VDD rather than held by a keeper current, so the power-down current carries no
-* keeper, and VCM is already high when the supply has just come up.
-XMVUP VCM eni VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMVOFF1 vt eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMVOFF2 vts eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMVOFF3 vg eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* sleep state, and waiting for IREF
+* VCM is switched to VDD rather than held by a keeper current, so the power-down current carries no keeper,
+* and VCM is already high when the supply has just come up.
+XMVUP VCM run VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMVOFF1 vt run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMVOFF2 vts run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMVOFF3 vg run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 .ends

@@ -297,6 +297,47 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(figures["idd_on_ua"], 40, delta=0.01)
         self.assertAlmostEqual(figures["idd_off_na"], 100, delta=0.01)
 
+    @staticmethod
+    def late_reference(cm_tau, tone_delay, waiting=3e-6):
+        """EN at 20 us, IREF at 30 us, then the current, the common mode and the tone settle."""
+        time = np.linspace(0, 45e-6, 90001)
+        en = np.where(time > 20e-6, 1.2, 0.0)
+        iren = np.where(time > 30e-6, 1.2, 0.0)
+        since = np.where(time > 30e-6, time - 30e-6, 0.0)
+        idd = np.where(time > 30e-6, 40e-6 * (1 - np.exp(-since / 0.1e-6)), np.where(time > 20e-6, waiting, 1e-7))
+        vocm = np.where(time > 30e-6, 0.7 + 0.3 * np.exp(-since / cm_tau), 1.0)
+        vod = np.where(since > tone_delay, 0.025 * np.sin(2 * math.pi * 200e3 * time), 0.0)
+        return {"time": time, "idd": idd, "vocm": vocm, "vod": vod, "en": en, "iren": iren}
+
+    def test_noiref(self):
+        for cm_tau, tone_delay, slowest in ((0.2e-6, 1e-6, 1.0), (0.5e-6, 0.5e-6, 0.5 * math.log(30))):
+            with tempfile.TemporaryDirectory() as folder:
+                write_table(folder, "noiref.txt", self.late_reference(cm_tau, tone_delay))
+                figures = measure.noiref(Path(folder))
+            self.assertAlmostEqual(figures["idd_noiref_ua"], 3.0, delta=0.01)
+            self.assertAlmostEqual(figures["t_idd_us"], 0.1 * math.log(50), delta=0.01)
+            self.assertAlmostEqual(figures["t_cm_us"], cm_tau * 1e6 * math.log(30), delta=0.01)
+            self.assertAlmostEqual(figures["t_recover_us"], slowest, delta=0.01)
+            self.assertAlmostEqual(figures["idd_on_ua"], 40, delta=0.01)
+
+    def test_noiref_without_a_reference_edge_fails(self):
+        columns = self.late_reference(0.2e-6, 1e-6)
+        columns["iren"] = np.zeros_like(columns["time"])
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "noiref.txt", columns)
+            with self.assertRaises(BadData):
+                measure.noiref(Path(folder))
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BadData):
+            measure.noiref(Path(folder))
+
+    def test_noiref_with_en_falling_fails(self):
+        columns = self.late_reference(0.2e-6, 1e-6)
+        columns["en"] = np.where(columns["time"] > 44e-6, 0.0, columns["en"])
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "noiref.txt", columns)
+            with self.assertRaises(BadData):
+                measure.noiref(Path(folder))
+
 
 if __name__ == "__main__":
     unittest.main()
