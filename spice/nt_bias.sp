@@ -16,6 +16,9 @@ XMD2 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMD3 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMD4 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMVBNOFF VBN enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* In sleep the ITUNE pin goes to VDD, where the divider's output mirror carries nothing even if IREF is
+* present, rather than floating between off devices.
+XMITOFF ITUNE eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * ITUNE copy into the PMOS mirror
 XMCS pg eni cd VSS sg13_lv_nmos w=1u l=0.13u
@@ -23,11 +26,12 @@ XMC1 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMC2 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMC3 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMC4 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
+XMCOFF cd enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * PMOS mirror units at gm/ID about 8, so VSG stays under 0.67 V at slow
 XMP1 pg pg VDD VDD sg13_lv_pmos w=2u l=4u
 XMP2 pg pg VDD VDD sg13_lv_pmos w=2u l=4u
-* weak pull-up, to avoid a supply spike at sleep entry
-XMPGOFF pg eni VDD VDD sg13_lv_pmos w=0.15u l=1u
+* weak pull-up until ITUNE is present, to avoid a supply spike at sleep entry
+XMPGOFF pg run VDD VDD sg13_lv_pmos w=0.15u l=1u
 
 * VBC diode
 XMP3 VBC pg VDD VDD sg13_lv_pmos w=2u l=4u
@@ -36,7 +40,7 @@ XMB1 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMB2 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMB3 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMB4 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
-XMVBCOFF VBC enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMVBCOFF VBC runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ITUNE detector
 * One bias unit against a long PMOS pair of a few tens of nanoamps, ten times the unit's leakage at fast.
@@ -52,6 +56,7 @@ XMIIP iok nok VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * run = enabled and ITUNE present
 XMRN1 runb eni rn VSS sg13_lv_nmos w=0.5u l=0.13u
 XMRN2 rn iok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRNOFF rn enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRP1 runb eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMRP2 runb iok VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMRIN run runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -61,8 +66,8 @@ XMRIP run runb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * An eighth of ITUNE discharges the timer cap from VDD, so the release follows ITUNE and never comes without
 * it. The timer runs down rather than up so that its enabled state is 0 V, which keeps the Schmitt trigger's
 * hysteresis out of the path that an operating point search takes from zero.
-XMT timer VBN VSS VSS sg13_lv_nmos w=0.5u l=4u $ half a bias unit, ITUNE/8
-XCT timer VSS cap_cmim w=10u l=10u
+XMT timer VBC VSS VSS sg13_lv_nmos w=0.5u l=4u $ half a bias unit, ITUNE/8
+XCT timer VSS cap_cmim w=9u l=9u
 XMTRST timer run VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * Schmitt trigger on the slow timer ramp
 * Its feedback pair snaps the output over, because a plain inverter sat in its high-gain region for tens of
@@ -73,6 +78,9 @@ XMTS3P ts1 td VSS VDD sg13_lv_pmos w=0.3u l=0.13u
 XMTS1N tn1 timer VSS VSS sg13_lv_nmos w=0.3u l=1u
 XMTS2N td timer tn1 VSS sg13_lv_nmos w=0.3u l=1u
 XMTS3N tn1 td VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+* The trigger's output is held low until ITUNE is present, which opens its loop in sleep. Otherwise an
+* operating point in sleep, where the timer sits at VDD, had to find its way through the hysteresis.
+XMTHOLD td runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * Gate capacitors of a few femtofarads on the trigger's nodes, which have no wire load in the schematic. With
 * no capacitance on its loop, transients stalled with "timestep too small" as the trigger snapped over.
 XMTC1 VSS td VSS VSS sg13_lv_nmos w=1u l=1u
@@ -82,6 +90,7 @@ XMTC3 VSS tn1 VSS VSS sg13_lv_nmos w=1u l=1u
 * HOLD = not (enabled and timer done)
 XMH1N HOLD eni hn VSS sg13_lv_nmos w=1u l=0.13u
 XMH2N hn td VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMHNOFF hn enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMH1P HOLD eni VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMH2P HOLD td VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
