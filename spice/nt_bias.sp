@@ -18,7 +18,7 @@ XMD4 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMVBNOFF VBN enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * In sleep the ITUNE pin goes to VDD, where the divider's output mirror carries nothing even if IREF is
 * present, rather than floating between off devices.
-XMITOFF ITUNE eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMITOFF ITUNE eni VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 
 * ITUNE copy into the PMOS mirror
 XMCS pg eni cd VSS sg13_lv_nmos w=1u l=0.13u
@@ -57,8 +57,8 @@ XMIIP iok nok VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMRN1 runb eni rn VSS sg13_lv_nmos w=0.5u l=0.13u
 XMRN2 rn iok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMRNOFF rn enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMRP1 runb eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMRP2 runb iok VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMRP1 runb eni VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XMRP2 runb iok VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 XMRIN run runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMRIP run runb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
@@ -68,7 +68,7 @@ XMRIP run runb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * hysteresis out of the path that an operating point search takes from zero.
 XMT timer VBC VSS VSS sg13_lv_nmos w=0.5u l=4u $ half a bias unit, ITUNE/8
 XCT timer VSS cap_cmim w=9u l=9u
-XMTRST timer run VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTRST timer run VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 * Schmitt trigger on the slow timer ramp
 * Its feedback pair snaps the output over, because a plain inverter sat in its high-gain region for tens of
 * nanoseconds and stalled the transient there. The long NMOS limits the crowbar current.
@@ -80,7 +80,7 @@ XMTS2N td timer tn1 VSS sg13_lv_nmos w=0.3u l=1u
 XMTS3N tn1 td VDD VSS sg13_lv_nmos w=0.3u l=0.13u
 * The trigger's output is held low until ITUNE is present, which opens its loop in sleep. Otherwise an
 * operating point in sleep, where the timer sits at VDD, had to find its way through the hysteresis.
-XMTHOLD td runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTHOLD td runb VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak, to fight no crowbar at sleep entry
 * Gate capacitors of a few femtofarads on the trigger's nodes, which have no wire load in the schematic. With
 * no capacitance on its loop, transients stalled with "timestep too small" as the trigger snapped over.
 XMTC1 VSS td VSS VSS sg13_lv_nmos w=1u l=1u
@@ -122,11 +122,13 @@ XMVS VCM pg VDD VDD sg13_lv_pmos w=8u l=4u $ four pg units, 2 ITUNE, for a 0.1 u
 XCV VCM VSS cap_cmim w=32u l=32u
 
 * sleep state, and waiting for IREF
+* The clamps are weak, because they only hold nodes that carry no current, and strong ones drew spikes of a
+* few hundred microamps at sleep entry.
 * VCM is switched to VDD rather than held by a keeper current, so the power-down current carries no keeper,
 * and VCM is already high when the supply has just come up.
-XMVUP VCM run VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMVOFF1 vt run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMVOFF2 vts run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMVOFF3 vg run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMVUP VCM run VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ 10 to 20 uA, so sleep entry draws no more than the filter
+XMVOFF1 vt run VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XMVOFF2 vts run VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XMVOFF3 vg run VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 
 .ends

@@ -9,9 +9,10 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vlog vlog 0 pwl(0 0 10u {vdd})
 vload vload 0 {vdd}
 
-* EN through a kit buffer
-ven ena 0 pwl(0 0 {ton1} 0 {ton1+1n} {vdd} {toff1} {vdd} {toff1+1n} 0 {ton2} 0 {ton2+1n} {vdd} {toff2} {vdd} {toff2+1n} 0)
-xen en ena vlog 0 sg13g2_buf_1
+* EN from a kit inverter, as in the whole-filter benches
+* The internal node of a kit buffer idles at exactly zero drain-source voltage and stalled this transient.
+ven enb_src 0 pwl(0 {vdd} {ton1} {vdd} {ton1+1n} 0 {toff1} 0 {toff1+1n} {vdd} {ton2} {vdd} {ton2+1n} 0 {toff2} 0 {toff2+1n} {vdd})
+xen en enb_src vlog 0 sg13g2_inv_1
 
 * ITUNE from the divider
 iitune 0 itune pwl(0 0 {ton1+itune_delay} 0 {ton1+itune_delay+20n} {itune} {toff1} {itune} {toff1+20n} 0
@@ -23,11 +24,13 @@ vpdelay pdelay 0 {itune_delay}
 xbias vdd 0 en itune vbn vbc vcm hold nt_bias
 xhold vdd 0 x1p x1n x2p x2n vcm hold nt_hold
 
-* held integrator nodes
-xc1p x1p 0 cap_cmim w=54.8u l=54.8u
-xc1n x1n 0 cap_cmim w=54.8u l=54.8u
-xc2p x2p 0 cap_cmim w=41.6u l=41.6u
-xc2n x2n 0 cap_cmim w=41.6u l=41.6u
+* held integrator nodes as in numbat, the outputs with their 0.5 pF load
+xc1p x1p 0 cap_cmim w=52u l=52u
+xc1n x1n 0 cap_cmim w=52u l=52u
+xc2p x2p 0 cap_cmim w=30u l=30u
+xc2n x2n 0 cap_cmim w=30u l=30u
+cl2p x2p 0 0.5p
+cl2n x2n 0 0.5p
 
 * tails on VBN (4 OTAs of 5 units)
 xt01 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
