@@ -4,7 +4,7 @@ BENCH ?= job
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists bench block job sweep test signoff gmid clean
+.PHONY: all netlists bench block job sweep crossings test signoff gmid clean
 
 all: test signoff
 
@@ -31,6 +31,11 @@ job: netlists
 # the cutoff at all 64 codes at every corner and temperature, for the datasheet (outside CI)
 sweep: netlists
 	signoff sim benches/blocks/blocks.toml sweep --at temp=-40,27,85
+
+# each block's shortest bench and the whole filter's main benches at the crossings of the ranges, outside CI,
+# on two cores; writes doc/crossings.md
+crossings: netlists
+	$(PYTHON) scripts/crossings.py -j 2
 
 test: netlists
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -1,7 +1,8 @@
 nt_cmfb common-mode loops at X1 and X2, broken in the sense lines, codes 16, 32 and 63
 .param code=32
 .param itune={5u*code/64}
-.param vcm={vdd < 1.1 ? 0.78 : (vdd > 1.3 ? 0.6 : 0.67)}
+* nt_bias puts VCM within 25 mV of 0.75 V at code 35 at every corner (headroom bench).
+.param vcm=0.75
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}

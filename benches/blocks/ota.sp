@@ -1,7 +1,8 @@
 nt_ota block bench: gm, tail, output conductance and sign, outputs held by nt_cmfb
 .param code=35
 .param itune={5u*code/64}
-.param vcm={vdd < 1.1 ? 0.78 : (vdd > 1.3 ? 0.6 : 0.67)}
+* nt_bias puts VCM within 25 mV of 0.75 V at code 35 at every corner (headroom bench).
+.param vcm=0.75
 .param icm=0
 
 * supplies, the OTA on its own rails for its currents
