@@ -80,14 +80,15 @@ def run(bench, corner):
 
 def result(returncode, figures, rows, failures, wanted):
     """One line of the record: 'completed', or what went wrong, and whether rows were missed."""
+    missed = [row for row, status, _ in rows if not status.startswith("met")]
     if failures:
         return "failed: " + failures[0][:160]
-    if returncode != 0:
+    # signoff sim exits 1 when a row is missed, which the record lists below; any other exit is a failure.
+    if returncode != 0 and not (returncode == 1 and missed):
         return f"failed: signoff sim exited with {returncode}"
     if not figures:
         return "failed: no figure was printed"
     missing = [name for name in wanted if name not in figures]
-    missed = [row for row, status, _ in rows if not status.startswith("met")]
     words = ["completed"]
     if missing:
         words.append("figures missing: " + ", ".join(missing))

@@ -99,7 +99,7 @@ XMH2P HOLD td VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 * the input pair's across process and temperature about 0.2 V higher, and the triode units add a little of
 * the tail's saturation voltage, so the target tracks what the tails and loads need at every code. The
 * diode's n-well sits at VDD so that its body effect lowers VCM at low supply, where the loads have less room.
-XMVR vt pg VDD VDD sg13_lv_pmos w=6u l=4u $ three pg units, ITUNE/2 for the diode and ITUNE for the level shift
+XMVR vt pg VDD VDD sg13_lv_pmos w=4u l=4u $ two pg units, ITUNE/2 for the diode and ITUNE/2 for the level shift
 XMVD vts vts vt VDD sg13_lv_pmos w=1.5u l=4u $ gm/ID near 8 at ITUNE/2
 XMVK1 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
 XMVK2 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
@@ -109,14 +109,13 @@ XMVK3 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
 * A PMOS follower drives VCM, because an NMOS one would need its gate above VDD at slow. The level shift and
 * the follower run at one current density, so VCM sits at the target. VCM and the held nodes wait at VDD in
 * sleep, and at wake-up the follower pulls them down with several tens of microamps, so no pre-charge
-* current is needed and nothing is drawn until IREF arrives. The sinks of the target and the level shift sit
-* on VBC, which settles after pg, so the follower's gate never dips below its final level and VCM never
-* undershoots.
-XMVL vg vg vt VDD sg13_lv_pmos w=10u l=1u ng=2 $ level shift at ITUNE, two fingers of XMVF
-XMVL1 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
-XMVL2 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
-XMVL3 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
-XMVL4 vg VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+* current is needed and nothing is drawn until IREF arrives. The target's triode units sit on VBC, which
+* settles after pg, so the target never dips below its final level and VCM never undershoots. The level
+* shift's sinks stay on VBN, because pg copies VBN more closely than VBC, and the diode's current is what is
+* left of XMVR after the level shift (VBC sinks there cost 25 mV of tail headroom at fast and 1.08 V).
+XMVL vg vg vt VDD sg13_lv_pmos w=5u l=1u $ level shift at ITUNE/2, one finger of XMVF
+XMVL1 vg VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+XMVL2 vg VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
 XMVF VSS vg VCM VDD sg13_lv_pmos w=20u l=1u ng=4 $ four level-shift fingers at 2 ITUNE
 XMVS VCM pg VDD VDD sg13_lv_pmos w=8u l=4u $ four pg units, 2 ITUNE, for a 0.1 us settling tail on the held nodes
 XCV VCM VSS cap_cmim w=32u l=32u

@@ -44,6 +44,10 @@ class Crossings(unittest.TestCase):
         line = crossings.result(1, figures, rows, failures, crossings.FIGURES["x_job"])
         self.assertTrue(line.startswith("failed: ngspice: doAnalyses"))
 
+    def test_exit_for_a_missed_row_is_not_a_failure(self):
+        figures, rows, failures = crossings.parse("x_wake", "fast_lv", PRINTED)
+        self.assertTrue(crossings.result(1, figures, rows, failures, ["t_wake_us"]).startswith("completed"))
+
     def test_silent_or_crashed_run_fails(self):
         self.assertTrue(crossings.result(0, {}, [], [], ["gain_db"]).startswith("failed"))
         self.assertTrue(crossings.result(2, {"gain_db": "0.1"}, [], [], ["gain_db"]).startswith("failed"))
