@@ -8,6 +8,9 @@ XMENBN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMENBP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMENIN eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMENIP eni enb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* EN sinks about 0.2 uA while high, so that the driver's pull-up never idles at exactly zero drain-source
+* voltage. Whole-filter transients stalled with "timestep too small" at the EN pin otherwise.
+XMENLD EN EN VSS VSS sg13_lv_nmos w=0.15u l=40u
 
 * ITUNE diode, 4 units like the tails (gm/ID about 12 at ITUNE/4 per unit)
 XMSW ITUNE eni VBN VSS sg13_lv_nmos w=1u l=0.13u
@@ -81,8 +84,7 @@ XMTS3N tn1 td VDD VSS sg13_lv_nmos w=0.3u l=0.13u
 * The trigger's output is held low until ITUNE is present, which opens its loop in sleep. Otherwise an
 * operating point in sleep, where the timer sits at VDD, had to find its way through the hysteresis.
 XMTHOLD td runb VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak, to fight no crowbar at sleep entry
-* Gate capacitors of a few femtofarads on the trigger's nodes, which have no wire load in the schematic. With
-* no capacitance on its loop, transients stalled with "timestep too small" as the trigger snapped over.
+* gate capacitors of a few femtofarads for the wiring of the trigger's nodes
 XMTC1 VSS td VSS VSS sg13_lv_nmos w=1u l=1u
 XMTC2 VSS ts1 VSS VSS sg13_lv_nmos w=1u l=1u
 XMTC3 VSS tn1 VSS VSS sg13_lv_nmos w=1u l=1u
