@@ -46,7 +46,8 @@ XMB4 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMVBCOFF VBC runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ITUNE detector
-* One bias unit against a long PMOS pair of a few tens of nanoamps, ten times the unit's leakage at fast.
+* A bias unit pulls nok down against a long PMOS pair of a few nanoamps, which outweighs the unit's leakage
+* at fast.
 * While EN is high and IREF is still absent, run stays low and holds the timer, VCM and the target's nodes as
 * in sleep, because they would otherwise drift on leakage (VCM fell to 0.4 V in 10 us at fast) and the timer
 * could release HOLD without IREF.
@@ -83,7 +84,7 @@ XMTS2N td timer tn1 VSS sg13_lv_nmos w=0.3u l=1u
 XMTS3N tn1 td VDD VSS sg13_lv_nmos w=0.3u l=0.13u
 * The trigger's output is held low until ITUNE is present, which opens its loop in sleep. Otherwise an
 * operating point in sleep, where the timer sits at VDD, had to find its way through the hysteresis.
-XMTHOLD td runb VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak, to fight no crowbar at sleep entry
+XMTHOLD td runb VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak, so that it draws no crowbar current at sleep entry
 * gate capacitors of a few femtofarads for the wiring of the trigger's nodes
 XMTC1 VSS td VSS VSS sg13_lv_nmos w=1u l=1u
 XMTC2 VSS ts1 VSS VSS sg13_lv_nmos w=1u l=1u
