@@ -1,4 +1,4 @@
-* Numbat-Tune bias: ITUNE diode, VBC copy, VCM reference and keeper, HOLD timer, enable logic
+* Numbat-Tune bias: ITUNE diode, VBC copy, VCM target and follower, HOLD timer, enable logic
 .subckt nt_bias VDD VSS EN ITUNE VBN VBC VCM HOLD
 
 * enable buffer
@@ -8,6 +8,9 @@ XMENBN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMENBP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMENIN eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMENIP eni enb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* EN sinks about 0.2 uA while high, so that the driver's pull-up never idles at exactly zero drain-source
+* voltage. Whole-filter transients stalled with "timestep too small" at the EN pin otherwise.
+XMENLD EN EN VSS VSS sg13_lv_nmos w=0.15u l=40u
 
 * ITUNE diode, 4 units like the tails (gm/ID about 12 at ITUNE/4 per unit)
 XMSW ITUNE eni VBN VSS sg13_lv_nmos w=1u l=0.13u
@@ -16,6 +19,9 @@ XMD2 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMD3 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMD4 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMVBNOFF VBN enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* In sleep the ITUNE pin goes to VDD, where the divider's output mirror carries nothing even if IREF is
+* present, rather than floating between off devices.
+XMITOFF ITUNE eni VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 
 * ITUNE copy into the PMOS mirror
 XMCS pg eni cd VSS sg13_lv_nmos w=1u l=0.13u
@@ -23,11 +29,12 @@ XMC1 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMC2 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMC3 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
 XMC4 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
+XMCOFF cd enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * PMOS mirror units at gm/ID about 8, so VSG stays under 0.67 V at slow
 XMP1 pg pg VDD VDD sg13_lv_pmos w=2u l=4u
 XMP2 pg pg VDD VDD sg13_lv_pmos w=2u l=4u
-* weak pull-up, to avoid a supply spike at sleep entry
-XMPGOFF pg eni VDD VDD sg13_lv_pmos w=0.15u l=1u
+* weak pull-up until ITUNE is present, to avoid a supply spike at sleep entry
+XMPGOFF pg run VDD VDD sg13_lv_pmos w=0.15u l=1u
 
 * VBC diode
 XMP3 VBC pg VDD VDD sg13_lv_pmos w=2u l=4u
@@ -36,69 +43,94 @@ XMB1 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMB2 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMB3 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMB4 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
-XMVBCOFF VBC enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMVBCOFF VBC runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* ITUNE detector
+* A bias unit pulls nok down against a long PMOS pair of a few nanoamps, which outweighs the unit's leakage
+* at fast.
+* While EN is high and IREF is still absent, run stays low and holds the timer, VCM and the target's nodes as
+* in sleep, because they would otherwise drift on leakage (VCM fell to 0.4 V in 10 us at fast) and the timer
+* could release HOLD without IREF.
+XMID nok VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, ITUNE/4
+XMIP1 ni1 VSS VDD VDD sg13_lv_pmos w=0.15u l=40u
+XMIP2 nok VSS ni1 VDD sg13_lv_pmos w=0.15u l=40u
+XMIIN iok nok VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMIIP iok nok VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* run = enabled and ITUNE present
+XMRN1 runb eni rn VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRN2 rn iok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRNOFF rn enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMRP1 runb eni VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XMRP2 runb iok VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XMRIN run runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRIP run runb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * HOLD timer
-* An eighth of ITUNE charges the timer cap, so the release follows ITUNE and never comes without it.
-XMT timer pg VDD VDD sg13_lv_pmos w=0.5u l=4u
-XCT timer VSS cap_cmim w=11u l=11u
-XMTRST timer enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* An eighth of ITUNE discharges the timer cap from VDD, so the release follows ITUNE and never comes without
+* it. The timer runs down rather than up so that its enabled state is 0 V, which keeps the Schmitt trigger's
+* hysteresis out of the path that an operating point search takes from zero.
+XMT timer VBC VSS VSS sg13_lv_nmos w=0.5u l=4u $ half a bias unit, ITUNE/8
+XCT timer VSS cap_cmim w=9u l=9u
+XMTRST timer run VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 * Schmitt trigger on the slow timer ramp
 * Its feedback pair snaps the output over, because a plain inverter sat in its high-gain region for tens of
-* nanoseconds and stalled the transient there. The long PMOS limits the crowbar current.
-XMTS1P ts1 timer VDD VDD sg13_lv_pmos w=0.3u l=1u
-XMTS2P tb timer ts1 VDD sg13_lv_pmos w=0.3u l=1u
-XMTS3P ts1 tb VSS VDD sg13_lv_pmos w=0.3u l=0.13u
-XMTS1N tn1 timer VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMTS2N tb timer tn1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMTS3N tn1 tb VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-XMTI2N td tb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMTI2P td tb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* nanoseconds and stalled the transient there. The long NMOS limits the crowbar current.
+XMTS1P ts1 timer VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMTS2P td timer ts1 VDD sg13_lv_pmos w=0.3u l=0.13u
+XMTS3P ts1 td VSS VDD sg13_lv_pmos w=0.3u l=0.13u
+XMTS1N tn1 timer VSS VSS sg13_lv_nmos w=0.3u l=1u
+XMTS2N td timer tn1 VSS sg13_lv_nmos w=0.3u l=1u
+XMTS3N tn1 td VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+* The trigger's output is held low until ITUNE is present, which opens its loop in sleep. Otherwise an
+* operating point in sleep, where the timer sits at VDD, had to find its way through the hysteresis.
+XMTHOLD td runb VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak, so that it draws no crowbar current at sleep entry
+* gate capacitors of a few femtofarads for the wiring of the trigger's nodes
+XMTC1 VSS td VSS VSS sg13_lv_nmos w=1u l=1u
+XMTC2 VSS ts1 VSS VSS sg13_lv_nmos w=1u l=1u
+XMTC3 VSS tn1 VSS VSS sg13_lv_nmos w=1u l=1u
 
 * HOLD = not (enabled and timer done)
 XMH1N HOLD eni hn VSS sg13_lv_nmos w=1u l=0.13u
 XMH2N hn td VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMHNOFF hn enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMH1P HOLD eni VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMH2P HOLD td VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
-* pre-charge = enabled and HOLD
-XMPR1N preb eni pn VSS sg13_lv_nmos w=1u l=0.13u
-XMPR2N pn HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMPR1P preb eni VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMPR2P preb HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMPRIN pre preb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMPRIP pre preb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMPRDN preg pre VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMPRDP preg pre VDD VDD sg13_lv_pmos w=1u l=0.13u
+* VCM target
+* A PMOS diode over three tail units held in triode by half of ITUNE. The PMOS gate-source voltage follows
+* the input pair's across process and temperature about 0.2 V higher, and the triode units add a little of
+* the tail's saturation voltage, so the target tracks what the tails and loads need at every code. The
+* diode's n-well sits at VDD so that its body effect lowers VCM at low supply, where the loads have less room.
+XMVR vt pg VDD VDD sg13_lv_pmos w=4u l=4u $ two pg units, ITUNE/2 for the diode and ITUNE/2 for the level shift
+XMVD vts vts vt VDD sg13_lv_pmos w=1.5u l=4u $ gm/ID near 8 at ITUNE/2
+XMVK1 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
+XMVK2 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
+XMVK3 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
 
-* VCM reference
-* Each unit is a long PMOS source into an NMOS diode pair, which tracks the NMOS threshold.
-XMVP VCM enb VDD VDD sg13_lv_pmos w=0.6u l=8u
-XMVT VCM VCM vcmm VSS sg13_lv_nmos w=2u l=4u
-XMVB vcmm vcmm vcms VSS sg13_lv_nmos w=3u l=1u
-XMVS vcms eni VSS VSS sg13_lv_nmos w=1u l=0.13u
+* VCM follower
+* A PMOS follower drives VCM, because an NMOS one would need its gate above VDD at slow. The level shift and
+* the follower run at one current density, so VCM sits at the target. VCM and the held nodes wait at VDD in
+* sleep, and at wake-up the follower pulls them down with several tens of microamps, so no pre-charge
+* current is needed and nothing is drawn until IREF arrives. The target's triode units sit on VBC, which
+* settles after pg, so the target never dips below its final level and VCM never undershoots. The level
+* shift's sinks stay on VBN, because pg copies VBN more closely than VBC, and the diode's current is what is
+* left of XMVR after the level shift (VBC sinks there cost 25 mV of tail headroom at fast and 1.08 V).
+XMVL vg vg vt VDD sg13_lv_pmos w=5u l=1u $ level shift at ITUNE/2, one finger of XMVF
+XMVL1 vg VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+XMVL2 vg VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+XMVF VSS vg VCM VDD sg13_lv_pmos w=20u l=1u ng=4 $ four level-shift fingers at 2 ITUNE
+XMVS VCM pg VDD VDD sg13_lv_pmos w=8u l=4u $ four pg units, 2 ITUNE, for a 0.1 us settling tail on the held nodes
 XCV VCM VSS cap_cmim w=32u l=32u
 
-* pre-charge group, 29 units
-* The group repeats the unit on its own node, which keeps VCM at the same value when the group is cut off
-* at the release of HOLD. The switch to VCM opens two gate delays before the group turns off, to keep the
-* gate kick on the group node out of VCM. m= is fine here because only the mean of the group matters.
-XMGP grp preg VDD VDD sg13_lv_pmos w=0.6u l=8u m=29
-XMGT grp grp gm VSS sg13_lv_nmos w=2u l=4u m=29
-XMGB gm gm gs VSS sg13_lv_nmos w=3u l=1u m=29
-XMGS gs eni VSS VSS sg13_lv_nmos w=1u l=0.13u m=29
-XMGN grp pre VCM VSS sg13_lv_nmos w=4u l=0.13u
-XMGQ grp preb VCM VDD sg13_lv_pmos w=12u l=0.13u
-
-* sleep keeper, about 30 nA
-* Long keeper diodes keep VCM within about 0.15 V of its filter value in sleep.
-XMK1 k1 VSS VDD VDD sg13_lv_pmos w=0.15u l=40u
-XMK2 k2 VSS k1 VDD sg13_lv_pmos w=0.15u l=40u
-XMK3 k3 VSS k2 VDD sg13_lv_pmos w=0.15u l=40u
-XMK4 k4 VSS k3 VDD sg13_lv_pmos w=0.15u l=40u
-XMK5 k5 VSS k4 VDD sg13_lv_pmos w=0.15u l=40u
-XMK6 VCM VSS k5 VDD sg13_lv_pmos w=0.15u l=40u
-XMKT VCM VCM km VSS sg13_lv_nmos w=0.15u l=40u
-XMKB km km VSS VSS sg13_lv_nmos w=0.15u l=12u
+* sleep state, and waiting for IREF
+* The clamps are weak, because they only hold nodes that carry no current, and strong ones drew spikes of a
+* few hundred microamps at sleep entry.
+* VCM is switched to VDD rather than held by a keeper current, so the power-down current carries no keeper,
+* and VCM is already high when the supply has just come up.
+XMVUP VCM run VDD VDD sg13_lv_pmos w=0.3u l=0.35u $ 10 to 20 uA, so sleep entry draws no more than the filter
+XMVOFF1 vt run VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XMVOFF2 vts run VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XMVOFF3 vg run VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 
 .ends
