@@ -33,18 +33,18 @@ xdut vdd 0 iref d5 d4 d3 d2 d1 d0 en itune nt_itune
 * saturation voltage of each bit's conducting switch and of the termination
 * The core's devices are renumbered once it is extracted, so each switch gets a bench-side unit at its own
 * gate, drain and source voltages, read from labelled nets, and the margin takes that unit's VDSAT.
-bgs5 gs5 0 v={b5}*v(xdut.t5)+(1-{b5})*v(xdut.c5)
-bgs4 gs4 0 v={b4}*v(xdut.t4)+(1-{b4})*v(xdut.c4)
-bgs3 gs3 0 v={b3}*v(xdut.t3)+(1-{b3})*v(xdut.c3)
-bgs2 gs2 0 v={b2}*v(xdut.t2)+(1-{b2})*v(xdut.c2)
-bgs1 gs1 0 v={b1}*v(xdut.t1)+(1-{b1})*v(xdut.c1)
-bgs0 gs0 0 v={b0}*v(xdut.t0)+(1-{b0})*v(xdut.c0)
-bds5 ds5 0 v={b5}*v(xdut.xcore.out)+(1-{b5})*v(xdut.xcore.dump)
-bds4 ds4 0 v={b4}*v(xdut.xcore.out)+(1-{b4})*v(xdut.xcore.dump)
-bds3 ds3 0 v={b3}*v(xdut.xcore.out)+(1-{b3})*v(xdut.xcore.dump)
-bds2 ds2 0 v={b2}*v(xdut.xcore.out)+(1-{b2})*v(xdut.xcore.dump)
-bds1 ds1 0 v={b1}*v(xdut.xcore.out)+(1-{b1})*v(xdut.xcore.dump)
-bds0 ds0 0 v={b0}*v(xdut.xcore.out)+(1-{b0})*v(xdut.xcore.dump)
+bgs5 gs5 0 v=max(v(xdut.t5), v(xdut.c5))
+bgs4 gs4 0 v=max(v(xdut.t4), v(xdut.c4))
+bgs3 gs3 0 v=max(v(xdut.t3), v(xdut.c3))
+bgs2 gs2 0 v=max(v(xdut.t2), v(xdut.c2))
+bgs1 gs1 0 v=max(v(xdut.t1), v(xdut.c1))
+bgs0 gs0 0 v=max(v(xdut.t0), v(xdut.c0))
+bds5 ds5 0 v=v(xdut.t5) > v(xdut.c5) ? v(xdut.xcore.out) : v(xdut.xcore.dump)
+bds4 ds4 0 v=v(xdut.t4) > v(xdut.c4) ? v(xdut.xcore.out) : v(xdut.xcore.dump)
+bds3 ds3 0 v=v(xdut.t3) > v(xdut.c3) ? v(xdut.xcore.out) : v(xdut.xcore.dump)
+bds2 ds2 0 v=v(xdut.t2) > v(xdut.c2) ? v(xdut.xcore.out) : v(xdut.xcore.dump)
+bds1 ds1 0 v=v(xdut.t1) > v(xdut.c1) ? v(xdut.xcore.out) : v(xdut.xcore.dump)
+bds0 ds0 0 v=v(xdut.t0) > v(xdut.c0) ? v(xdut.xcore.out) : v(xdut.xcore.dump)
 bss5 ss5 0 v=v(xdut.xcore.n5)
 bss4 ss4 0 v=v(xdut.xcore.n4)
 bss3 ss3 0 v=v(xdut.xcore.n3)
@@ -53,14 +53,14 @@ bss1 ss1 0 v=v(xdut.xcore.n1)
 bss0 ss0 0 v=v(xdut.xcore.n0)
 bsst sst 0 v=v(xdut.xcore.nt)
 bgst gst 0 v=v(xdut.vg)
-xsat5 ds5 gs5 ss5 0 sg13_lv_nmos w=2.2u l=17u
-xsat4 ds4 gs4 ss4 0 sg13_lv_nmos w=2.2u l=17u
-xsat3 ds3 gs3 ss3 0 sg13_lv_nmos w=2.2u l=17u
-xsat2 ds2 gs2 ss2 0 sg13_lv_nmos w=2.2u l=17u
-xsat1 ds1 gs1 ss1 0 sg13_lv_nmos w=2.2u l=17u
-xsat0 ds0 gs0 ss0 0 sg13_lv_nmos w=2.2u l=17u
+xsat5 ds5 gs5 ss5 0 sg13_lv_nmos w=1.8u l=14u
+xsat4 ds4 gs4 ss4 0 sg13_lv_nmos w=1.8u l=14u
+xsat3 ds3 gs3 ss3 0 sg13_lv_nmos w=1.8u l=14u
+xsat2 ds2 gs2 ss2 0 sg13_lv_nmos w=1.8u l=14u
+xsat1 ds1 gs1 ss1 0 sg13_lv_nmos w=1.8u l=14u
+xsat0 ds0 gs0 ss0 0 sg13_lv_nmos w=1.8u l=14u
 bdst dst 0 v=v(xdut.xcore.dump)
-xsatt dst gst sst 0 sg13_lv_nmos w=2.2u l=17u
+xsatt dst gst sst 0 sg13_lv_nmos w=1.8u l=14u
 
 * nt_bias input diode
 vsense itune load 0
@@ -80,13 +80,12 @@ while code < 64
   let bit3 = floor(code / 8) % 2
   let bit4 = floor(code / 16) % 2
   let bit5 = floor(code / 32) % 2
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
-  alterparam b5 = $&bit5
-  reset
+  alter ed0 gain = $&bit0
+  alter ed1 gain = $&bit1
+  alter ed2 gain = $&bit2
+  alter ed3 gain = $&bit3
+  alter ed4 gain = $&bit4
+  alter ed5 gain = $&bit5
   op
 
   * margin of each bit's conducting switch

@@ -33,7 +33,7 @@ LINE = 0.20              # Metal2 and Metal3 lines
 LINE_PITCH = 0.42
 
 # ladder unit, w=2.2u l=17u, source on the left
-UNIT_W, UNIT_L = 2.2, 17.0
+UNIT_W, UNIT_L = 1.8, 14.0
 SOURCE_DRAIN = CONT_IN_ACTIV + CONT_SIZE + CONT_TO_GATE
 UNIT_LENGTH = 2 * SOURCE_DRAIN + UNIT_L
 HEAD_TOP = UNIT_W + GATE_CONT_TO_ACTIV + CONT_SIZE + POLY_AROUND_CONT
