@@ -4,7 +4,7 @@ BENCH ?= job
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists layout bench block job sweep crossings test signoff gmid clean
+.PHONY: all netlists layout bench block job sweep crossings test signoff results gmid clean
 
 all: test layout signoff
 
@@ -50,6 +50,10 @@ signoff: netlists
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# doc/results.md from the last sign-off run of the filter
+results:
+	$(PYTHON) scripts/results.py build/signoff/numbat "signoff run signoff/numbat.toml"
 
 # gm/ID tables of the kit's devices (doc/gmid_table.csv, doc/gmid.png)
 gmid:

@@ -30,7 +30,7 @@ xdrv0 vdd 0 out d0 t0 c0 nt_bitdrv
 xcore vdd 0 iref out t5 t4 t3 t2 t1 t0 c5 c4 c3 c2 c1 c0 itune nt_div
 vitune itune 0 0.6
 
-* slewing state draws 10 uA from the output, near the most that the pull-up holds in DC
+* slewing state draws 10 uA from the output
 iload out 0 dc {islew}
 
 .control

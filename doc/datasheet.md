@@ -6,8 +6,9 @@ the filter needs no relock after enable and is filtering within 2 us. The bias o
 from an M-2M current divider built from one MOSFET unit, whose input looks the same at every code.
 
 ```
-IREF ──► nt_div ── ITUNE = IREF·code/64 ──► nt_bias ──► VBN, VBC, VCM, HOLD
-D5..D0 ──┘ (M-2M ladder, VG buffer, output mirror)   ▲ EN
+IREF ──► nt_itune ── ITUNE = k·IREF·code/64 ──► nt_bias ──► VBN, VBC, VCM, HOLD
+D5..D0 ──┘ (nt_div: drawn M-2M ladder and mirror;   ▲ EN
+            nt_vgbuf: VG buffer; six nt_bitdrv)
 INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
               ▲ gm2 (−OUT into X1)      ▲ gm4 (−OUT into OUT, damping)
             nt_cmfb on X1             nt_cmfb on OUT          nt_hold ties X1 and OUT to VCM in sleep
@@ -18,12 +19,12 @@ INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
 | Pin | Direction | Conditions | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, −40 to 85 C | single supply |
-| EN | input | CMOS level | 1 runs the filter, 0 puts it to sleep |
+| EN | input | CMOS level, sinks about 0.2 uA while high | 1 runs the filter, 0 puts it to sleep |
 | D5..D0 | input | CMOS level, static | tuning code, D5 is the MSB |
-| IREF | input, current into the pin | 5 uA while enabled, 0 in sleep, valid at most 0.4 us after EN rises | reference current; the pin sits one unit's VGS above VSS (0.67 V at tt) and leaves the source at least 0.42 V of room at 1.08 V (`dnl` in the sign-off run) |
+| IREF | input, current into the pin | 5 uA while enabled, 0 in sleep, valid at most 0.4 us after EN rises | reference current; the pin sits one unit's VGS above VSS and leaves the source at least 0.27 V beyond its 0.15 V of compliance (`dnl_iref_margin`) |
 | INP, INN | input | 2 kOhm source per side, common mode VCM ± 0.1 V | 50 mVpp differential nominal |
 | OUTP, OUTN | output | 0.5 pF per side, no DC load | filtered output, common mode at VCM |
-| VCM | output | gate loads only | common-mode reference for the stage in front |
+| VCM | output | gate loads only; at VDD in sleep | common-mode reference for the stage in front |
 
 The top cell is `.subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM` in `spice/numbat.sp`.
 
@@ -34,21 +35,26 @@ arrival of IREF, so a reference that comes up to 0.4 us late costs at most that 
 
 | EN | State | What happens |
 |---|---|---|
-| 0 | sleep | IREF is off, VG and every bias gate sit at VSS, the OTAs and CMFB draw no current, and HOLD ties X1 and OUT to VCM, which a keeper of about 28 nA at fast holds (`bias` block bench) |
-| 0 to 1 | pre-charge | the VG buffer slews the ladder gates as soon as IREF arrives, a group of 29 VCM units drives VCM and the held nodes hard, and HOLD stays high until a timer charged by an eighth of ITUNE trips |
+| 0 | sleep | IREF is off, VG and every bias gate sit at VSS, the OTAs and CMFB draw no current, and HOLD ties X1 and OUT to VCM, which is switched to VDD |
+| 0 to 1 | wake-up | the VG buffer slews the ladder gates as soon as IREF arrives, a PMOS follower at 2·ITUNE pulls VCM and the held nodes down to a target that follows the transconductors' headroom, and HOLD falls once ITUNE/8 has run a timer down |
 | 1 | filter | HOLD is low and the two CM loops hold the outputs at VCM; a code change moves the cutoff within 2 us |
-| 1 to 0 | sleep entry | the bias gates go to VSS and HOLD rises |
+| 1 to 0 | sleep entry | the bias gates go to the rails and HOLD rises |
 
-If EN is high while IREF is absent, HOLD stays high and the filter waits. It starts as soon as IREF arrives.
-Note that the VCM pre-charge group stays on in that state and draws about 86 uA at fast (`bias` block bench).
+If EN is high while IREF is absent, the bias stays as in sleep and draws at most 0.36 uA (`idd_noiref_ua`, fast).
+The filter wakes within 1.47 us of IREF's arrival (`noiref_wake_us`, slow). A code change dips or lifts ITUNE
+for up to 0.28 us (`itune_recovery_us`), and by up to 38% on a 32 to 31 step (`itune_dip_pct`, fast), so a
+search that measures the filter should wait 2 us after each change.
 
 ## Tuning
 
-ITUNE is IREF·k·code/64 with k between 0.93 and 1.05 over 20 mismatch samples at tt (`dnl`). Every OTA tail carries
-1.25·ITUNE and the input pairs work at gm/ID of about 11 at tt (`ota` block bench), so the cutoff rises more
-slowly than the code, as the curves below show. The code that puts the cutoff nearest 1 MHz is found once per
-part and temperature range (the start-up search that does this on chip is a later part). The curves below come from `tune` in the sign-off run and are
-plotted by `scripts/plots.py`. At slow and 85 C the top code reaches just 1.01 MHz.
+ITUNE is IREF·k·code/64 with k between 1.00 and 1.04 over 20 mismatch samples at tt (`dnl`). Every OTA tail
+carries 1.25·ITUNE and the input pairs work at gm/ID of about 16 at the typical code, so the cutoff rises more
+slowly than the code, as the curves below show. The code that puts the cutoff nearest 1 MHz is 33 at tt
+(`code_tt`). Code 63 reaches at least 1.057 MHz at slow and 85 C in every one of 20 mismatch samples
+(`fc_top_slow_mhz`), and at fast and −40 C the best code lies within 1.70% of 1 MHz in every sample
+(`fc_err_fast_mc_pct`). The code is found once per part and temperature range (the start-up search that does
+this on chip is a later part). The curves below come from `make sweep`, which runs all 64 codes on the
+transistors, and are plotted by `scripts/plots.py`.
 
 ![Cutoff against code](tuning.png)
 
@@ -64,8 +70,10 @@ The plot comes from `wake` at tt in the sign-off run, plotted by `scripts/plots.
 
 ## Performance
 
-Figures are from `signoff run signoff/numbat.toml` on the schematic (with estimated wire loads), worst over the
-corners of the table that follows. A figure with a model or extracted layout says so.
+Figures are from `signoff run signoff/numbat.toml`, the sign-off run that CI makes. Every bench simulates the
+divider core `nt_div` extracted from its layout, with its wiring capacitance, and the other blocks from their
+schematics with estimated wire loads. `results.md`, generated from the same run by `scripts/results.py`, gives
+every row at every corner.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -73,49 +81,60 @@ corners of the table that follows. A figure with a model or extracted layout say
 | slow | ss | 1.08 V | −40 C | wcs |
 | fast | ff | 1.32 V | 85 C | bcs |
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Wake-up (`wake`) | at most 2 us | 1.16 us | 1.41 us | 1.09 us |
-| Wake-up with IREF 0.4 us after EN (`wake`) | at most 2 us | 1.56 us | 1.81 us | 1.49 us |
-| VG within 1% after enable (`wake`) | at most 0.5 us | 0.38 us | 0.40 us | 0.44 us |
-| Output CM move after HOLD falls (`wake`) | at most 50 mV | 7.8 mV | 1.1 mV | 15.6 mV |
-| 1 MHz code at the corner's temperature (`job`) | 32 to 44 at tt | 35 | 30 | 38 |
-| Cutoff error of the best code at −40 / 27 / 85 C (`tune`) | at most 3% | 1.34 / 0.55 / 0.17% | 0.77 / 0.09 / 0.21% | 1.27 / 0.53 / 0.21% |
-| Untrimmed DNL, worst of 20 samples (`dnl`) | at most 0.5 LSB | 0.30 LSB | | |
-| Least VDS − VDSAT of a conducting switch unit (`dnl`) | at least 0.05 V | 0.23 V | 0.14 V | 0.34 V |
-| IREF pin's room beyond the source's 0.15 V (`dnl`) | at least 0 V | 0.38 V | 0.27 V | 0.49 V |
-| HD3 (`hd3`) | at most −40 dBc | −62.6 dBc | −57.9 dBc | −65.9 dBc |
-| HD3, input CM at VCM ± 0.1 V (`hd3`) | at most −40 dBc | −62.4 dBc | −57.7 dBc | −65.6 dBc |
-| Input-referred noise (`noise`) | at most 200 uVrms | 124 uVrms | | |
-| 200 kHz gain (`job`) | −1 to 1 dB | −0.53 dB | −0.57 dB | −0.54 dB |
-| 200 kHz gain, input CM at VCM ± 0.1 V (`job`) | −1 to 1 dB | −0.68 dB | −0.74 dB | −0.74 dB |
-| Blocker rejection at 3 MHz (`job`) | at least 17 dB | 19.0 dB | | |
-| Enabled supply current (`wake`) | at most 60 uA at tt | 41.7 uA | 34.0 uA | 47.7 uA |
-| Power-down supply current (`wake`) | at most 500 nA at fast | 34 nA | 18 nA | 237 nA |
-| CM loop phase margin at X1 (`cmstab`) | at least 45 deg | 79 deg | 81 deg | 78 deg |
-| CM loop phase margin at the output (`cmstab`) | at least 45 deg | 71 deg | 73 deg | 70 deg |
-| VG buffer phase margin, filter state (`vgbuf`) | at least 45 deg | 66 deg | 71 deg | 74 deg |
-| VG buffer phase margin, slewing state (`vgbuf`) | at least 45 deg | 54 deg | 98 deg | 54 deg |
-| ITUNE dip on a 31 to 32 step (`codestep`) | at most 5% | 8.4% | 13.6% | 12.2% |
-| ITUNE recovery after that step (`codestep`) | at most 2 us | 0.16 us | 0.21 us | 0.13 us |
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| Wake-up | at most 2 us | 1.47 us | slow |
+| Wake-up with IREF 0.4 us after EN | at most 2 us | 1.86 us | slow |
+| Cutoff error of the best code at −40, 27 and 85 C | at most 3% | 1.05% | tt, −40 C |
+| Untrimmed DNL, 20 samples | at most 0.5 LSB | 0.28 LSB | tt |
+| HD3, 50 mVpp at 200 kHz, input CM at VCM and VCM ± 0.1 V | at most −40 dBc | −50.0 dBc | slow |
+| Input-referred noise, 1 kHz to 1 MHz | at most 200 uVrms | 89 uVrms | tt |
+| Enabled supply current | at most 60 uA at tt | 51.6 uA | tt |
+| Power-down supply current | at most 500 nA at fast | 301 nA | fast |
+| 200 kHz gain, input CM at VCM and VCM ± 0.1 V | −1 to 1 dB | −0.85 dB | slow |
+| 200 kHz gain at fast, 1.08 V, −40 C, input CM 0.1 V low | −1 to 1 dB | −0.93 dB | fast |
+| Blocker rejection at 3 MHz | at least 17 dB | 18.8 dB | tt |
+| CM loop phase margin at X1 and at the output | at least 45 deg | 83 and 74 deg | fast |
+| VG buffer phase margin | at least 45 deg | 54 deg | fast |
+| Transconductors' least VDS − VDSAT | at least 50 mV | 93 mV | slow |
+| ITUNE dip on a code step | at most 5% | 38%, not met | fast |
 
-The ITUNE dip is not met yet and stands on the pending list. The section on the code-step glitch in the
-design notes gives its cause.
+The ITUNE dip is not met and stands on the pending list, with three attempts recorded in the design notes.
+The stretch rows give a wake-up of 1.47 us against 1 us (missed) and HD3 of −50.2 dBc against −45 dBc (met).
+
+## Layout of the divider core
+
+The divider core `nt_div` is drawn by `layout/nt_div.py`, a gdstk script, as a 5 by 11 array of one NMOS unit
+(w=1.8 um, l=14 um) with dummy units all round, inside a substrate-tie ring. The branches, the rungs and the
+termination each have their centroid on the array's centre, and the source-side units fill its middle rows.
+The PMOS column beside the array holds the mirror pair as eight fingers of 5 um in AABBBBAA order and the DUMP
+twin as four more, in their own n-well with an n-tap ring. The cell is 86.4 × 41.7 um (3600 um²). It is clean
+in the kit's DRC deck and matches its schematic in LVS, and its own configuration `signoff/nt_div.toml` holds
+the DNL of the extracted core to 0.5 LSB over 20 samples (0.28 LSB worst, `signoff run signoff/nt_div.toml`).
+Our own script `layout/rules.py` measures LU.b and the wide-metal spacing rules on the drawn GDS.
+
+![Drawn divider core](nt_div_layout.png)
+
+The picture is written by `layout/nt_div.py`.
 
 ## Design
 
 | Block | Contents | Sizing |
 |---|---|---|
-| `nt_ota` | NMOS pair, PMOS loads on VCMFB, tail of five bias units | pair w=3.25u l=8u at gm/ID 11.3, 19 uS at 1.7 uA per side (`ota` block bench, tt); loads 5 × w=1u l=3u per side; tail units w=1u l=4u |
+| `nt_ota` | NMOS pair, PMOS loads on VCMFB, tail of five bias units | pair w=9u l=8u at gm/ID 16 at the typical code; loads 5 × w=1u l=3u per side; tail units w=1u l=4u |
 | `nt_cmfb` | two differential pairs comparing each output with VCM, six-unit PMOS master on VCMFB | sense devices w=2u l=2u, tails 3 units a pair, 1.5·ITUNE in all |
-| `nt_div` | 25 ladder units w=1.8u l=14u (25 um²) and a replica unit; per bit a VDD inverter and two drivers supplied from VG with current-limited pull-downs; PMOS output mirror w=20u l=2u with an `rhigh` filter | unit current sigma about 0.5% by the kit's matching coefficients; DNL 0.30 LSB worst of 20 samples at tt (`dnl`) |
-| `nt_vgbuf` | class-AB follower: an input pair whose sources are held by flipped followers of the other input, 1:10 output mirrors | a small settled current, with a pull-up that grows steeply while VG is below the replica |
-| `nt_bias` | ITUNE diode of 4 units, VBC copy, VCM reference and 29-unit pre-charge group, keeper, HOLD timer, enable logic | VCM 0.69 V at tt, 0.79 V at slow, 0.59 V at fast (`bias` block bench) |
+| `nt_div` | 26 ladder units w=1.8u l=14u (25 um²) with the replica, PMOS output mirror w=20u l=2u with an `rhigh` filter, and a PMOS diode twin on DUMP | unit current sigma about 0.5% by the kit's matching coefficients |
+| `nt_bitdrv` | a VDD inverter and two drivers supplied from VG with current-limited pull-downs, one a bit | T rises and C falls in about 40 ns, T falls over 60 to 100 ns |
+| `nt_vgbuf` | class-AB follower: an input pair whose sources are held by flipped followers of the other input, 1:3 output mirrors | 18 um² followers and pair at gm/ID 16, 0.83 uA branches; offset sigma 1.5 mV (`vgoffset` block bench, tt) |
+| `nt_itune` | the parent of `nt_div`, `nt_vgbuf`, six `nt_bitdrv` and the enable buffer | |
+| `nt_bias` | ITUNE diode of 4 units, VBC copy, VCM target and PMOS follower, ITUNE detector, HOLD timer, enable logic | VCM from 0.68 V at code 16 to 0.82 V at code 63 (`bias` block bench) |
 | `nt_hold` | transmission gates from X1P, X1N, OUTP, OUTN to VCM | w=6u l=0.13u each device |
-| `numbat` | C1 and C2 as grounded `cap_cmim` | C1 52 × 52 um (4.1 pF at the kit's 1.5 fF/um²), C2 30 × 30 um (1.35 pF) plus the 0.5 pF load |
+| `numbat` | C1 and C2 as grounded `cap_cmim` | C1 63.1 × 63.1 um, C2 35.2 × 35.2 um, plus the 0.5 pF load |
 
 Every device size comes from the gm/ID tables in `gmid_table.csv` (plotted in `gmid.png`), which
-`scripts/gmid_sweep.py` sweeps from the kit's `sg13_lv_nmos` and `sg13_lv_pmos`.
+`scripts/gmid_sweep.py` sweeps from the kit's `sg13_lv_nmos` and `sg13_lv_pmos`. The crossings of the
+specification's ranges (slow and cold at high supply, fast and hot at low supply, and passives against
+transistors) are recorded in `crossings.md`, generated by `make crossings`.
 
 ## Later parts
 

@@ -1,7 +1,9 @@
 # Design notes
 
-Each entry is a design failure met while building the first cut, with its cause and the fix. Figures name the
-bench and corner that gave them. Departures from the plan are listed at the end.
+Each entry is a design failure met while building the filter, with its cause and the fix. Figures name the
+bench and corner that gave them, on the schematic unless the extracted core is named. The first entries come
+from the first cut at typical, the later ones from closing the corners, mismatch and crossings and from drawing
+the divider core. Open items and departures from the plan are listed at the end.
 
 ## Divider ladder too heavy in its upper bits
 
@@ -59,9 +61,9 @@ Two more causes were found in the set-up rather than the circuit. The benches' E
 internal node idles at exactly zero drain-source voltage, and the remaining stalls all named that node. EN and
 the radio's enable now come from single-stage kit inverters. Operating points at some codes at −40 C failed even
 through ngspice's transient fallback, because idle nodes (the VCM pre-charge group, the VG buffer's bias) carry
-only leakage there. A shunt of 100 GOhm on every node (`rshunt` in the configuration's options) lets them
-converge. It adds 4 nA to the sleep current at fast (`wake` at fast: 237 nA with it, 233 nA without). After both changes the whole sign-off run
-completed every simulation.
+only leakage there. A shunt of 100 GOhm on every node (`rshunt` in the configuration's options) let them
+converge in the first cut. It has since been taken out, and every idle node has a path in the circuit (see
+"Idle nodes without a DC path" below).
 
 ## Typical code at the edge of its range
 
@@ -70,25 +72,136 @@ raised the divider's gain (`tune`, tt), the lowest code that the specification a
 scaled by about 3.5% (52 × 52 um and 30 × 30 um), which moves the typical code to 34 or 35 and still leaves
 code 63 above 1 MHz at slow and 85 C.
 
-## Open items of the first cut
+## Divider gain spread from the VG buffer
 
-- At slow and 85 C the top code gives 1.01 MHz (`tune`), so the code range has almost no margin there. A larger
-  ratio of tail current to ITUNE, or slightly smaller capacitors with the typical code kept at 34 to 36, would
-  restore it.
-- VCM is 0.593 V at fast (`bias` block bench). With the input common mode 0.1 V below that, gm1's tail keeps
-  only 0.5 mV of VDS − VDSAT (`ota` block bench, fast). `job` still meets its gain at fast with the input common
-  mode 0.1 V low (−0.73 dB), but VCM should rise to about 0.63 V at fast.
-- VBC sits 5.6 mV above VBN at tt and 11 mV at fast, so the CMFB tails carry about 7 to 15% more than planned.
-- Sleep entry draws a spike of 27 to 83 uA for 2 to 3 ns from the crowbar current of the enable gates.
-- With EN high and no IREF, HOLD stays high as it must, but the VCM pre-charge group stays on and draws about
-  86 uA at fast.
+Over 20 samples at tt the divider's gain k spread by 2.6% sigma (`vgoffset` block bench). VG copies the replica
+gate, so every millivolt of buffer offset moves ITUNE by 0.42%, and the buffer's 1 um² inputs and 0.5 um²
+mirrors gave 5.7 mV sigma plus 4 to 10 mV of systematic offset from the unequal drain voltages of its short
+NMOS mirrors. The correlation of offset with k was 0.83. The followers and the input pair are now 18 um² each
+(w=3u l=6u), the mirrors run below gm/ID 10, the NMOS output mirror is long (l=8u) and the output ratio is 1:3
+at 0.83 uA a branch. That gives 1.5 mV sigma and k within 0.98 to 1.04 (`vgoffset`, tt). On the way, 16 um²
+inputs alone gave 3.0 mV with 33 deg of phase margin, a 1:4 output at 0.56 uA 49 deg at fast, and a 1:3
+output at 0.56 uA a VG settling of 0.51 us at fast (`divwake`). The rest of the spread (about 0.9% each from
+the ladder and the output mirror) belongs to `nt_div`.
+
+## Top code short at slow and 85 C
+
+At slow and 85 C, code 63 gave 1.010 MHz nominal and 0.979 to 1.021 MHz over 10 samples. Three things held it
+back: the buffer offset there (k = 0.96), OTA tails in triode at code 63 (VDS − VDSAT of −18 mV, so the tail
+carried 1.16 ITUNE instead of 1.25), and a tuning exponent of about 0.6. Neither the capacitors nor the tail
+ratio widen the range, because both move the typical code with it. The input pairs went from w=3.25u to w=9u
+(l=8u), so they run at gm/ID 16 at the typical code and 11 at slow and 85 C, which raises the exponent and
+leaves the tails 93 mV of margin. C1 and C2 grew to 63.1 and 35.2 um squares to keep the typical code and Q.
+The ratio of the code-63 cutoff at slow and 85 C to the typical code's cutoff went from 1.019 (3.25u) through
+1.042 (5u) and 1.061 (8u) to 1.062 (9u). 10u gave 1.066 but cost `job` gain at fast with the input common mode
+0.1 V high (−0.96 dB), because the pair's VDS there is VGS − 0.1 V.
+
+## A reservoir capacitor on VG
+
+A capacitor on VG, meant to hold it through a code step, made the `codestep` dip worse (29.5 to 31.5% against
+24.1% at tt). The dip follows the charge that VG loses over the step's first tens of nanoseconds, and the
+capacitor slows the buffer's recovery of it.
+
+## Common-mode reference that ignored the transconductors
+
+VCM was two NMOS diodes fed from a fixed PMOS source, so it followed 2·VT and the supply rather than what the
+transconductors need. It sat at 0.593 V at fast, where gm1's tail kept 0.5 mV of VDS − VDSAT with the input
+common mode 0.1 V low (`ota` block bench). The reference is now a PMOS diode at ITUNE/2 over three tail units
+held in triode, so it follows the pair's VGS and the tail's saturation voltage at every code and corner (VCM
+0.68 V at code 16 to 0.82 V at code 63). A PMOS follower at 2·ITUNE drives it, because an NMOS follower would
+need its gate above VDD at slow. Its level shift sits at ITUNE/2 on VBN sinks, because on VBC it cost 25 mV of
+headroom at fast and 1.08 V. The least margin over every tail, load and CMFB current source is 0.093 V, at
+slow (`headroom`). The first PMOS follower, one 40 um finger, sat 0.14 V above its level shift, which the kit
+model gives a single very wide finger, so it is drawn as 5 um fingers.
+
+## Current drawn while IREF is absent
+
+With EN high and no IREF, HOLD stayed high as it must, but the VCM pre-charge group stayed on and drew 86 uA at
+fast (`bias` block bench). The pre-charge group, the old VCM unit and the keeper chain are gone. In sleep VCM
+and the held nodes go to VDD through a current-limited pull-up, and at wake-up the follower pulls them down
+with tens of microamps, also right after power-up. A detector on ITUNE holds the timer, VCM and the target's
+nodes as in sleep until ITUNE is present, because leakage otherwise drifted VCM to 0.4 V in 10 us at fast and
+moved the timer towards releasing HOLD. The supply current in that state is now 0.36 uA at fast (`noiref`).
+
+## Idle nodes without a DC path
+
+Without `rshunt`, operating points failed in two ways. The rising timer's Schmitt hysteresis lay in the
+solver's path from zero, and a switch on the PMOS mirror gate closed a loop through the timer. The timer now
+runs down from VDD, the trigger output is held until ITUNE is present, the mirror gate has no switch, and weak
+clamps hold the idle stack nodes in sleep. `tune` at slow with bcs passives at −40 C now completes (code 22,
+0.17%, `make crossings`).
+
+## Transients that stalled on EN
+
+Three transients stalled with "timestep too small" at node `en`, among them `job` at fast, 1.08 V and −40 C with
+the input common mode 0.1 V low. The kit inverter that drives EN idles with exactly zero drain-source voltage.
+A long NMOS diode on EN inside `nt_bias` (w=0.15u l=40u, about 0.2 uA while EN is high) gives it a small load
+and removed all three. The case is the row `job_gain_cold_low_db`.
+
+## Sleep-entry spike from strong clamps
+
+The first sleep clamps in `nt_bias` drew 0.3 to 0.7 mA for a few nanoseconds at sleep entry. Weaker clamps and
+a current-limited VCM pull-up bring the spike to 80 to 146 uA for about 2 ns (`bias` block bench), most of it
+from the HOLD inverter of `nt_hold` (54 uA) and the enable inverter of `nt_bias` (48 uA). No row covers it, and
+it is listed below.
+
+## Random draws after the split
+
+Splitting `nt_div` into the drawn leaf, six `nt_bitdrv` and `nt_itune` left every nominal figure unchanged
+(`dnl` at tt: 0.186 LSB, least switch margin 0.232 V; `codestep`, `vgbuf`, `noise`, `tune` and `wake` at tt
+within their printed digits). The mismatch samples moved, from 0.15 to 0.30 LSB to 0.17 to 0.39 LSB over the
+same 20 seeds, because the devices are now instantiated in another order and each draws other random values.
+
+## DNL of the extracted core
+
+The first drawn core passed DRC and LVS, but one of the 20 samples reached 0.546 LSB on the extracted netlist
+(`dnl_lsb` and `core_dnl_lsb`, tt sample 3). Extraction adds no DC error. It renumbers the devices and adds the
+shorted dummies, so each unit draws other random values, and the 31 to 32 step has the same spread on the
+schematic and the extracted core (mean 0.18 LSB, sigma 0.12 LSB), which leaves one sample in about 15 sets of 20
+above 0.5 LSB. A run of 100 samples on the extracted core had one sample above 0.5 LSB.
+
+The mean comes from the switch units' drains. DUMP sat at VDD while OUT sat one PMOS VSG lower, so the
+branches switched to OUT conducted slightly less than those switched to DUMP. DUMP now has a diode-connected
+twin of the output mirror's diode (XDD, w=20u l=2u), so at the major carry, where OUT and DUMP carry nearly the
+same current, the two sit within a few millivolts. The nominal DNL fell from 0.186 to 0.115 LSB, and the 20
+samples on the extracted core now give 0.08 to 0.28 LSB (`dnl`, tt). Larger units (w=2.2u l=17u, 37 um²) also
+lowered the spread (0.07 to 0.24 LSB, extracted) but slowed VG's settling to 0.51 to 0.65 us against 0.5 us
+(`wake` at each corner). The lower end of the ladder carries tens of nanoamps and settles over a few hundred
+nanoseconds, and the channel charge that it draws through the gate capacitance pulls VG for that long. The
+units therefore stay at 25 um².
+
+## Metal1 at the drawn core's ends
+
+The first drawing had Metal1 end-cap errors (M1.c1, V1.c1) at the mirror's gate strips, the resistor heads and
+one dummy's gate via, and M1.d at the resistor heads. The gate strips got 0.05 um end caps, the resistor heads
+0.26 × 0.4 um pads, and the Metal2 lines start 0.75 um into a unit. Later, a wider unit moved the first gate
+contact and opened a notch against a dummy's tie (M1.b) and a gate via without end cap, so the gate strap now
+starts at a fixed 0.5 um.
+
+## Open items
+
+- The code step (`itune_dip_pct`) stays above 5%, with three attempts recorded under "ITUNE glitch on a code
+  step". A 32 to 31 step dips ITUNE by 28% at tt, 24% at slow and 38% at fast (`codestep` in the sign-off run),
+  more than a 31 to 32 step. ITUNE is back within 1% after at most 0.28 us.
+- The sleep-entry spike is 80 to 146 uA for about 2 ns (`bias` block bench), above the enabled current.
+- With EN high and IREF absent, ngspice's own operating-point search still fails at slow and falls back to its
+  transient method, which converges. No bench asks for that operating point.
+- The input pair's own VDS − VDSAT is 26 to 28 mV beyond a 25 mV swing allowance at fast with the input common
+  mode 0.1 V high (`ota` block bench). The pair is not part of `ota_sat_margin_v`.
+- Margins that are thin: `job_gain_cold_low_db` is −0.93 dB against −1 dB, and `vg_settle_us` 0.47 us against
+  0.5 us at fast and 1.08 V (`make crossings`).
 
 ## Departures from the plan
 
-- `nt_hold` has a VDD port. Its switches are transmission gates, because at slow VCM is about 0.79 V and HOLD
+- `nt_hold` has a VDD port. Its switches are transmission gates, because at slow VCM is about 0.75 V and HOLD
   only 1.08 V, so an NMOS switch alone would barely conduct.
-- The VG buffer is its own cell, `nt_vgbuf`, inside `nt_div`, so that its loop can be broken in a bench.
+- The VG buffer is its own cell, `nt_vgbuf`, so that its loop can be broken in a bench.
 - Inside `nt_bias` a switch joins the ITUNE pin to the VBN diode, so ITUNE and VBN are two nets that are equal
   while enabled.
-- The regular parts of `nt_div` (the ladder units and the bit drivers) were typed out during design by short
-  scripts that were not kept. From here on the file is maintained by hand.
+- VCM sits at VDD in sleep instead of near its filter value, and there is no pre-charge group. The PMOS
+  follower pulls VCM and the held nodes down at wake-up.
+- DUMP is a diode-connected PMOS twin of the output mirror's diode, not VDD, and is labelled in the layout.
+- The drawn core is 3600 um², against 2500 um² in the plan, because the PMOS column (mirror pair and DUMP twin,
+  15 fingers) is taller than the NMOS array.
+- The regular parts of the first `nt_div` (the ladder units and the bit drivers) were typed out during design
+  by short scripts that were not kept. The files are now maintained by hand.
