@@ -49,7 +49,7 @@ foreach code 16 63
         let margin = @n.xdut.{$amp}.{$unit}.nsg13_lv_nmos[vds] - @n.xdut.{$amp}.{$unit}.nsg13_lv_nmos[vdss]
         if margin < here
           let here = margin
-          set worst = "$ota $unit"
+          set worst = "$amp $unit"
         end
       end
       foreach unit xp1 xp2 xp3 xp4 xp5 xp6

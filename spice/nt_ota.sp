@@ -2,8 +2,8 @@
 .subckt nt_ota VDD VSS INP INN OUTP OUTN VBN VCMFB
 
 * input pair
-XM1 OUTN INP TAIL VSS sg13_lv_nmos w=9u l=8u $ gm/ID near 16 at 1.7 uA, so gm grows nearly as fast as the tail over the code range; wider leaves too little VDS with the input common mode 0.1 V high at fast
-XM2 OUTP INN TAIL VSS sg13_lv_nmos w=9u l=8u $ gm/ID near 16 at 1.7 uA, so gm grows nearly as fast as the tail over the code range; wider leaves too little VDS with the input common mode 0.1 V high at fast
+XM1 OUTN INP TAIL VSS sg13_lv_nmos w=9u l=8u $ gm/ID near 16 at 1.7 uA, so gm follows the tail over the codes; no wider, for VDS at fast
+XM2 OUTP INN TAIL VSS sg13_lv_nmos w=9u l=8u $ gm/ID near 16 at 1.7 uA, so gm follows the tail over the codes; no wider, for VDS at fast
 
 * tail, 1.25 ITUNE
 XT1 TAIL VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
