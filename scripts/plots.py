@@ -30,18 +30,23 @@ def find(run, bench, corner, name):
 def tuning(run):
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
     # the fastest and slowest cutoffs against typical
-    for folder, label in (("fast_temp_-40", "fast, -40 C"), ("tt", "tt, 27 C"), ("slow_temp_85", "slow, 85 C")):
+    for folder, label in (("fast_temp_-40.0", "fast, -40 C"), ("tt_temp_27.0", "tt, 27 C"), ("slow_temp_85.0", "slow, 85 C")):
         data = measure.read_table(find(run, "sweep", folder, "tune.txt"), ["frequency", "code", "gdb"])
-        codes, cutoffs = [], []
+        codes, cutoffs, lacking = [], [], []
         for code in range(1, 64):
             rows = data["code"].astype(int) == code
-            cutoffs.append(measure.cutoff(data["frequency"][rows], data["gdb"][rows]) / 1e6)
-            codes.append(code)
+            try:
+                cutoffs.append(measure.cutoff(data["frequency"][rows], data["gdb"][rows]) / 1e6)
+                codes.append(code)
+            except measure.BadData:
+                lacking.append(code)
+        if lacking:
+            print(f"plots.py: {label}: no -3 dB point in the sweep at codes {lacking}, left out of the curve")
         axis.plot(codes, cutoffs, label=label)
     axis.axhline(1.0, color="grey", linewidth=0.6)
     axis.set_xlabel("code")
     axis.set_ylabel("-3 dB cutoff (MHz)")
-    axis.set_title("Cutoff against code, schematic")
+    axis.set_title("Cutoff against code, extracted divider core")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -64,7 +69,7 @@ def wake(run):
     axes[3].plot(time, data["vod"][keep] * 1e3)
     axes[3].set_ylabel("OUTP - OUTN (mV)")
     axes[3].set_xlabel("time from EN (us)")
-    axes[0].set_title("Wake-up after power-up, tt, schematic")
+    axes[0].set_title("Wake-up after power-up, tt, extracted divider core")
     figure.tight_layout()
     figure.savefig(DOC / "wake.png")
 

@@ -54,7 +54,8 @@ slowly than the code, as the curves below show. The code that puts the cutoff ne
 (`fc_top_slow_mhz`), and at fast and −40 C the best code lies within 1.70% of 1 MHz in every sample
 (`fc_err_fast_mc_pct`). The code is found once per part and temperature range (the start-up search that does
 this on chip is a later part). The curves below come from `make sweep`, which runs all 64 codes on the
-transistors, and are plotted by `scripts/plots.py`.
+transistors, and are plotted by `scripts/plots.py`. The lowest codes (1 to 4 at fast and −40 C, 1 and 2 at tt)
+show no −3 dB point between 10 kHz and 10 MHz in that run and are left out of the curves.
 
 ![Cutoff against code](tuning.png)
 

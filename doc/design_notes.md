@@ -188,6 +188,8 @@ starts at a fixed 0.5 um.
   transient method, which converges. No bench asks for that operating point.
 - The input pair's own VDS − VDSAT is 26 to 28 mV beyond a 25 mV swing allowance at fast with the input common
   mode 0.1 V high (`ota` block bench). The pair is not part of `ota_sat_margin_v`.
+- The lowest codes (1 to 4 at fast and −40 C, 1 and 2 at tt) show no −3 dB point between 10 kHz and 10 MHz
+  (`make sweep`). This has not been looked into. The corners' 1 MHz codes are 19 and above.
 - Margins that are thin: `job_gain_cold_low_db` is −0.93 dB against −1 dB, and `vg_settle_us` 0.47 us against
   0.5 us at fast and 1.08 V (`make crossings`).
 
