@@ -211,9 +211,11 @@ Review of the plan for the drawn core, the model and the search
        ``vgbuf`` held a copy of the ladder.
      - serious
      - The core's layout labels OUT, DUMP, NT, A0 to A4 and N0 to N5. ``dnl`` takes each switch's VDSAT from a
-       bench-side unit at that switch's node voltages. ``vgbuf`` instantiates the cells.
-     - ``dnl_sat_margin`` on the extracted core; the project's test that ``vgbuf`` wires the cells as
-       ``nt_itune`` does.
+       bench-side unit at that switch's node voltages. ``vgbuf`` instantiates the cells. ``cmstab``
+       instantiates ``numbat`` and breaks each CM loop at the filter's own zero-volt probes in the CMFB
+       sense lines, so no bench keeps a copy of a cell.
+     - ``dnl_sat_margin`` on the extracted core; the project's tests that ``vgbuf`` wires the cells as
+       ``nt_itune`` does and that ``cmstab`` holds no device but ``numbat``.
    * - D3
      - A search judged on w0 picks a code 3.35% off at fast and −40 C and still reports found, because fc/w0
        moves from 0.985 to 1.018 with the corner's Q.

@@ -12,8 +12,14 @@ xgm1 VDD VSS INP INN X1P X1N VBN VCMFB1 nt_ota
 xgm2 VDD VSS OUTN OUTP X1P X1N VBN VCMFB1 nt_ota
 xgm3 VDD VSS X1P X1N OUTP OUTN VBN VCMFB2 nt_ota
 xgm4 VDD VSS OUTN OUTP OUTP OUTN VBN VCMFB2 nt_ota
-xcm1 VDD VSS X1P X1N VCM VCMFB1 VBC nt_cmfb
-xcm2 VDD VSS OUTP OUTN VCM VCMFB2 VBC nt_cmfb
+xcm1 VDD VSS S1P S1N VCM VCMFB1 VBC nt_cmfb
+xcm2 VDD VSS S2P S2N VCM VCMFB2 VBC nt_cmfb
+* zero-volt probes in each CMFB's sense lines: the cmstab bench sets their AC magnitude to break
+* the CM loops in the product netlist; the CMFB inputs are gates, so they carry no current
+vp1p S1P X1P 0
+vp1n S1N X1N 0
+vp2p S2P OUTP 0
+vp2n S2N OUTN 0
 xhold VDD VSS X1P X1N OUTP OUTN VCM HOLD nt_hold
 
 * C1 and C2, grounded

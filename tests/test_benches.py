@@ -1,14 +1,10 @@
-"""Benches that break a loop inside a parent cell must wire the same cells as the parent does."""
+"""Benches that break a loop must wire the same cells as the parent does, or use the parent's own probes."""
 
+import re
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# numbat's pins as the benches wire them
-PINS = {"vdd": "vdd", "vss": "0", "en": "en", "iref": "iref", "d5": "d5", "d4": "d4", "d3": "d3", "d2": "d2",
-        "d1": "d1", "d0": "d0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "vcm": "vcm"}
-SENSE = {"s1p": "x1p", "s1n": "x1n", "s2p": "outp", "s2n": "outn"}
 
 
 def elements(lines, names):
@@ -21,18 +17,20 @@ def elements(lines, names):
     return found
 
 
-def numbat_body():
-    lines = (ROOT / "spice/numbat.sp").read_text().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt numbat"))
-    stop = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
-    return elements(lines[start + 1:stop], PINS)
+def numbat_probes():
+    """numbat's zero-volt sources, as {name: (plus, minus)}."""
+    probes = {}
+    for line in (ROOT / "spice/numbat.sp").read_text().splitlines():
+        words = line.split(";")[0].lower().split()
+        if len(words) == 4 and words[0].startswith("v") and words[3] == "0":
+            probes[words[0]] = (words[1], words[2])
+    return probes
 
 
-def cmstab_copy():
-    lines = (ROOT / "benches/cmstab.sp").read_text().splitlines()
-    start = lines.index("* begin numbat copy")
-    stop = lines.index("* end numbat copy")
-    return elements(lines[start + 1:stop], SENSE)
+def cmstab_probes():
+    """The numbat sources whose AC magnitude cmstab sets."""
+    text = (ROOT / "benches/cmstab.sp").read_text().lower()
+    return set(re.findall(r"@v\.xdut\.(\w+)\[acmag\]", text))
 
 
 def itune_wiring():
@@ -59,13 +57,16 @@ class VgbufWiring(unittest.TestCase):
         self.assertNotEqual(vgbuf_wiring(), moved)
 
 
-class CmstabCopy(unittest.TestCase):
-    def test_same_filter(self):
-        self.assertEqual(cmstab_copy(), numbat_body())
+class CmstabProbes(unittest.TestCase):
+    def test_bench_keeps_no_copy(self):
+        lines = (ROOT / "benches/cmstab.sp").read_text().lower().splitlines()
+        devices = [line for line in lines if line[:1] in ("x", "m", "c", "r")]
+        self.assertEqual([line.split()[-1] for line in devices], ["numbat"])
 
-    def test_a_changed_capacitor_is_seen(self):
-        changed = {line.replace("w=63.1u", "w=62u") for line in numbat_body()}
-        self.assertNotEqual(cmstab_copy(), changed)
+    def test_probes_sit_in_the_sense_lines(self):
+        probes = numbat_probes()
+        self.assertEqual(cmstab_probes(), set(probes))
+        self.assertEqual({minus for plus, minus in probes.values()}, {"x1p", "x1n", "outp", "outn"})
 
 
 if __name__ == "__main__":

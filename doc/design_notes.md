@@ -198,6 +198,9 @@ starts at a fixed 0.5 um.
 - `nt_hold` has a VDD port. Its switches are transmission gates, because at slow VCM is about 0.75 V and HOLD
   only 1.08 V, so an NMOS switch alone would barely conduct.
 - The VG buffer is its own cell, `nt_vgbuf`, so that its loop can be broken in a bench.
+- `numbat` holds four zero-volt sources in its CMFB sense lines, where `cmstab` breaks the CM loops, so that
+  the bench instantiates the filter instead of keeping a copy of it. `cmstab` gave the same phase margins
+  (83.5 and 75.4 deg at tt, `make bench BENCH=cmstab CORNER=tt`) before and after.
 - Inside `nt_bias` a switch joins the ITUNE pin to the VBN diode, so ITUNE and VBN are two nets that are equal
   while enabled.
 - VCM sits at VDD in sleep instead of near its filter value, and there is no pre-charge group. The PMOS
