@@ -4,7 +4,7 @@ Numbat-Tune is a fully differential second-order gm-C low-pass filter (Butterwor
 receiver of a duty-cycled radio, on IHP SG13G2. Four identical transconductors form a Tow-Thomas biquad on
 grounded MIM capacitors, and their bias comes from a 6-bit M-2M current divider made of one `sg13_lv_nmos` unit,
 whose units are also its bit switches. The tuning code is a pin that the radio holds through sleep, so the
-filter needs no relock. It is filtering 1.47 us after enable at the worst corner, or 1.86 us when the reference
+filter needs no relock. It is filtering 1.47 us after enable at the worst corner, or 1.85 us when the reference
 current arrives 0.4 us late (`wake` in the sign-off run below).
 
 ```

@@ -85,7 +85,7 @@ every row at every corner.
 | Row | Limit | Worst | At |
 |---|---|---|---|
 | Wake-up | at most 2 us | 1.47 us | slow |
-| Wake-up with IREF 0.4 us after EN | at most 2 us | 1.86 us | slow |
+| Wake-up with IREF 0.4 us after EN | at most 2 us | 1.85 us | slow |
 | Cutoff error of the best code at −40, 27 and 85 C | at most 3% | 1.05% | tt, −40 C |
 | Untrimmed DNL, 20 samples | at most 0.5 LSB | 0.28 LSB | tt |
 | HD3, 50 mVpp at 200 kHz, input CM at VCM and VCM ± 0.1 V | at most −40 dBc | −50.0 dBc | slow |

@@ -6,18 +6,18 @@ Each figure is the worst of its corner over the row's temperatures, cases and mi
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| `wake_us` | at most 2 | us | 1.193 | 1.468 | 1.138 | met |
+| `wake_us` | at most 2 | us | 1.193 | 1.467 | 1.138 | met |
 | `fc_err_pct` | at most 3 | % | 1.051 | 0.9532 | 0.9835 | met |
 | `dnl_lsb` | at most 0.5 | LSB | 0.2755 |  |  | met |
 | `hd3_dbc` | at most -40 | dBc | -55.09 | -50.22 | -58.45 | met |
 | `noise_uvrms` | at most 200 | uV | 89.33 |  |  | met |
 | `idd_on_ua` | at most 60 | uA | 51.61 |  |  | met |
 | `idd_off_na` | at most 500 | nA |  |  | 301 | met |
-| `wake_us_stretch` | at most 1 | us | 1.193 | 1.468 | 1.138 | missed (stretch) |
+| `wake_us_stretch` | at most 1 | us | 1.193 | 1.467 | 1.138 | missed (stretch) |
 | `hd3_dbc_stretch` | at most -45 | dBc | -55.09 | -50.22 | -58.45 | met (stretch) |
 | `code_tt` | at least 32, at most 44 | code | 33 |  |  | met |
 | `job_tt` | at least 17 | dB | 18.81 |  |  | met |
-| `job_gain_db` | at least -1, at most 1 | dB | -0.6334 | -0.6621 | -0.6432 | met |
+| `job_gain_db` | at least -1, at most 1 | dB | -0.6338 | -0.6614 | -0.6433 | met |
 | `cm1_pm_deg` | at least 45 | deg | 83.52 | 84.49 | 82.51 | met |
 | `cm2_pm_deg` | at least 45 | deg | 75.44 | 77.31 | 73.97 | met |
 | `model_fc16_pct` | at most 3 | % |  |  |  | not measured |
@@ -31,18 +31,18 @@ Each figure is the worst of its corner over the row's temperatures, cases and mi
 | `flow_slack_fast_ns` | at least 0 | ns |  |  |  | not measured |
 | `dnl_sat_margin` | at least 0.05 | V | 0.2409 | 0.1517 | 0.346 | met |
 | `dnl_iref_margin` | at least 0 | V | 0.3802 | 0.2729 | 0.489 | met |
-| `vg_settle_us` | at most 0.5 | us | 0.3789 | 0.3726 | 0.4026 | met |
-| `cm_excursion_mv` | at most 50 | mV | 5.412 | 2.508 | 7.237 | met |
-| `wake_iref_late_us` | at most 2 | us | 1.599 | 1.859 | 1.547 | met |
+| `vg_settle_us` | at most 0.5 | us | 0.3788 | 0.3726 | 0.4026 | met |
+| `cm_excursion_mv` | at most 50 | mV | 5.398 | 2.512 | 7.238 | met |
+| `wake_iref_late_us` | at most 2 | us | 1.599 | 1.852 | 1.547 | met |
 | `itune_dip_pct` | at most 5 | % | 27.76 | 23.8 | 38.49 | missed |
 | `itune_recovery_us` | at most 2 | us | 0.1869 | 0.2475 | 0.2829 | met |
 | `vgbuf_pm_filter_deg` | at least 45 | deg | 59.38 | 62.3 | 58.13 | met |
 | `vgbuf_pm_slew_deg` | at least 45 | deg | 59.47 | 70.93 | 54.1 | met |
-| `job_gain_icm_db` | at least -1, at most 1 | dB | -0.7732 | -0.8496 | -0.7537 | met |
+| `job_gain_icm_db` | at least -1, at most 1 | dB | -0.774 | -0.8496 | -0.7536 | met |
 | `hd3_icm_dbc` | at most -40 | dBc | -54.94 | -49.99 | -57.33 | met |
 | `fc_top_slow_mhz` | at least 1.03 | MHz |  | 1.057 |  | met |
 | `fc_err_fast_mc_pct` | at most 3 | % |  |  | 1.698 | met |
 | `ota_sat_margin_v` | at least 0.05 | V | 0.1485 | 0.09347 | 0.1842 | met |
 | `idd_noiref_ua` | at most 10 | uA | 0.03108 | 0.002258 | 0.3623 | met |
 | `noiref_wake_us` | at most 2 | us | 1.205 | 1.469 | 1.141 | met |
-| `job_gain_cold_low_db` | at least -1, at most 1 | dB |  |  | -0.9288 | met |
+| `job_gain_cold_low_db` | at least -1, at most 1 | dB |  |  | -0.9279 | met |
