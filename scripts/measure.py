@@ -181,6 +181,26 @@ def worst(values, pick):
     return pick(values)
 
 
+def recovery(time, data, start, end):
+    """Settling times from start of the supply current (2%), the output common mode (10 mV) and the output
+    tone (5% of its amplitude), against their values over the last two tone periods before end; and the
+    supply current there."""
+    tail = end - 2 / TONE_HZ
+    if tail < start + 2e-6:
+        raise BadData("a stretch is too short for two tone periods after 2 us")
+    stretch = lambda name: window(time, data[name], start, end)
+    idd_final = float(np.mean(window(time, data["idd"], tail, end)[1]))
+    cm_final = float(np.mean(window(time, data["vocm"], tail, end)[1]))
+    fitted, amplitude = sine_fit(*window(time, data["vod"], tail, end), TONE_HZ)
+    if amplitude < 1e-3:
+        raise BadData("the output carries no tone at the end of a stretch")
+    t_idd = settle_time(*stretch("idd"), start, idd_final, 0.02 * abs(idd_final))
+    t_cm = settle_time(*stretch("vocm"), start, cm_final, 0.010)
+    t_vod, vod = stretch("vod")
+    t_out = settle_time(t_vod, vod - fitted(t_vod), start, 0.0, 0.05 * amplitude)
+    return t_idd, t_cm, t_out, idd_final
+
+
 # Benches
 
 def wake(folder):
@@ -195,23 +215,12 @@ def wake(folder):
                "hold_release_us": [], "cm_excursion_mv": []}
     for rise in rises:
         fall = min(edge for edge in falls if edge > rise)
-        # Final values come from the last two tone periods before EN falls.
+        # Final values come from the last two tone periods before EN falls. The sleep entry's own edge is not
+        # part of the wake-up, so each stretch stops just short of it.
         end = fall - EDGE_GUARD
         tail = end - 2 / frequency
-        if tail < rise + 2e-6:
-            raise BadData("an enabled stretch is too short for two tone periods after 2 us")
-        # The sleep entry's own edge is not part of the wake-up, so each stretch stops just short of it.
+        t_idd, t_cm, t_out, _ = recovery(time, data, rise, end)
         stretch = lambda name: window(time, data[name], rise, end)
-        t_on, idd = stretch("idd")
-        idd_final = float(np.mean(window(time, data["idd"], tail, end)[1]))
-        cm_final = float(np.mean(window(time, data["vocm"], tail, end)[1]))
-        fitted, amplitude = sine_fit(*window(time, data["vod"], tail, end), frequency)
-        if amplitude < 1e-3:
-            raise BadData("the output carries no tone at the end of an enabled stretch")
-        t_idd = settle_time(t_on, idd, rise, idd_final, 0.02 * abs(idd_final))
-        t_cm = settle_time(*stretch("vocm"), rise, cm_final, 0.010)
-        t_vod, vod = stretch("vod")
-        t_out = settle_time(t_vod, vod - fitted(t_vod), rise, 0.0, 0.05 * amplitude)
         vg_final = float(np.mean(window(time, data["vg"], tail, end)[1]))
         t_vg = settle_time(*stretch("vg"), rise, vg_final, 0.01 * abs(vg_final))
         releases = [edge for edge in edges(time, data["hold"], supply / 2, rising=False) if rise < edge < fall]
@@ -252,20 +261,7 @@ def noiref(folder):
     if edges(time, data["en"], supply / 2, rising=False):
         raise BadData("EN falls in noiref.txt, so the record has no settled end")
     waiting = float(np.mean(window(time, data["idd"], arrival - 5e-6, arrival - EDGE_GUARD)[1]))
-    end = time[-1]
-    tail = end - 2 / TONE_HZ
-    if tail < arrival + 2e-6:
-        raise BadData("the record ends too soon after IREF arrives for two tone periods after 2 us")
-    stretch = lambda name: window(time, data[name], arrival, end)
-    idd_final = float(np.mean(window(time, data["idd"], tail, end)[1]))
-    cm_final = float(np.mean(window(time, data["vocm"], tail, end)[1]))
-    fitted, amplitude = sine_fit(*window(time, data["vod"], tail, end), TONE_HZ)
-    if amplitude < 1e-3:
-        raise BadData("the output carries no tone at the end of the record")
-    t_idd = settle_time(*stretch("idd"), arrival, idd_final, 0.02 * abs(idd_final))
-    t_cm = settle_time(*stretch("vocm"), arrival, cm_final, 0.010)
-    t_vod, vod = stretch("vod")
-    t_out = settle_time(t_vod, vod - fitted(t_vod), arrival, 0.0, 0.05 * amplitude)
+    t_idd, t_cm, t_out, idd_final = recovery(time, data, arrival, time[-1])
     return {"idd_noiref_ua": waiting * 1e6, "t_recover_us": max(t_idd, t_cm, t_out) * 1e6,
             "t_idd_us": t_idd * 1e6, "t_cm_us": t_cm * 1e6, "t_out_us": t_out * 1e6, "idd_on_ua": idd_final * 1e6}
 
