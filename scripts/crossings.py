@@ -6,6 +6,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,12 +15,31 @@ CONFIG = "benches/crossings/crossings.toml"
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 
-CROSSINGS = [
-    ("slow_hv", "ss", "1.32 V", "-40 C", "wcs", "slow and cold at high supply"),
-    ("fast_lv", "ff", "1.08 V", "85 C", "bcs", "fast and hot at low supply"),
-    ("slow_bcs", "ss", "1.08 V", "-40 C", "bcs", "slow transistors with fast passives"),
-    ("fast_wcs", "ff", "1.32 V", "85 C", "wcs", "fast transistors with slow passives"),
-]
+# What each crossing of the configuration stands for; the conditions themselves are read from it.
+CASES = {
+    "slow_hv": "slow and cold at high supply",
+    "fast_lv": "fast and hot at low supply",
+    "slow_bcs": "slow transistors with fast passives",
+    "fast_wcs": "fast transistors with slow passives",
+}
+
+
+def crossings():
+    """(name, process, VDD, temperature, passives, case) of each [[corner]] in the configuration."""
+    corners = tomllib.loads((ROOT / CONFIG).read_text()).get("corner", [])
+    if not corners:
+        sys.exit(f"crossings.py: {CONFIG} has no [[corner]]")
+    found = []
+    for corner in corners:
+        if corner["name"] not in CASES:
+            sys.exit(f"crossings.py: the crossing {corner['name']} has no case text")
+        passives = "/".join(dict.fromkeys(corner[kind] for kind in ("res", "cap", "hbt")))
+        found.append((corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C", passives,
+                      CASES[corner["name"]]))
+    return found
+
+
+CROSSINGS = crossings()
 
 # The figures that the record shows for each bench. Everything else that a bench prints is in its run's log.
 FIGURES = {
