@@ -10,6 +10,7 @@ in the generated file.
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,15 +89,11 @@ def read_values(values):
 
 
 def names(config):
-    """Row names in the order of the configuration files, with each row's 'about' text."""
+    """{about text: row name} of every [[spec]] in the configuration files."""
     about = {}
     for path in config:
-        text = path.read_text()
-        for block in text.split("[[spec]]")[1:]:
-            name = re.search(r'^name\s*=\s*"([^"]+)"', block, re.M)
-            words = re.search(r'^about\s*=\s*"([^"]+)"', block, re.M)
-            if name and words:
-                about[words.group(1)] = name.group(1)
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            about[spec["about"]] = spec["name"]
     return about
 
 
