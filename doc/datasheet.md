@@ -47,8 +47,8 @@ search that measures the filter should wait 2 us after each change.
 
 ## Tuning
 
-ITUNE is IREF·k·code/64 with k between 1.00 and 1.04 over 20 mismatch samples at tt (`dnl`). Every OTA tail
-carries 1.25·ITUNE and the input pairs work at gm/ID of about 16 at the typical code, so the cutoff rises more
+ITUNE is IREF·k·code/64 with k between 1.00 and 1.04 over 20 mismatch samples at tt (`dnl` in the sign-off run). Every OTA tail
+carries 1.25·ITUNE and the input pairs work at gm/ID of about 16 at the typical code (the gm/ID table), so the cutoff rises more
 slowly than the code, as the curves below show. The code that puts the cutoff nearest 1 MHz is 33 at tt
 (`code_tt`). Code 63 reaches at least 1.057 MHz at slow and 85 C in every one of 20 mismatch samples
 (`fc_top_slow_mhz`), and at fast and −40 C the best code lies within 1.70% of 1 MHz in every sample
@@ -109,7 +109,7 @@ The divider core `nt_div` is drawn by `layout/nt_div.py`, a gdstk script, as a 5
 (w=1.8 um, l=14 um) with dummy units all round, inside a substrate-tie ring. The branches, the rungs and the
 termination each have their centroid on the array's centre, and the source-side units fill its middle rows.
 The PMOS column beside the array holds the mirror pair as eight fingers of 5 um in AABBBBAA order and the DUMP
-twin as four more, in their own n-well with an n-tap ring. The cell is 86.4 × 41.7 um (3600 um²). It is clean
+twin as four more, in their own n-well with an n-tap ring. The cell is 86.4 × 41.7 um (3600 um², as `make layout` prints). It is clean
 in the kit's DRC deck and matches its schematic in LVS, and its own configuration `signoff/nt_div.toml` holds
 the DNL of the extracted core to 0.5 LSB over 20 samples (0.28 LSB worst, `signoff run signoff/nt_div.toml`).
 Our own script `layout/rules.py` measures LU.b and the wide-metal spacing rules on the drawn GDS.
