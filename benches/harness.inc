@@ -2,6 +2,8 @@
 * The deck defines vvdd, ven (EN ahead of its kit buffer), venir (the radio's reference enable) and the filter.
 
 .param code=35 acsig=1 vicm=0 amp=50m ftone=200k blocker=0 fblock=3meg
+.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
 * bench supply for the drivers and the radio
 vbench vbench 0 {vdd}
@@ -14,16 +16,13 @@ eirenbar irenbar 0 vbench irenin 1
 xendrive en enbar vbench 0 sg13g2_inv_1
 xirdrive iren irenbar vbench 0 sg13g2_inv_1
 
-* The code is the voltage on vcode: a deck's .control sets it with 'alter vcode dc = N'. Each bit is that
-* number's binary digit times the bench supply; the half added before rounding down keeps the solver's last
-* digits of v(vcode) from flipping a bit.
-vcode vcode 0 {code}
-bb5 b5in 0 v=v(vbench)*(floor((v(vcode)+0.5)/32)-2*floor((v(vcode)+0.5)/64))
-bb4 b4in 0 v=v(vbench)*(floor((v(vcode)+0.5)/16)-2*floor((v(vcode)+0.5)/32))
-bb3 b3in 0 v=v(vbench)*(floor((v(vcode)+0.5)/8)-2*floor((v(vcode)+0.5)/16))
-bb2 b2in 0 v=v(vbench)*(floor((v(vcode)+0.5)/4)-2*floor((v(vcode)+0.5)/8))
-bb1 b1in 0 v=v(vbench)*(floor((v(vcode)+0.5)/2)-2*floor((v(vcode)+0.5)/4))
-bb0 b0in 0 v=v(vbench)*(floor(v(vcode)+0.5)-2*floor((v(vcode)+0.5)/2))
+* A deck's .control sets a bit by altering its gain, 0 or 1.
+eb5 b5in 0 vbench 0 {b5}
+eb4 b4in 0 vbench 0 {b4}
+eb3 b3in 0 vbench 0 {b3}
+eb2 b2in 0 vbench 0 {b2}
+eb1 b1in 0 vbench 0 {b1}
+eb0 b0in 0 vbench 0 {b0}
 xd5 d5 b5in vbench 0 sg13g2_buf_1
 xd4 d4 b4in vbench 0 sg13g2_buf_1
 xd3 d3 b3in vbench 0 sg13g2_buf_1

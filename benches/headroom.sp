@@ -12,7 +12,18 @@ venir irenin 0 {vdd}
 .control
 let least = 1
 foreach code 16 63
-  alter vcode dc = $code
+  let bit5 = floor($code / 32)
+  let bit4 = floor($code / 16) - 2 * floor($code / 32)
+  let bit3 = floor($code / 8) - 2 * floor($code / 16)
+  let bit2 = floor($code / 4) - 2 * floor($code / 8)
+  let bit1 = floor($code / 2) - 2 * floor($code / 4)
+  let bit0 = $code - 2 * floor($code / 2)
+  alter eb5 gain = $&bit5
+  alter eb4 gain = $&bit4
+  alter eb3 gain = $&bit3
+  alter eb2 gain = $&bit2
+  alter eb1 gain = $&bit1
+  alter eb0 gain = $&bit0
   foreach shift -0.1 0.1
     alter vicm dc = $shift
     op

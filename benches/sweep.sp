@@ -7,7 +7,7 @@ vvdd vdd 0 {vdd}
 ven enin 0 {vdd}
 venir irenin 0 {vdd}
 
-* Codes run from 63 down, and vcode is altered with no reset, so that each operating point
+* Codes run from 63 down, and the bit drivers are altered with no reset, so that each operating point
 * starts from the last one. The smallest codes at -40 C did not converge from scratch.
 .control
 set wr_vecnames
@@ -15,7 +15,18 @@ set wr_singlescale
 set appendwrite
 let step = 63
 while step >= 0
-  alter vcode dc = $&step
+  let bit5 = floor(step / 32)
+  let bit4 = floor(step / 16) - 2 * floor(step / 32)
+  let bit3 = floor(step / 8) - 2 * floor(step / 16)
+  let bit2 = floor(step / 4) - 2 * floor(step / 8)
+  let bit1 = floor(step / 2) - 2 * floor(step / 4)
+  let bit0 = step - 2 * floor(step / 2)
+  alter eb5 gain = $&bit5
+  alter eb4 gain = $&bit4
+  alter eb3 gain = $&bit3
+  alter eb2 gain = $&bit2
+  alter eb1 gain = $&bit1
+  alter eb0 gain = $&bit0
   ac dec 40 10k 10meg
   let gdb = real(db((v(outp) - v(outn)) / (v(inp) - v(inn))))
   let code = 0 * gdb + step

@@ -8,7 +8,12 @@ ven enin 0 {vdd}
 venir irenin 0 {vdd}
 
 .control
-alter vcode dc = 63
+alter eb5 gain = 1
+alter eb4 gain = 1
+alter eb3 gain = 1
+alter eb2 gain = 1
+alter eb1 gain = 1
+alter eb0 gain = 1
 ac dec 40 10k 10meg
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let target = gain[0] - 3
