@@ -138,6 +138,11 @@ the input common mode 0.1 V low. The kit inverter that drives EN idles with exac
 A long NMOS diode on EN inside `nt_bias` (w=0.15u l=40u, about 0.2 uA while EN is high) gives it a small load
 and removed all three. The case is the row `job_gain_cold_low_db`.
 
+The stall is not gone for good. When the benches' six code drivers were replaced by B-sources that take the
+binary digits of one code voltage, an equivalent bench, `wake` at fast with IREF 0.4 us late stalled again at
+node `en` at 36.0 us, 1 us after the second enable (`.ci/run` on a clean clone at commit 9e146ff). The bench
+change was reverted; the transient's sensitivity at EN stays an open item.
+
 ## Sleep-entry spike from strong clamps
 
 The first sleep clamps in `nt_bias` drew 0.3 to 0.7 mA for a few nanoseconds at sleep entry. Weaker clamps and
@@ -190,6 +195,8 @@ starts at a fixed 0.5 um.
   mode 0.1 V high (`ota` block bench). The pair is not part of `ota_sat_margin_v`.
 - The lowest codes (1 to 4 at fast and −40 C, 1 and 2 at tt) show no −3 dB point between 10 kHz and 10 MHz
   (`make sweep`). This has not been looked into. The corners' 1 MHz codes are 19 and above.
+- A whole-filter transient can still stall at node `en` when the bench around it changes numerically (see
+  "Transients that stalled on EN").
 - Margins that are thin: `job_gain_cold_low_db` is −0.93 dB against −1 dB, and `vg_settle_us` 0.47 us against
   0.5 us at fast and 1.08 V (`make crossings`).
 
