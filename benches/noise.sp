@@ -14,5 +14,10 @@ venir irenin 0 {vdd}
 noise v(outp, outn) vsig dec 20 1k 1meg
 let vn_in_uvrms = inoise_total * 1e6
 echo "vn_in_uvrms = $&vn_in_uvrms"
+* The spectrum is the plot before the integrated one.
+setplot previous
+set wr_vecnames
+set wr_singlescale
+wrdata noise.txt inoise_spectrum
 .endc
 .end
