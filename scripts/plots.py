@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the tables that the benches leave in a sign-off run folder.
+"""Datasheet curves from a sign-off run folder and the model's tuning curves.
 
-    python3 scripts/plots.py RUN_FOLDER SWEEP_FOLDER    e.g. build/signoff/numbat build/signoff/blocks.sim.sweep
+    python3 scripts/plots.py RUN_FOLDER      e.g. build/signoff/numbat
 
-RUN_FOLDER is the out folder of `signoff run`, SWEEP_FOLDER that of `make sweep`; the plots go to doc/.
+RUN_FOLDER is the out folder of `signoff run signoff/numbat.toml`. The tuning curves are the model's tables in
+tests/cases/curves. The plots go to doc/.
 """
 
+import csv
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -17,47 +21,64 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-DOC = Path(__file__).resolve().parent.parent / "doc"
+ROOT = Path(__file__).resolve().parent.parent
+DOC = ROOT / "doc"
+CURVES = ROOT / "tests/cases/curves"
+CORNERS = ("tt", "slow", "fast")
+TEMPERATURES = (("m40", "-40 C"), ("27", "27 C"), ("85", "85 C"))
+COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 
 
 def find(run, bench, corner, name):
-    hits = sorted(Path(run).glob(f"**/spec/{bench}/{corner}/{name}"))
-    if not hits:
-        sys.exit(f"plots.py: no {bench}/{corner}/{name} under {run}")
-    return hits[0]
+    path = Path(run) / "spec" / bench / corner / name
+    if not path.is_file():
+        sys.exit(f"plots.py: {path} is missing")
+    return path
 
 
-def tuning(run):
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
-    # the fastest and slowest cutoffs against typical
-    for folder, label in (("fast_temp_-40.0", "fast, -40 C"), ("tt_temp_27.0", "tt, 27 C"), ("slow_temp_85.0", "slow, 85 C")):
-        data = measure.read_table(find(run, "sweep", folder, "tune.txt"), ["frequency", "code", "gdb"])
-        codes, cutoffs, lacking = [], [], []
-        for code in range(1, 64):
-            rows = data["code"].astype(int) == code
-            try:
-                cutoffs.append(measure.cutoff(data["frequency"][rows], data["gdb"][rows]) / 1e6)
-                codes.append(code)
-            except measure.BadData:
-                lacking.append(code)
-        if lacking:
-            print(f"plots.py: {label}: no -3 dB point in the sweep at codes {lacking}, left out of the curve")
-        axis.plot(codes, cutoffs, label=label)
-    axis.axhline(1.0, color="grey", linewidth=0.6)
+def small(rows=1, height=3.4):
+    return plt.subplots(rows, 1, figsize=(5, height), dpi=110, sharex=True)
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name)
+    plt.close(figure)
+    print(f"wrote doc/{name}")
+
+
+def read_curve(path):
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# generated"):
+        sys.exit(f"plots.py: {path} is not a generated curve table")
+    rows = list(csv.DictReader(lines[1:]))
+    return np.array([int(row["code"]) for row in rows]), np.array([float(row["fc_hz"]) for row in rows])
+
+
+# cutoff against code, from the model
+def tuning():
+    figure, axis = small()
+    styles = {"m40": ":", "27": "-", "85": "--"}
+    for corner in CORNERS:
+        for suffix, label in TEMPERATURES:
+            codes, cutoffs = read_curve(CURVES / f"{corner}_{suffix}.csv")
+            keep = codes > 0
+            axis.plot(codes[keep], cutoffs[keep] / 1e6, styles[suffix], color=COLOURS[corner], linewidth=1,
+                      label=f"{corner}, {label}")
+    axis.axhspan(0.97, 1.03, color="grey", alpha=0.2, linewidth=0)
     axis.set_xlabel("code")
     axis.set_ylabel("-3 dB cutoff (MHz)")
-    axis.set_title("Cutoff against code, extracted divider core")
+    axis.set_title("Cutoff against code, Verilog-A model")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(DOC / "tuning.png")
+    axis.legend(fontsize=6, ncol=3)
+    save(figure, "tuning.png")
 
 
 def wake(run):
     data = measure.read_table(find(run, "wake", "tt", "wake.txt"), ["time", "idd", "vod", "en", "hold", "vocm"])
     keep = (data["time"] > 19.5e-6) & (data["time"] < 26e-6)
     time = (data["time"][keep] - 20e-6) * 1e6
-    figure, axes = plt.subplots(4, 1, figsize=(5, 5.6), dpi=110, sharex=True)
+    figure, axes = small(4, 5.6)
     axes[0].plot(time, data["en"][keep], label="EN")
     axes[0].plot(time, data["hold"][keep], label="HOLD")
     axes[0].set_ylabel("V")
@@ -70,12 +91,115 @@ def wake(run):
     axes[3].set_ylabel("OUTP - OUTN (mV)")
     axes[3].set_xlabel("time from EN (us)")
     axes[0].set_title("Wake-up after power-up, tt, extracted divider core")
-    figure.tight_layout()
-    figure.savefig(DOC / "wake.png")
+    save(figure, "wake.png")
+
+
+# DNL of the extracted core over the mismatch samples
+def dnl(run):
+    folders = sorted((Path(run) / "spec/dnl").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    if not folders:
+        sys.exit(f"plots.py: no mismatch samples of dnl under {run}")
+    figure, axis = small()
+    for folder in folders:
+        data = measure.read_table(folder / "dnl.txt", ["code", "itune"])
+        axis.plot(range(1, 64), measure.dnl(data["itune"]), color="tab:blue", linewidth=0.5, alpha=0.6)
+    axis.axhline(0.5, color="grey", linewidth=0.6)
+    axis.axhline(-0.5, color="grey", linewidth=0.6)
+    axis.set_xlabel("code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_title(f"DNL of ITUNE, extracted core, {len(folders)} samples at tt")
+    axis.grid(True, linewidth=0.3)
+    save(figure, "dnl.png")
+
+
+# harmonics of the 200 kHz tone at each corner
+def hd3(run):
+    figure, axis = small()
+    orders = np.arange(2, 8)
+    for shift, corner in zip((-0.2, 0.0, 0.2), CORNERS):
+        data = measure.read_table(find(run, "hd3", corner, "hd3.txt"), ["time", "vod"])
+        levels = [measure.harmonic_dbc(data["time"], data["vod"], measure.TONE_HZ, order, 5e-6, 15e-6)
+                  for order in orders]
+        # Even harmonics cancel to simulator noise, so the bars start at a floor of -120 dBc.
+        levels = np.maximum(levels, -120)
+        axis.bar(orders + shift, levels + 120, bottom=-120, width=0.2, color=COLOURS[corner], label=corner)
+    axis.axhline(-40, color="grey", linewidth=0.6)
+    axis.set_ylim(-120, -20)
+    axis.set_xlabel("harmonic of 200 kHz")
+    axis.set_ylabel("level (dBc)")
+    axis.set_title("Harmonics of a 50 mVpp differential tone")
+    axis.grid(True, axis="y", linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, "hd3.png")
+
+
+def noise(run):
+    data = measure.read_table(find(run, "noise", "tt", "noise.txt"), ["frequency", "inoise_spectrum"])
+    figure, axis = small()
+    axis.loglog(data["frequency"], data["inoise_spectrum"] * 1e9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/sqrt(Hz))")
+    axis.set_title("Input-referred noise density, tt, code 33")
+    axis.grid(True, which="both", linewidth=0.3)
+    save(figure, "noise.png")
+
+
+# both common-mode loops at code 32
+def cmloop(run):
+    figure, axes = small(2, 4.4)
+    for corner in CORNERS:
+        for loop, style in ((1, "-"), (2, "--")):
+            data = measure.read_table(find(run, "cmstab", corner, f"cm{loop}_32.txt"), ["frequency", "tre", "tim"])
+            gain = data["tre"] + 1j * data["tim"]
+            axes[0].semilogx(data["frequency"], 20 * np.log10(np.abs(gain)), style, color=COLOURS[corner],
+                             linewidth=1, label=f"{corner}, {'X1' if loop == 1 else 'output'}")
+            axes[1].semilogx(data["frequency"], np.degrees(np.unwrap(np.angle(gain))), style, color=COLOURS[corner],
+                             linewidth=1)
+    axes[0].axhline(0, color="grey", linewidth=0.6)
+    axes[0].set_ylabel("loop gain (dB)")
+    axes[0].legend(fontsize=6, ncol=2)
+    axes[1].axhline(-180, color="grey", linewidth=0.6)
+    axes[1].set_ylabel("phase (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[0].set_title("Common-mode loop gain at code 32")
+    for axis in axes:
+        axis.grid(True, which="both", linewidth=0.3)
+    save(figure, "cmloop.png")
+
+
+# the model's response against the transistors'
+def model(run):
+    path = find(run, "model", "tt", "model_vs_transistors.csv")
+    with path.open() as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        sys.exit(f"plots.py: {path} holds no rows")
+    figure, axis = small()
+    for code, colour in ((16, "tab:blue"), (32, "tab:green"), (63, "tab:red")):
+        picked = [row for row in rows if int(float(row["code"])) == code]
+        if not picked:
+            sys.exit(f"plots.py: {path} has no rows at code {code}")
+        frequency = np.array([float(row["frequency_hz"]) for row in picked])
+        axis.semilogx(frequency, [float(row["transistors_db"]) for row in picked], color=colour, linewidth=1.5,
+                      label=f"code {code}, transistors")
+        axis.semilogx(frequency, [float(row["model_db"]) for row in picked], ":", color="black", linewidth=1)
+    axis.plot([], [], ":", color="black", label="model")
+    axis.set_ylim(-30, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title("Model against transistors, tt")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, "model.png")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 2:
         sys.exit(__doc__)
-    tuning(sys.argv[2])
+    tuning()
     wake(sys.argv[1])
+    dnl(sys.argv[1])
+    hd3(sys.argv[1])
+    noise(sys.argv[1])
+    cmloop(sys.argv[1])
+    model(sys.argv[1])
