@@ -17,19 +17,20 @@ module nt_search (
     // 64 periods of a 1 MHz oscillation are 2048 crystal cycles, so one count is 0.05%, far inside the 3% window
     localparam int PERIODS = 64;
 
-    // Tune mode oscillates at w0, and the cutoff is fc = 1.000 w0 on the typical curve (tt, 27 C) at its 1 MHz
-    // code, so the target is 32 MHz * 64 / 1 MHz * 1.000. The other corners' fc/w0 spread (0.985 to 1.018) is
-    // left to the window.
+    // The tune mode oscillates at w0, and the typical curve (tt, 27 C) has fc = 1.000 w0 at its 1 MHz code, so
+    // 1 MHz is 32 MHz / 1 MHz * 64 * 1.000 counts. This one calibration serves every curve, because the count
+    // cannot see the corner's own fc/w0 (0.985 to 1.018).
     localparam int TARGET = 2048;
 
     // 3% window on frequency, as counts
     localparam int WINDOW_LOW = (TARGET * 100 + 102) / 103;
     localparam int WINDOW_HIGH = (TARGET * 100) / 97;
 
-    // ITUNE is within 1% of final 2 us after a step at the worst corner, and the 3 us wait covers its tail
+    // ITUNE may take up to 2 us to settle within 1% after a step (0.28 us at fast in codestep), so every count
+    // waits 3 us after its code change
     localparam int SETTLE = 96;
 
-    // A count that reaches twice the target ends the trial, because code 0 and low codes hardly oscillate
+    // A count that reaches twice the target ends the trial, because code 0 never oscillates and low codes are slow
     localparam int COUNT_MAX = 2 * TARGET - 1;
     localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
 
