@@ -47,8 +47,9 @@ step (38% at fast against 5%).
 
 ## Set-up
 
-The project needs ngspice, Python 3 with NumPy, gdstk (from PyPI, for the layout), the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of
+The project needs ngspice, Python 3 with NumPy, gdstk (from PyPI, for the layout), Icarus Verilog (for the
+start-up search's testbench), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed
+on the design machines. `signoff` judges every row of
 the specification, the drawn core's DRC and LVS, and the planted faults. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
@@ -67,7 +68,8 @@ ranges, written to `doc/crossings.md`) and `make results` (`doc/results.md` from
 |---|---|
 | `spice/` | one SPICE subcircuit a block: `nt_ota`, `nt_cmfb`, `nt_div` (the drawn core), `nt_bitdrv`, `nt_vgbuf`, `nt_itune`, `nt_bias`, `nt_hold` and the top `numbat` |
 | `layout/` | `nt_div.py`, the gdstk script that draws `nt_div`, and `rules.py`, our own LU.b and wide-metal check |
-| `benches/` | ngspice decks, one a bench; `benches/blocks/` for the block benches used while designing and `benches/crossings/` for the crossings |
+| `rtl/` | `nt_search`, the start-up search for the tuning code against the crystal clock |
+| `benches/` | ngspice decks, one a bench; `benches/blocks/` for the block benches used while designing, `benches/crossings/` for the crossings and `benches/search/` for the search's Icarus testbench and reset test |
 | `scripts/` | `measure.py` (figures from the benches' tables), `gmid_sweep.py` (gm/ID tables), `plots.py` (datasheet curves), `crossings.py` and `results.py` (generated records) |
 | `signoff/` | the configurations `numbat.toml` and `nt_div.toml`, the locked limits, and `pending` |
 | `tests/` | unit tests of the measurements, the layout and the generated records, and the planted faults |
