@@ -47,11 +47,11 @@ step (38% at fast against 5%).
 
 ## Set-up
 
-The project needs ngspice, Python 3 with NumPy, gdstk (from PyPI, for the layout), Icarus Verilog (for the
-start-up search's testbench), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed
-on the design machines. `signoff` judges every row of
-the specification, the drawn core's DRC and LVS, and the planted faults. Only a last line of `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs ngspice, Python 3 with NumPy, gdstk (from PyPI, for the layout), Icarus Verilog (for the start-up
+search's testbench), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
+design machines. `signoff` judges every row of the specification, the drawn core's DRC and LVS, and the planted
+faults. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending
+list.
 
     make job     # the whole filter at typical: its 1 MHz code, cutoff, gain and rejection
     make test    # the project's own tests
