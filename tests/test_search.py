@@ -43,6 +43,17 @@ class Curves(unittest.TestCase):
         self.assertAlmostEqual(cutoff[33], 1.01e6, delta=1)
         self.assertEqual(natural[0], 0)
 
+    def test_low_codes_without_a_cutoff(self):
+        w0, fc = power_law()
+        fc[1] = fc[2] = 0.0
+        with tempfile.TemporaryDirectory() as folder:
+            natural, cutoff = search.read_curve(write_curve(folder, "tt_27.csv", w0, fc))
+        self.assertEqual(cutoff[1:3], [0.0, 0.0])
+        self.assertGreater(natural[1], 0)
+        self.assertEqual(search.at_code(cutoff, 2.5), 0.0)
+        self.assertGreater(search.at_code(cutoff, 3.5), 0.0)
+        self.assertTrue(search.judge(cutoff, 2, False)["miss"])
+
     def test_missing_table_fails(self):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(search.BadTable):
             search.read_curve(Path(folder) / "tt_27.csv")
@@ -63,6 +74,8 @@ class Curves(unittest.TestCase):
                 write_curve(folder, "c.csv", w0[:63], fc[:63]),
                 write_curve(folder, "d.csv", [1.0] + w0[1:], fc),
                 write_curve(folder, "e.csv", w0[:10] + [-1.0] + w0[11:], fc),
+                write_curve(folder, "h.csv", w0[:10] + [0.0] + w0[11:], fc),
+                write_curve(folder, "i.csv", w0, fc[:10] + [-1.0] + fc[11:]),
             ]
             garbled = Path(folder) / "f.csv"
             garbled.write_text(write_curve(folder, "g.csv", w0, fc).read_text().replace("17,", "17;"))

@@ -48,7 +48,10 @@ class BadTable(Exception):
 # Tables
 
 def read_curve(path):
-    """w0 and fc of codes 0 to 63 from one generated curve table, checked row by row."""
+    """w0 and fc of codes 0 to 63 from one generated curve table, checked row by row.
+
+    An fc of 0 above code 0 marks a low code with no -3 dB point in the model's sweep.
+    """
     path = Path(path)
     if not path.is_file():
         raise BadTable(f"{path} is missing")
@@ -72,8 +75,8 @@ def read_curve(path):
         if code == 0:
             if natural != 0 or cutoff != 0:
                 raise BadTable(f"{path}: code 0 must read 0 and 0")
-        elif not (math.isfinite(natural) and math.isfinite(cutoff) and natural > 0 and cutoff > 0):
-            raise BadTable(f"{path}: code {code} has no positive w0 and fc")
+        elif not (math.isfinite(natural) and math.isfinite(cutoff) and natural > 0 and cutoff >= 0):
+            raise BadTable(f"{path}: code {code} has no positive w0, or a negative fc")
         w0.append(natural)
         fc.append(cutoff)
     return w0, fc
@@ -120,6 +123,8 @@ def at_code(values, code):
         return values[63] * (code / 63) ** slope
     below = max(1, math.floor(code))
     above = below + 1
+    if values[below] <= 0 or values[above] <= 0:
+        return 0.0
     if code < 1:
         slope = math.log(values[2] / values[1]) / math.log(2)
         return values[1] * code ** slope
@@ -258,7 +263,10 @@ def run(curves, work):
     calibration = calibration_count(typical, figure(output, "count_periods"))
     if abs(target - calibration) > 1:
         selfcheck += 1
-        print(f"calibration: nt_search counts to {target}, and the typical curve asks for {calibration}")
+        w0, fc = typical
+        code = nearest_code(fc)
+        print(f"calibration: nt_search counts to {target}, and the typical curve asks for {calibration} "
+              f"(fc/w0 = {fc[code] / w0[code]:.4f} at code {code})")
     failing = []
     for line in output.splitlines():
         if line.startswith("selfcheck "):
