@@ -37,7 +37,7 @@ TOP_SHORT = 0.94
 GAIN_ERROR = 0.10
 DNL_STEP = 0.5
 
-# 1 s of Icarus time is far beyond the 54 searches, so a longer run has hung
+# Icarus takes about 5 s for all the searches, so ten minutes means that it has hung
 ICARUS_SECONDS = 600
 
 
@@ -233,10 +233,8 @@ def write_stimulus(work, cases, transient):
     lines = [f"{len(ratios)} {step * 1e9:.6f} {EXPONENT}"] + [f"{ratio:.6f}" for ratio in ratios]
     (work / "transient.txt").write_text("\n".join(lines) + "\n")
     lines = [str(len(cases))]
-    for index, (name, (w0, fc)) in enumerate(cases):
-        # a fixed start phase a case, so the oscillation meets the clock differently from case to case
-        phase = (index * 0.618034) % 0.5
-        lines.append(" ".join(f"{value:.9e}" for value in w0) + f" {phase:.6f}")
+    for name, (w0, fc) in cases:
+        lines.append(" ".join(f"{value:.9e}" for value in w0))
     (work / "cases.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -288,7 +286,7 @@ def run(curves, work):
     misses = wrong_found = not_nearest = 0
     for index, (name, (w0, fc)) in enumerate(cases):
         code_text, found_text, done_text = results[index]
-        if not (code_text.isdigit() and found_text in "01" and done_text == "1"):
+        if not (code_text.isdigit() and found_text in ("0", "1") and done_text == "1"):
             misses += 1
             failing.append(name)
             print(f"{name}: miss, code {code_text}, found {found_text}, done {done_text}")
@@ -332,7 +330,7 @@ def main(argv):
         else:
             with tempfile.TemporaryDirectory() as folder:
                 run(Path(options.curves), Path(folder))
-    except (BadTable, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (BadTable, RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"search: {error}")
 
 

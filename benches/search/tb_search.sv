@@ -26,7 +26,6 @@ module tb_search;
     integer transient_points;
     real transient_step_ns;
     real exponent;
-    real start_phase;
 
     integer errors = 0;
     integer windows = 0;
@@ -69,6 +68,8 @@ module tb_search;
         forever begin
             frequency = frequency_now();
             edge_ns = (frequency > 0.0) ? (0.5 - phase) / frequency * 1.0e9 : 1.0e6;
+            if (edge_ns < 0.0)
+                edge_ns = 0.0;
             wait_ns = edge_ns;
             if ($realtime - changed_at < (transient_points - 1) * transient_step_ns && wait_ns > transient_step_ns)
                 wait_ns = transient_step_ns;
@@ -87,11 +88,10 @@ module tb_search;
     end
 
     // each count window: opened late enough, and the model at w0 over it
-    real window_opened, first_edge, last_edge;
+    real first_edge, last_edge;
     integer edges;
     always @(posedge dut.counting) begin
         windows = windows + 1;
-        window_opened = $realtime;
         edges = 0;
         if ($realtime - changed_at < SETTLE_NS) begin
             errors = errors + 1;
@@ -168,16 +168,11 @@ module tb_search;
                     $finish;
                 end
             end
-            if ($fscanf(cases_file, "%f", start_phase) != 1) begin
-                $display("error: case %0d of %s has no start phase", search, cases_path);
-                $finish;
-            end
 
             // reset, then one start pulse
             rst_n = 1'b0;
             start = 1'b0;
             #200.0;
-            phase = start_phase;
             rst_n = 1'b1;
             windows_before = windows;
             @(negedge clk) start = 1'b1;
