@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Worst normalised ITUNE after a code step, from the codestep bench's tables at each corner.
 
-usage: generate.py CORNER=codestep.txt ... (the tables that signoff sim leaves in each run folder)
+usage: generate.py CORNER=codestep.txt ...
+
+signoff sim signoff/numbat.toml codestep --corner CORNER leaves codestep.txt in
+build/signoff/numbat.sim.codestep/spec/codestep/CORNER/ and empties that folder at its next run, so each table is
+copied away before the next corner is run.
 """
 
 import sys
