@@ -4,7 +4,7 @@ BENCH ?= job
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists layout bench block job sweep crossings test signoff results gmid clean
+.PHONY: all netlists layout bench block job sweep crossings test signoff results gmid flow clean
 
 all: test layout signoff
 
@@ -58,6 +58,11 @@ results:
 # gm/ID tables of the kit's devices (doc/gmid_table.csv, doc/gmid.png)
 gmid:
 	$(PYTHON) scripts/gmid_sweep.py
+
+# the search logic through the OpenROAD flow in build/flow, and its routed picture doc/nt_search_routed.png
+flow:
+	bash flow/run.sh
+	cp build/flow/reports/ihp-sg13g2/nt_search/base/final_all.webp.png doc/nt_search_routed.png
 
 clean:
 	rm -rf build/signoff

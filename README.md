@@ -60,6 +60,8 @@ CORNER=slow` runs one bench at one corner, `make signoff` runs every configurati
 does what CI does (tests, layout, sign-off, then the pending list and its own wall and CPU time). Longer runs
 outside CI are `make sweep` (all 64 codes, for the datasheet's curves), `make crossings` (the crossings of the
 ranges, written to `doc/crossings.md`) and `make results` (`doc/results.md` from the last sign-off run).
+`make flow` takes the start-up search logic through the stock OpenROAD flow in `build/flow`, as the `flow` bench
+of the sign-off run does, and copies the picture of the routed block to `doc/nt_search_routed.png`.
 
 ## Layout of the repository
 
@@ -68,6 +70,7 @@ ranges, written to `doc/crossings.md`) and `make results` (`doc/results.md` from
 | `spice/` | one SPICE subcircuit a block: `nt_ota`, `nt_cmfb`, `nt_div` (the drawn core), `nt_bitdrv`, `nt_vgbuf`, `nt_itune`, `nt_bias`, `nt_hold` and the top `numbat` |
 | `layout/` | `nt_div.py`, the gdstk script that draws `nt_div`, and `rules.py`, our own LU.b and wide-metal check |
 | `benches/` | ngspice decks, one a bench; `benches/blocks/` for the block benches used while designing and `benches/crossings/` for the crossings |
+| `flow/` | `run.sh`, which takes `nt_search` through the stock OpenROAD flow on ihp-sg13g2 and prints its violations and slacks, with the flow's configuration, constraints and timing scripts; `scripts/flow_figures.py` reads the figures from its logs |
 | `scripts/` | `measure.py` (figures from the benches' tables), `gmid_sweep.py` (gm/ID tables), `plots.py` (datasheet curves), `crossings.py` and `results.py` (generated records) |
 | `signoff/` | the configurations `numbat.toml` and `nt_div.toml`, the locked limits, and `pending` |
 | `tests/` | unit tests of the measurements, the layout and the generated records, and the planted faults |
