@@ -45,7 +45,7 @@ for corner in slow fast; do
     esac
     STA_CORNER=$corner STA_LIB="$liberty" STA_ODB="$results/6_final.odb" STA_SPEF="$results/6_final.spef" \
         STA_SDC="$root/flow/constraint.sdc" \
-        openroad -no_init -no_splash -exit "$root/flow/sta.tcl" > "sta_$corner.log" 2>&1 || {
+        openroad -no_init -no_splash -threads "$cores" -exit "$root/flow/sta.tcl" > "sta_$corner.log" 2>&1 || {
             tail -n 20 "sta_$corner.log" >&2
             echo "flow: timing at the $corner corner failed" >&2; exit 1; }
 done
