@@ -62,7 +62,7 @@ gmid:
 # the search logic through the OpenROAD flow in build/flow, and its routed picture doc/nt_search_routed.png
 flow:
 	bash flow/run.sh
-	cp build/flow/reports/ihp-sg13g2/nt_search/base/final_all.webp.png doc/nt_search_routed.png
+	$(PYTHON) -c 'from PIL import Image; picture = Image.open("build/flow/reports/ihp-sg13g2/nt_search/base/final_all.webp.png").convert("RGB"); picture.thumbnail((520, 520)); picture.quantize(64).save("doc/nt_search_routed.png", optimize=True)'
 
 clean:
 	rm -rf build/signoff
