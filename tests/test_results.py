@@ -63,9 +63,10 @@ class Document(unittest.TestCase):
             rows = results.read_rows(run / "spec/table.md")
             found = results.read_values(run / "spec/values.csv")
             about = {WAKE: "wake_us", GAIN: "job_gain_db"}
-            text = results.document(rows, found, about, "a run")
-        self.assertIn("| `wake_us` | at most 2 | us | 1.2 | 1.5 | 1.1 | met |", text)
-        self.assertIn("| `job_gain_db` | at least -1, at most 1 | dB | -0.5 |  | -0.9 | met |", text)
+            view = {"wake_us": "transistors", "job_gain_db": "model"}
+            text = results.document(rows, found, about, view, "a run")
+        self.assertIn("| `wake_us` | at most 2 | us | 1.2 | 1.5 | 1.1 | transistors | met |", text)
+        self.assertIn("| `job_gain_db` | at least -1, at most 1 | dB | -0.5 |  | -0.9 | model | met |", text)
 
     def test_project_rows_are_named(self):
         about = results.names([results.ROOT / "signoff/numbat.limits.toml", results.ROOT / "signoff/numbat.toml"])
@@ -74,7 +75,34 @@ class Document(unittest.TestCase):
 
     def test_unknown_row_fails(self):
         with self.assertRaises(BadRun):
-            results.document([("no such row", "at most 1", "us", "met")], {}, {}, "a run")
+            results.document([("no such row", "at most 1", "us", "met")], {}, {}, {}, "a run")
+
+    def test_row_without_view_fails(self):
+        with self.assertRaises(BadRun):
+            results.document([(WAKE, "at most 2", "us", "met")], {}, {WAKE: "wake_us"}, {}, "a run")
+
+    def test_views_follow_the_bench(self):
+        config = [results.ROOT / "signoff/numbat.limits.toml", results.ROOT / "signoff/numbat.toml"]
+        view = results.views(config)
+        self.assertEqual(view["wake_us"], results.DECK_VIEW)
+        self.assertEqual(view["model_fc32_pct"], results.VIEWS["model"])
+        self.assertEqual(view["flow_slack_fast_ns"], results.VIEWS["flow"])
+
+
+class Embed(unittest.TestCase):
+    def test_table_replaces_only_the_marked_part(self):
+        text = f"# Sheet\n\nbefore\n{results.BEGIN}\nold table\n{results.END}\nafter\n"
+        new = results.embed(text, ["| a |", "| b |"], "a run")
+        self.assertTrue(new.startswith("# Sheet\n\nbefore\n" + results.BEGIN))
+        self.assertIn("From `a run`.\n\n| a |\n| b |\n\n" + results.END + "\nafter\n", new)
+        self.assertNotIn("old table", new)
+        self.assertEqual(results.embed(new, ["| a |", "| b |"], "a run"), new)
+
+    def test_missing_or_misordered_markers_fail(self):
+        for text in ("no markers", f"{results.BEGIN} only", f"{results.END} {results.BEGIN}",
+                     f"{results.BEGIN}{results.BEGIN}{results.END}"):
+            with self.assertRaises(BadRun, msg=text):
+                results.embed(text, ["| a |"], "a run")
 
 
 class BadInput(unittest.TestCase):
