@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all netlists layout bench block job sweep crossings test signoff results gmid clean
 
-all: test layout signoff
+all: test layout model signoff
 
 # The netlists are the hand-written subcircuits; this checks that every cell that numbat uses has its file.
 netlists:
@@ -50,6 +50,17 @@ signoff: netlists
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# the Verilog-A model, compiled by OpenVAF for the model bench
+.PHONY: model curves
+model:
+	@command -v openvaf >/dev/null || { echo "model: openvaf is not installed"; exit 1; }
+	mkdir -p build/model
+	openvaf model/numbat.va -o build/model/numbat.osdi
+
+# the model's tuning curves at every corner and temperature, for the start-up search bench (outside CI)
+curves: model
+	$(PYTHON) tests/cases/curves/generate.py
 
 # doc/results.md from the last sign-off run of the filter
 results:

@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Command of the model bench: block runs at the corner, the fit, and the model against numbat's transistors."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+from fit import BadData  # noqa: E402
+
+CHECKED = (16, 32, 63)
+NODE_CODES = (6, 20, 40, 60)
+OSDI = ROOT / "build/model/numbat.osdi"
+SWEEP = "ac dec 100 10k 10meg"
+# The node capacitances do not move with frequency, so three points are enough.
+NODE_SWEEP = "ac dec 1 100k 10meg"
+
+
+class Setup:
+    def __init__(self):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_IREF")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BadData(f"{', '.join(missing)} not set; the model bench runs under signoff")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.iref = float(os.environ["SIGNOFF_IREF"])
+        self.stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                             "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        for path in (self.header, self.netlist, self.stdcells):
+            if not path.is_file():
+                raise BadData(f"{path} is missing")
+
+    def transistors(self, *parents):
+        # ngspice keeps the first definition of a subcircuit, so the parents come after the listed cells.
+        lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.stdcells}"]
+        return "\n".join(lines + [f".include {ROOT / 'spice' / parent}" for parent in parents])
+
+
+def bits(code, prefix):
+    return "\n".join(f"  alter {prefix}{bit} gain = {(code >> bit) & 1}" for bit in range(5, -1, -1))
+
+
+def simulate(setup, name, deck):
+    """Run one ngspice deck in $SIGNOFF_DIR. An error in its log fails the bench."""
+    path = setup.folder / f"{name}.sp"
+    path.write_text(deck)
+    log = setup.folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, stdout=out, stderr=subprocess.STDOUT)
+    bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if fit.is_error(line)]
+    if done.returncode or bad:
+        raise BadData(f"ngspice failed on {name}.sp with exit code {done.returncode}: {'; '.join(bad[:3])}; see {log}")
+
+
+# Block runs
+
+def itune_deck(setup):
+    steps = "\n".join(f"""
+{bits(code, "ed")}
+  op
+  let code = {code}
+  let itune = i(vsense)
+  let iref = i(viref)
+  wrdata itune.txt code itune iref
+  set appendwrite
+  unset wr_vecnames""" for code in range(fit.CODES))
+    drivers = "\n".join(f"ed{bit} b{bit}in 0 vbench 0 0\nxd{bit} d{bit} b{bit}in vbench 0 sg13g2_buf_1"
+                        for bit in range(5, -1, -1))
+    return f"""nt_itune divider ratios at DC, loaded by nt_bias
+{setup.transistors("nt_itune.sp")}
+
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+ven ensrc 0 {{vdd}}
+xen en ensrc vbench 0 sg13g2_buf_1
+
+* radio's reference mirror
+iradio rgate 0 {{iref}}
+xrdiode rgate rgate vbench vbench sg13_lv_pmos w=8u l=2u
+xrout rout rgate vbench vbench sg13_lv_pmos w=8u l=2u
+viref rout iref 0
+
+* code through kit buffers
+{drivers}
+
+xdut vdd 0 iref d5 d4 d3 d2 d1 d0 en itune nt_itune
+vsense itune load 0
+xbias vdd 0 en load vbn vbc vcm hold nt_bias
+
+.control
+set wr_vecnames
+set wr_singlescale
+{steps}
+.endc
+.end
+"""
+
+
+def ota_deck(setup, itunes):
+    steps = "\n".join(f"""
+  alter iitune dc = {current:.6e}
+  op
+  let tail = i(vtail)
+  let vcmout = v(vcm)
+  set tail = "$&tail"
+  set vcmout = "$&vcmout"
+  ac lin 1 1k 1k
+  let gm = real(i(vop) - i(von))
+  let go = -real(i(vdp) - i(vdn))
+  let code = {code}
+  let itune = {current:.6e}
+  let tail = $tail
+  let vcmout = $vcmout
+  wrdata ota.txt code itune tail gm go vcmout
+  set appendwrite
+  unset wr_vecnames
+  setplot const""" for code, current in itunes)
+    return f"""nt_ota gm and output conductance over the tail currents of the codes
+{setup.transistors()}
+
+vdd vdd 0 {{vdd}}
+iitune vdd itune dc 1u
+xbias vdd 0 vdd itune vbn vbc vcm hold nt_bias
+
+* gm, outputs held at their common mode through ammeters
+vd vd 0 dc 0 ac 1
+eip inp vcm vd 0 0.5
+ein inn vcm vd 0 -0.5
+xgm vdd tail inp inn gp gn vbn fbg nt_ota
+vtail tail 0 0
+vop gp ocm 0
+von gn ocm 0
+xcmg vdd 0 gp gn vcm fbg vbc nt_cmfb
+xcgp gp 0 cap_cmim w=63.1u l=63.1u
+xcgn gn 0 cap_cmim w=63.1u l=63.1u
+
+* output conductance, inputs at VCM and outputs driven
+xgo vdd 0 vcm vcm dp dn vbn fbo nt_ota
+vdp dp dcm dc 0 ac 0.5
+vdn dn dcm dc 0 ac -0.5
+xcmo vdd 0 dp dn vcm fbo vbc nt_cmfb
+xcdp dp 0 cap_cmim w=63.1u l=63.1u
+xcdn dn 0 cap_cmim w=63.1u l=63.1u
+
+.control
+set wr_vecnames
+set wr_singlescale
+{steps}
+.endc
+.end
+"""
+
+
+def filter_deck(setup):
+    steps = [f"""
+{bits(code, "eb")}
+  {SWEEP}
+  let gdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let code = 0 * gdb + {code}
+  wrdata transistors.txt code gdb
+  set appendwrite
+  unset wr_vecnames
+  setplot const""" for code in CHECKED]
+    steps.append("""
+  unset appendwrite
+  set wr_vecnames
+  alter vsig acmag = 0""")
+    for code in NODE_CODES:
+        for node, other in (("x", "y"), ("y", "x")):
+            steps.append(f"""
+{bits(code, "eb")}
+  alter iinj{node} acmag = 1
+  alter iinj{other} acmag = 0
+  {NODE_SWEEP}
+  let xr = real(v(xdut.x1p) - v(xdut.x1n))
+  let xi = imag(v(xdut.x1p) - v(xdut.x1n))
+  let yr = real(v(outp) - v(outn))
+  let yi = imag(v(outp) - v(outn))
+  let code = 0 * xr + {code}
+  wrdata nodes_{node}.txt code xr xi yr yi
+  setplot const""")
+        steps.append("""
+  set appendwrite
+  unset wr_vecnames""")
+    return f"""numbat on transistors: response at the checked codes and node admittances
+{setup.transistors("numbat.sp")}
+.include {ROOT / "benches/harness.inc"}
+xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat
+
+vvdd vdd 0 {{vdd}}
+ven enin 0 {{vdd}}
+venir irenin 0 {{vdd}}
+
+* differential test currents into X1 and the outputs
+iinjx xdut.x1n xdut.x1p dc 0 ac 0
+iinjy outn outp dc 0 ac 0
+
+.control
+set wr_vecnames
+set wr_singlescale
+{"".join(steps)}
+.endc
+.end
+"""
+
+
+def model_deck(setup, card):
+    steps = "\n".join(f"""
+{bits(code, "eb")}
+  op
+  let w0 = @nmodel[w0_hz]
+  set w0 = "$&w0"
+  {SWEEP}
+  let gdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let code = 0 * gdb + {code}
+  let w0_hz = 0 * gdb + $w0
+  wrdata model.txt code gdb w0_hz
+  set appendwrite
+  unset wr_vecnames
+  setplot const""" for code in range(fit.CODES))
+    return f"""numbat model in the filter's fixture, at all 64 codes
+.include {setup.header}
+.include {setup.stdcells}
+.include {ROOT / "benches/harness.inc"}
+nmodel vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat_fit
+{card}
+
+vvdd vdd 0 {{vdd}}
+ven enin 0 {{vdd}}
+venir irenin 0 {{vdd}}
+
+.control
+pre_osdi {OSDI}
+set wr_vecnames
+set wr_singlescale
+{steps}
+.endc
+.end
+"""
+
+
+def main():
+    setup = Setup()
+    if not OSDI.is_file():
+        raise BadData(f"{OSDI} is missing; make model compiles it")
+    if OSDI.stat().st_mtime < (ROOT / "model/numbat.va").stat().st_mtime:
+        raise BadData(f"{OSDI} is older than model/numbat.va; make model compiles it again")
+
+    # block runs and the fit
+    simulate(setup, "itune", itune_deck(setup))
+    ratios = fit.ratios(setup.folder / "itune.txt")
+    simulate(setup, "ota", ota_deck(setup, [(code, ratios[code] * setup.iref) for code in range(1, fit.CODES)]))
+    simulate(setup, "transistors", filter_deck(setup))
+    parameters = fit.fit_all(setup.folder, ratios, setup.temp, setup.vdd, NODE_CODES)
+
+    # the model against the transistors
+    simulate(setup, "model", model_deck(setup, fit.model_card("numbat_fit", parameters)))
+    model = fit.responses(setup.folder / "model.txt", CHECKED)
+    transistors = fit.responses(setup.folder / "transistors.txt", CHECKED)
+    fit.write_curve(setup.folder / "curve.csv", fit.curve(setup.folder / "model.txt"))
+    fit.write_comparison(setup.folder / "model_vs_transistors.csv", model, transistors)
+
+    for name, value in fit.figures(parameters).items():
+        print(f"{name} = {value:.6g}")
+    for code in CHECKED:
+        fc_model, fc_transistors = fit.cutoff(*model[code]), fit.cutoff(*transistors[code])
+        print(f"fc{code}_model_mhz = {fc_model / 1e6:.6g}")
+        print(f"fc{code}_transistors_mhz = {fc_transistors / 1e6:.6g}")
+        print(f"err{code}_pct = {fit.error_pct(fc_model, fc_transistors):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BadData, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,286 @@
+"""Parameters of the Numbat-Tune model from the block runs, and the figures that compare it with the transistors."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from measure import BadData, cutoff, read_table  # noqa: E402,F401
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+CODES = 64
+
+# An operating point that fails falls back on a transient one, which the AC runs must not use.
+_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                    r"no such command|unable to (open|find)|undefined parameter|is not a valid|too (few|many) parameters|"
+                    r"transient op started|no convergence|singular matrix", re.I)
+
+
+def is_error(line):
+    """A line of an ngspice log that makes the run worthless."""
+    return bool(_ERROR.search(line))
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def by_code(table, codes):
+    """Rows of a table, one for each code, in the order given. A code missing or repeated is refused."""
+    found = {}
+    for row, code in enumerate(table["code"]):
+        if code != round(code) or round(code) in found:
+            raise BadData(f"code {code:g} is not a whole number or appears twice")
+        found[int(round(code))] = row
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise BadData(f"no row for codes {missing}")
+    rows = [found[code] for code in codes]
+    return {name: np.asarray(values)[rows] for name, values in table.items()}
+
+
+# Divider
+
+def ratios(path):
+    """ITUNE over IREF at every code. Code 0 is taken as 0, because what ITUNE carries there is leakage."""
+    table = by_code(read_table(path, ["code", "itune", "iref"]), range(CODES))
+    if np.any(table["iref"] <= 0):
+        raise BadData(f"{path}: IREF is not positive at every code")
+    ratio = table["itune"] / table["iref"]
+    if np.any(ratio[1:] <= 0):
+        raise BadData(f"{path}: ITUNE is not positive at every code above 0")
+    if ratio[0] > 0.1 * ratio[1]:
+        raise BadData(f"{path}: code 0 carries {ratio[0]:.3g} of IREF, more than a tenth of code 1")
+    ratio[0] = 0.0
+    return ratio
+
+
+# Transconductor
+
+def ekv_gm(drain, n, ispec, ut):
+    """gm of one transistor at drain current, from the EKV interpolation of gm/ID between weak and strong inversion."""
+    drain = np.asarray(drain, dtype=float)
+    return drain / (n * ut) * 2 / (1 + np.sqrt(1 + 4 * drain / ispec))
+
+
+def fit_gm(drain, gm, ut):
+    """n and the specific current of the EKV law, by least relative error over the currents given."""
+    drain, gm = np.asarray(drain, dtype=float), np.asarray(gm, dtype=float)
+    if len(drain) < 3 or np.any(drain <= 0) or np.any(gm <= 0):
+        raise BadData("the gm fit needs three or more points of positive current and gm")
+
+    def solve(log_ispec):
+        shape = ekv_gm(drain, 1.0, math.exp(log_ispec), ut) / gm
+        inverse_n = np.sum(shape) / np.sum(shape * shape)
+        return 1 / inverse_n, float(np.sum((inverse_n * shape - 1) ** 2))
+
+    # a coarse scan, then golden section around the best point
+    grid = np.linspace(math.log(1e-10), math.log(1e-2), 161)
+    errors = [solve(point)[1] for point in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if solve(left)[1] < solve(right)[1]:
+            high = right
+        else:
+            low = left
+    log_ispec = (low + high) / 2
+    n, _ = solve(log_ispec)
+    return n, math.exp(log_ispec)
+
+
+def fit_proportional(x, y):
+    """k of y = k x, by least relative error."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 2 or np.any(x <= 0) or np.any(y <= 0):
+        raise BadData("a proportional fit needs two or more positive points")
+    share = x / y
+    return float(np.sum(share) / np.sum(share * share))
+
+
+def inversion_charge(drain, ispec):
+    """Normalised source charge qs of a saturated pair device at its inversion coefficient."""
+    return (np.sqrt(1 + 4 * np.asarray(drain, dtype=float) / ispec) - 1) / 2
+
+
+def gate_share(charge):
+    """Cgs of a saturated device over Cox W L, from weak inversion (0) to strong inversion (2/3)."""
+    return charge * (2 * charge + 3) / (3 * (charge + 1) ** 2)
+
+
+def drain_share(charge):
+    return charge / (1 + charge)
+
+
+def fit_power(x, y):
+    """a and b of y = a x^b, by least squares in logs."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 2 or np.any(x <= 0) or np.any(y <= 0):
+        raise BadData("a power-law fit needs two or more positive points")
+    slope, offset = np.polyfit(np.log(x), np.log(y), 1)
+    return math.exp(offset), slope
+
+
+def fit_linear(shape, y):
+    """a and b of y = a + b shape, by least squares."""
+    shape, y = np.asarray(shape, dtype=float), np.asarray(y, dtype=float)
+    if len(shape) < 2 or np.ptp(shape) <= 0:
+        raise BadData("a linear fit needs two or more points of different shape")
+    slope, offset = np.polyfit(shape, y, 1)
+    return offset, slope
+
+
+# Node capacitances
+
+def node_admittances(frequency, from_x, from_y):
+    """Half-circuit admittance matrix of the nodes X1 and OUT at each frequency.
+
+    from_x and from_y are the complex differential voltages (at X1, at OUT) for a unit differential test current
+    into X1 and into OUT. A node at half the differential voltage takes the whole test current."""
+    impedance = np.empty((len(frequency), 2, 2), dtype=complex)
+    impedance[:, 0, 0], impedance[:, 1, 0] = np.asarray(from_x[0]) / 2, np.asarray(from_x[1]) / 2
+    impedance[:, 0, 1], impedance[:, 1, 1] = np.asarray(from_y[0]) / 2, np.asarray(from_y[1]) / 2
+    return np.linalg.inv(impedance)
+
+
+def capacitances(path_x, path_y, codes):
+    """{code: (C1, C2, Cdg)} from the node admittances: the nodes' whole capacitance each side and the pairs'
+    drain-gate transcapacitance, at the sweep's middle frequency."""
+    columns = ["frequency", "code", "xr", "xi", "yr", "yi"]
+    table_x, table_y = read_table(path_x, columns), read_table(path_y, columns)
+    result = {}
+    for code in codes:
+        pick_x, pick_y = table_x["code"] == code, table_y["code"] == code
+        if pick_x.sum() < 1 or pick_x.sum() != pick_y.sum():
+            raise BadData(f"the node runs at code {code} are missing or of unequal length")
+        frequency = table_x["frequency"][pick_x]
+        if not np.allclose(frequency, table_y["frequency"][pick_y]):
+            raise BadData(f"the node runs at code {code} are on different frequencies")
+        from_x = (table_x["xr"][pick_x] + 1j * table_x["xi"][pick_x], table_x["yr"][pick_x] + 1j * table_x["yi"][pick_x])
+        from_y = (table_y["xr"][pick_y] + 1j * table_y["xi"][pick_y], table_y["yr"][pick_y] + 1j * table_y["yi"][pick_y])
+        middle = len(frequency) // 2
+        admittance = node_admittances(frequency, from_x, from_y)[middle]
+        omega = 2 * math.pi * frequency[middle]
+        c1, c2 = admittance[0, 0].imag / omega, admittance[1, 1].imag / omega
+        # gm2 gives Y12 = gm - jw Cdg and gm3 gives Y21 = -(gm - jw Cdg)
+        cdg = (-admittance[0, 1].imag + admittance[1, 0].imag) / (2 * omega)
+        if not (c1 > 0 and c2 > 0 and admittance[0, 1].real > 0 and admittance[1, 0].real < 0):
+            raise BadData(f"the node admittances at code {code} are not those of the biquad")
+        result[code] = (c1, c2, cdg)
+    return result
+
+
+# Model card
+
+def running_codes(ota, vdd):
+    """Codes at which nt_bias runs. Below its ITUNE detector's threshold it holds VCM at VDD as in sleep."""
+    return ota["vcmout"] < vdd - 0.15
+
+
+def fit_all(folder, ratio, celsius, vdd, node_codes):
+    """The model's parameters from the block runs' tables in folder."""
+    folder = Path(folder)
+    ut = thermal_voltage(celsius)
+    ota = by_code(read_table(folder / "ota.txt", ["code", "itune", "tail", "gm", "go", "vcmout"]), range(1, CODES))
+    running = running_codes(ota, vdd)
+    if running.sum() < CODES // 2 or not np.all(running[np.argmax(running):]):
+        raise BadData("nt_bias does not run at every code above its lowest running one")
+    waiting = ota["itune"][~running]
+    itune_min = math.sqrt(waiting.max() * ota["itune"][running].min()) if len(waiting) else 0.0
+    ota = {name: values[running] for name, values in ota.items()}
+
+    mirror, mirror_slope = fit_power(ota["itune"] / 1e-6, ota["tail"] / ota["itune"])
+    drain = ota["tail"] / 2
+    n, ispec = fit_gm(drain, ota["gm"], ut)
+    early, early_slope = fit_power(drain / ispec, drain / ota["go"])
+
+    nodes = capacitances(folder / "nodes_x.txt", folder / "nodes_y.txt", node_codes)
+    codes = list(ota["code"].astype(int))
+    if any(code not in codes for code in node_codes):
+        raise BadData("a node run's code has no running transconductor in the block run")
+    charge = inversion_charge([drain[codes.index(code)] for code in node_codes], ispec)
+    c1, c1_gate = fit_linear(gate_share(charge), [nodes[code][0] for code in node_codes])
+    c2, c2_gate = fit_linear(gate_share(charge), [nodes[code][1] for code in node_codes])
+    cdg = fit_proportional(drain_share(charge), [nodes[code][2] for code in node_codes])
+
+    parameters = {"n": n, "ispec": ispec, "early": early, "early_slope": early_slope, "mirror": mirror,
+                  "mirror_slope": mirror_slope, "itune_min": itune_min, "c1": c1, "c1_gate": c1_gate, "c2": c2,
+                  "c2_gate": c2_gate, "cdg": cdg, "vcm": float(np.median(ota["vcmout"]))}
+    parameters.update({f"ratio{code}": float(value) for code, value in enumerate(ratio)})
+    return parameters
+
+
+def model_card(name, parameters):
+    words = [f"{key}={value:.9g}" for key, value in parameters.items()]
+    lines = [f".model {name} numbat"] + ["+ " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6)]
+    return "\n".join(lines)
+
+
+def figures(parameters):
+    """The fitted parameters in the units of the datasheet."""
+    return {"n": parameters["n"], "ispec_ua": parameters["ispec"] * 1e6, "early_v": parameters["early"],
+            "mirror": parameters["mirror"], "c1_pf": parameters["c1"] * 1e12, "c1_gate_pf": parameters["c1_gate"] * 1e12,
+            "c2_pf": parameters["c2"] * 1e12, "c2_gate_pf": parameters["c2_gate"] * 1e12,
+            "cdg_pf": parameters["cdg"] * 1e12, "ratio63": parameters["ratio63"]}
+
+
+# Responses
+
+def error_pct(model, transistors):
+    if not transistors > 0 or not math.isfinite(model):
+        raise BadData(f"no error of a cutoff of {model:g} Hz against {transistors:g} Hz")
+    return 100 * abs(model - transistors) / transistors
+
+
+def responses(path, codes):
+    """{code: (frequency, gain in dB)} from an AC table that holds one sweep a code."""
+    table = read_table(path, ["frequency", "code", "gdb"])
+    result = {}
+    for code in codes:
+        pick = table["code"] == code
+        if pick.sum() < 10:
+            raise BadData(f"{path} holds no response at code {code}")
+        result[code] = (table["frequency"][pick], table["gdb"][pick])
+    return result
+
+
+def curve(path):
+    """(code, w0_hz, fc_hz) at every code of the model's table. A code at which the filter is off (code 0, or
+    nt_bias waiting for ITUNE) has 0 for both, as its gain lies far below 0 dB."""
+    table = read_table(path, ["frequency", "code", "gdb", "w0_hz"])
+    rows = []
+    for code in range(CODES):
+        pick = table["code"] == code
+        if pick.sum() < 10:
+            raise BadData(f"{path} holds no response at code {code}")
+        frequency, gain, w0 = table["frequency"][pick], table["gdb"][pick], table["w0_hz"][pick][0]
+        if code == 0 or gain[0] < -20:
+            rows.append((code, 0.0, 0.0))
+        else:
+            rows.append((code, float(w0), cutoff(frequency, gain)))
+    if rows[-1][2] == 0:
+        raise BadData(f"{path}: the model is off at code 63")
+    return rows
+
+
+def write_curve(path, rows, heading=None):
+    lines = ([heading] if heading else []) + ["code,w0_hz,fc_hz"]
+    lines += [f"{code},{w0:.6g},{fc:.6g}" for code, w0, fc in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_comparison(path, model, transistors):
+    lines = ["code,frequency_hz,model_db,transistors_db"]
+    for code in transistors:
+        frequency, model_db = model[code]
+        other, transistors_db = transistors[code]
+        if len(frequency) != len(other) or not np.allclose(frequency, other):
+            raise BadData(f"the model's and the transistors' sweeps differ at code {code}")
+        lines += [f"{code},{f:.6g},{a:.6g},{b:.6g}" for f, a, b in zip(frequency, model_db, transistors_db)]
+    Path(path).write_text("\n".join(lines) + "\n")
