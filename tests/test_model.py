@@ -1,0 +1,361 @@
+"""Known-answer tests of the model's fit (model/fit.py) and of the compiled model itself."""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+from fit import BadData  # noqa: E402
+
+UT = fit.thermal_voltage(27)
+NODE_CODES = (6, 20, 40, 60)
+IREF = 5e-6
+
+# a made-up set of parameters in the range that the block runs give
+TRUE = {"n": 1.25, "ispec": 0.9e-6, "early": 1.8, "early_slope": 0.25, "mirror": 1.33, "mirror_slope": -0.03,
+        "c1": 6.1e-12, "c1_gate": 0.85e-12, "c2": 2.6e-12, "c2_gate": 1.3e-12, "cdg": 0.28e-12}
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def ladder(gain=1.01):
+    return np.array([gain * code / 64 for code in range(64)])
+
+
+def tail_of(itune, p=TRUE):
+    return p["mirror"] * itune * (itune / 1e-6) ** p["mirror_slope"]
+
+
+def law(drain, p=TRUE):
+    """gm, go, C1, C2 and Cdg of the made-up parameters at one device's current."""
+    charge = fit.inversion_charge(drain, p["ispec"])
+    return (fit.ekv_gm(drain, p["n"], p["ispec"], UT),
+            drain / (p["early"] * (drain / p["ispec"]) ** p["early_slope"]),
+            p["c1"] + p["c1_gate"] * fit.gate_share(charge),
+            p["c2"] + p["c2_gate"] * fit.gate_share(charge),
+            p["cdg"] * fit.drain_share(charge))
+
+
+def half_admittance(frequency, gm, go, c1, c2, cdg):
+    """The biquad's node admittances in the half circuit, as the transistors show them."""
+    s = 2j * math.pi * np.asarray(frequency)
+    matrix = np.empty((len(s), 2, 2), dtype=complex)
+    matrix[:, 0, 0] = s * c1 + 2 * go
+    matrix[:, 0, 1] = gm - s * cdg
+    matrix[:, 1, 0] = -(gm - s * cdg)
+    matrix[:, 1, 1] = s * c2 + gm + 2 * go
+    return matrix
+
+
+def write_block_runs(folder, ratio=None, waiting=(), gm_scale=1.0):
+    """ota.txt, nodes_x.txt and nodes_y.txt as the bench writes them, from the made-up parameters."""
+    ratio = ladder() if ratio is None else ratio
+    codes = np.arange(1, 64)
+    itune = ratio[codes] * IREF
+    tail = tail_of(itune)
+    gm, go, *_ = law(tail / 2)
+    vcm = np.where(np.isin(codes, waiting), 1.2, 0.7)
+    write_table(Path(folder) / "ota.txt", {"frequency": np.full(len(codes), 1e3), "code": codes, "itune": itune,
+                                           "tail": tail, "gm": gm * gm_scale, "go": go, "vcmout": vcm})
+    frequency = np.array([1e5, 1e6, 1e7])
+    tables = {"x": [], "y": []}
+    for code in NODE_CODES:
+        impedance = np.linalg.inv(half_admittance(frequency, *law(tail_of(ratio[code] * IREF) / 2)))
+        for column, node in enumerate(("x", "y")):
+            # differential voltages are twice the half circuit's
+            tables[node].append([frequency, np.full(3, code), 2 * impedance[:, 0, column].real,
+                                 2 * impedance[:, 0, column].imag, 2 * impedance[:, 1, column].real,
+                                 2 * impedance[:, 1, column].imag])
+    for node, parts in tables.items():
+        joined = np.hstack([np.vstack(part) for part in parts])
+        write_table(Path(folder) / f"nodes_{node}.txt", dict(zip(["frequency", "code", "xr", "xi", "yr", "yi"], joined)))
+
+
+class Laws(unittest.TestCase):
+    def test_thermal_voltage_in_celsius(self):
+        self.assertAlmostEqual(fit.thermal_voltage(27), 0.025865, delta=2e-6)
+        self.assertAlmostEqual(fit.thermal_voltage(-40) / fit.thermal_voltage(85), 233.15 / 358.15, places=9)
+
+    def test_ekv_limits(self):
+        # weak inversion: gm/ID = 1/(n UT); strong inversion: gm = sqrt(ID Ispec)/(n UT)
+        self.assertAlmostEqual(fit.ekv_gm(1e-12, 1.3, 1e-6, UT) / 1e-12, 1 / (1.3 * UT), delta=1e-3)
+        strong = fit.ekv_gm(1e-2, 1.3, 1e-6, UT) / (math.sqrt(1e-2 * 1e-6) / (1.3 * UT))
+        self.assertAlmostEqual(strong, 1, delta=0.01)
+
+    def test_gate_share_limits(self):
+        self.assertAlmostEqual(fit.gate_share(1e-9), 0, places=8)
+        self.assertAlmostEqual(fit.gate_share(1e9), 2 / 3, places=6)
+
+    def test_gm_law_recovered(self):
+        drain = np.geomspace(50e-9, 4e-6, 40)
+        n, ispec = fit.fit_gm(drain, fit.ekv_gm(drain, 1.25, 0.9e-6, UT), UT)
+        self.assertAlmostEqual(n, 1.25, delta=1e-5)
+        self.assertAlmostEqual(ispec / 0.9e-6, 1, delta=1e-4)
+
+    def test_gm_law_sees_a_doubled_current(self):
+        # the tail current given where the device's is due moves both parameters by 2
+        drain = np.geomspace(50e-9, 4e-6, 40)
+        n, ispec = fit.fit_gm(2 * drain, fit.ekv_gm(drain, 1.25, 0.9e-6, UT), UT)
+        self.assertAlmostEqual(n, 2.5, delta=1e-4)
+        self.assertAlmostEqual(ispec / 1.8e-6, 1, delta=1e-4)
+
+    def test_gm_fit_refuses_bad_points(self):
+        with self.assertRaises(BadData):
+            fit.fit_gm(np.array([1e-7, 2e-7, -3e-7]), np.array([1e-6, 2e-6, 3e-6]), UT)
+        with self.assertRaises(BadData):
+            fit.fit_gm(np.array([1e-7, 2e-7]), np.array([1e-6, 2e-6]), UT)
+
+    def test_power_and_linear_fits(self):
+        x = np.geomspace(0.1, 10, 9)
+        a, b = fit.fit_power(x, 3 * x ** -0.2)
+        self.assertAlmostEqual(a, 3, places=9)
+        self.assertAlmostEqual(b, -0.2, places=9)
+        a, b = fit.fit_linear(x, 2 + 0.5 * x)
+        self.assertAlmostEqual(a, 2, places=9)
+        self.assertAlmostEqual(b, 0.5, places=9)
+        self.assertAlmostEqual(fit.fit_proportional(x, 1.3 * x), 1.3, places=12)
+
+
+class NodeAdmittances(unittest.TestCase):
+    def tables(self, folder, swap=False):
+        write_block_runs(folder)
+        if swap:
+            x, y = Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt"
+            text = x.read_text()
+            x.write_text(y.read_text())
+            y.write_text(text)
+
+    def test_capacitances_recovered(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.tables(folder)
+            found = fit.capacitances(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES)
+        for code in NODE_CODES:
+            _, _, c1, c2, cdg = law(tail_of(ladder()[code] * IREF) / 2)
+            self.assertAlmostEqual(found[code][0] / c1, 1, delta=1e-9)
+            self.assertAlmostEqual(found[code][1] / c2, 1, delta=1e-9)
+            self.assertAlmostEqual(found[code][2] / cdg, 1, delta=1e-6)
+
+    def test_half_circuit_takes_half_the_voltage(self):
+        frequency = np.array([1e6])
+        impedance = np.linalg.inv(half_admittance(frequency, 20e-6, 0.5e-6, 6e-12, 3e-12, 0.1e-12))
+        admittance = fit.node_admittances(frequency, (2 * impedance[:, 0, 0], 2 * impedance[:, 1, 0]),
+                                          (2 * impedance[:, 0, 1], 2 * impedance[:, 1, 1]))
+        self.assertAlmostEqual(admittance[0, 0, 0].imag / (2 * math.pi * 1e6), 6e-12, delta=1e-20)
+        self.assertAlmostEqual(admittance[0, 1, 1].real, 20e-6 + 1e-6, delta=1e-15)
+
+    def test_swapped_test_currents_are_refused(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.tables(folder, swap=True)
+            with self.assertRaises(BadData):
+                fit.capacitances(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES)
+
+    def test_missing_code_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.tables(folder)
+            with self.assertRaises(BadData):
+                fit.capacitances(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES + (33,))
+
+
+class WholeFit(unittest.TestCase):
+    def fitted(self, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            write_block_runs(folder, **options)
+            return fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
+
+    def test_parameters_recovered(self):
+        found = self.fitted()
+        for name, value in TRUE.items():
+            self.assertAlmostEqual(found[name] / value, 1, delta=1e-4, msg=name)
+        self.assertEqual(found["itune_min"], 0)
+        self.assertEqual([found[f"ratio{code}"] for code in range(64)], list(ladder()))
+
+    def test_doubled_gm_breaks_the_fit(self):
+        found = self.fitted(gm_scale=2)
+        self.assertAlmostEqual(found["n"], TRUE["n"] / 2, delta=1e-4)
+
+    def test_waiting_codes_are_left_out(self):
+        found = self.fitted(waiting=(1, 2))
+        self.assertAlmostEqual(found["n"], TRUE["n"], delta=1e-5)
+        low, high = ladder()[2] * IREF, ladder()[3] * IREF
+        self.assertTrue(low < found["itune_min"] < high)
+
+    def test_bias_that_stops_above_a_running_code_fails(self):
+        with self.assertRaises(BadData):
+            self.fitted(waiting=(1, 2, 40))
+
+    def test_missing_and_garbled_tables_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_block_runs(folder)
+            path = Path(folder) / "ota.txt"
+            lines = path.read_text().splitlines()
+            path.write_text("\n".join(lines[:20] + lines[21:]) + "\n")
+            with self.assertRaises(BadData):
+                fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
+            path.write_text("\n".join(lines[:20] + [lines[20].replace("e-06", "e-0x", 1)] + lines[21:]) + "\n")
+            with self.assertRaises(BadData):
+                fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
+            path.unlink()
+            with self.assertRaises(BadData):
+                fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
+
+    def test_card_names_only_parameters_of_the_model(self):
+        declared = set(re.findall(r"^parameter real (\w+)", (ROOT / "model/numbat.va").read_text(), re.M))
+        card = fit.model_card("numbat_fit", self.fitted())
+        named = set(re.findall(r"(\w+)=", card))
+        self.assertEqual(len(named), len(TRUE) + 2 + 64)
+        self.assertTrue(named <= declared, named - declared)
+
+
+class Ratios(unittest.TestCase):
+    def table(self, folder, itune):
+        path = Path(folder) / "itune.txt"
+        write_table(path, {"vdd": np.full(64, 1.2), "code": np.arange(64), "itune": itune, "iref": np.full(64, IREF)})
+        return path
+
+    def test_ratios_recovered(self):
+        with tempfile.TemporaryDirectory() as folder:
+            itune = ladder() * IREF
+            itune[0] = 1e-11
+            ratio = fit.ratios(self.table(folder, itune))
+        self.assertEqual(ratio[0], 0)
+        self.assertAlmostEqual(ratio[37], 1.01 * 37 / 64, places=12)
+
+    def test_missing_repeated_or_dead_codes_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            itune = ladder() * IREF
+            path = self.table(folder, itune)
+            lines = path.read_text().splitlines()
+            path.write_text("\n".join(lines[:30] + [lines[29]] + lines[31:]) + "\n")
+            with self.assertRaises(BadData):
+                fit.ratios(path)
+            itune[9] = 0
+            with self.assertRaises(BadData):
+                fit.ratios(self.table(folder, itune))
+            itune = ladder() * IREF
+            itune[0] = itune[1]
+            with self.assertRaises(BadData):
+                fit.ratios(self.table(folder, itune))
+
+
+class Responses(unittest.TestCase):
+    frequency = np.geomspace(1e4, 1e7, 301)
+
+    def model_table(self, folder, off=(0,)):
+        rows = []
+        for code in range(64):
+            corner = 2e4 * (code + 1)
+            gain = -10 * np.log10(1 + (self.frequency / corner) ** 4) - (60 if code in off else 0)
+            rows.append(np.column_stack([self.frequency, np.full(301, code), gain, np.full(301, corner)]))
+        table = np.vstack(rows)
+        path = Path(folder) / "model.txt"
+        write_table(path, dict(zip(["frequency", "code", "gdb", "w0_hz"], table.T)))
+        return path
+
+    def test_curve_of_a_butterworth_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            rows = fit.curve(self.model_table(folder, off=(0, 1, 2)))
+        self.assertEqual(rows[0], (0, 0.0, 0.0))
+        self.assertEqual(rows[2], (2, 0.0, 0.0))
+        self.assertEqual(rows[3][1], 8e4)
+        self.assertAlmostEqual(rows[3][2] / 8e4, 1, delta=2e-3)
+        self.assertAlmostEqual(rows[63][2] / 1.28e6, 1, delta=2e-3)
+
+    def test_curve_off_at_the_top_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BadData):
+            fit.curve(self.model_table(folder, off=(0, 63)))
+
+    def test_curve_missing_a_code_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.model_table(folder)
+            lines = path.read_text().splitlines()
+            path.write_text("\n".join(line for line in lines if not re.match(r"\S+ 4\.1000", line)) + "\n")
+            with self.assertRaises(BadData):
+                fit.curve(path)
+
+    def test_error_is_against_the_transistors(self):
+        self.assertAlmostEqual(fit.error_pct(1.03e6, 1e6), 3.0, places=9)
+        self.assertAlmostEqual(fit.error_pct(1e6, 1.03e6), 100 * 0.03 / 1.03, places=9)
+        with self.assertRaises(BadData):
+            fit.error_pct(1e6, 0)
+
+    def test_log_errors(self):
+        self.assertTrue(fit.is_error("Error: no such vector fcut"))
+        self.assertTrue(fit.is_error("doAnalyses: TRAN:  Timestep too small; time = 1e-9"))
+        self.assertTrue(fit.is_error("Note: Transient op started"))
+        self.assertFalse(fit.is_error("Note: Starting dynamic gmin stepping"))
+        self.assertFalse(fit.is_error("Warning: vmax exceeded"))
+
+
+class CompiledModel(unittest.TestCase):
+    """The model's own AC response against its equations, worked out here from the parameters."""
+
+    code = 37
+    celsius = 27
+
+    def expected(self, parameters, frequency):
+        itune = parameters[f"ratio{self.code}"] * IREF
+        tail = tail_of(itune, parameters)
+        drain = tail / 2
+        gm = fit.ekv_gm(drain, parameters["n"], parameters["ispec"], fit.thermal_voltage(self.celsius))
+        go = drain / (parameters["early"] * (drain / parameters["ispec"]) ** parameters["early_slope"])
+        charge = fit.inversion_charge(drain, parameters["ispec"])
+        c1 = parameters["c1"] + parameters["c1_gate"] * fit.gate_share(charge)
+        c2 = parameters["c2"] + parameters["c2_gate"] * fit.gate_share(charge)
+        cdg = parameters["cdg"] * fit.drain_share(charge)
+        matrix = half_admittance(frequency, gm, go, c1, c2, cdg)
+        drive = np.zeros((len(frequency), 2), dtype=complex)
+        drive[:, 0] = gm - 2j * math.pi * frequency * cdg
+        return np.abs(np.linalg.solve(matrix, drive[..., None])[:, 1, 0])
+
+    def test_response_follows_the_equations(self):
+        for tool in ("openvaf", "ngspice"):
+            self.assertIsNotNone(shutil.which(tool), f"{tool} is not installed")
+        parameters = dict(TRUE, itune_min=0.0, vcm=0.7, **{f"ratio{code}": value for code, value in enumerate(ladder())})
+        frequency = np.geomspace(1e4, 1e7, 31)
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            subprocess.run(["openvaf", str(ROOT / "model/numbat.va"), "-o", str(folder / "numbat.osdi")],
+                           check=True, capture_output=True)
+            pins = " ".join(f"d{bit}" for bit in range(5, -1, -1))
+            levels = "\n".join(f"vd{bit} d{bit} 0 {1.2 * ((self.code >> bit) & 1)}" for bit in range(5, -1, -1))
+            (folder / "model.sp").write_text(f"""model against its equations
+vdd vdd 0 1.2
+ven en 0 1.2
+{levels}
+iin 0 iref dc {IREF}
+vip inp 0 dc 0.7 ac 0.5
+vin inn 0 dc 0.7 ac -0.5
+nmodel vdd 0 en iref {pins} inp inn outp outn vcm numbat_fit
+{fit.model_card("numbat_fit", parameters)}
+.control
+pre_osdi numbat.osdi
+ac dec 10 10k 10meg
+let gain = mag(v(outp) - v(outn))
+wrdata gain.txt gain
+.endc
+.end
+""")
+            done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True)
+            self.assertEqual(done.returncode, 0, done.stdout[-2000:])
+            table = np.loadtxt(folder / "gain.txt")
+        self.assertEqual(len(table), len(frequency))
+        np.testing.assert_allclose(table[:, 0], frequency, rtol=1e-6)
+        np.testing.assert_allclose(table[:, 1], self.expected(parameters, frequency), rtol=1e-4)
+
+
+if __name__ == "__main__":
+    unittest.main()
