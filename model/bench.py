@@ -258,7 +258,7 @@ def main():
     ratios = fit.ratios(setup.folder / "itune.txt")
     simulate(setup, "ota", ota_deck(setup, [(code, ratios[code] * setup.iref) for code in range(1, fit.CODES)]))
     simulate(setup, "transistors", filter_deck(setup))
-    parameters = fit.fit_all(setup.folder, ratios, setup.temp, setup.vdd, NODE_CODES)
+    parameters, misfit = fit.fit_all(setup.folder, ratios, setup.temp, setup.vdd, NODE_CODES)
 
     # the model against the transistors
     simulate(setup, "model", model_deck(setup, fit.model_card("numbat_fit", parameters)))
@@ -267,7 +267,7 @@ def main():
     fit.write_curve(setup.folder / "curve.csv", fit.curve(setup.folder / "model.txt"))
     fit.write_comparison(setup.folder / "model_vs_transistors.csv", model, transistors)
 
-    for name, value in fit.figures(parameters).items():
+    for name, value in {**fit.figures(parameters), **misfit}.items():
         print(f"{name} = {value:.6g}")
     for code in CHECKED:
         fc_model, fc_transistors = fit.cutoff(*model[code]), fit.cutoff(*transistors[code])

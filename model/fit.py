@@ -115,6 +115,7 @@ def gate_share(charge):
 
 
 def drain_share(charge):
+    """The pairs' drain-gate transcapacitance over its strong-inversion value, a shape that the node runs follow."""
     return charge / (1 + charge)
 
 
@@ -183,8 +184,13 @@ def running_codes(ota, vdd):
     return ota["vcmout"] < vdd - 0.15
 
 
+def worst_pct(fitted, measured):
+    fitted, measured = np.asarray(fitted, dtype=float), np.asarray(measured, dtype=float)
+    return float(np.max(np.abs(fitted / measured - 1))) * 100
+
+
 def fit_all(folder, ratio, celsius, vdd, node_codes):
-    """The model's parameters from the block runs' tables in folder."""
+    """The model's parameters from the block runs' tables in folder, and the worst misfit of each law in %."""
     folder = Path(folder)
     ut = thermal_voltage(celsius)
     ota = by_code(read_table(folder / "ota.txt", ["code", "itune", "tail", "gm", "go", "vcmout"]), range(1, CODES))
@@ -209,11 +215,21 @@ def fit_all(folder, ratio, celsius, vdd, node_codes):
     c2, c2_gate = fit_linear(gate_share(charge), [nodes[code][1] for code in node_codes])
     cdg = fit_proportional(drain_share(charge), [nodes[code][2] for code in node_codes])
 
+    misfit = {
+        "tail_fit_pct": worst_pct(mirror * ota["itune"] * (ota["itune"] / 1e-6) ** mirror_slope, ota["tail"]),
+        "gm_fit_pct": worst_pct(ekv_gm(drain, n, ispec, ut), ota["gm"]),
+        "go_fit_pct": worst_pct(drain / (early * (drain / ispec) ** early_slope), ota["go"]),
+        "c_fit_pct": max(worst_pct(c1 + c1_gate * gate_share(charge), [nodes[code][0] for code in node_codes]),
+                         worst_pct(c2 + c2_gate * gate_share(charge), [nodes[code][1] for code in node_codes])),
+        "cdg_fit_pct": worst_pct(cdg * drain_share(charge), [nodes[code][2] for code in node_codes]),
+        "codes_off": float(CODES - 1 - running.sum()),
+    }
+
     parameters = {"n": n, "ispec": ispec, "early": early, "early_slope": early_slope, "mirror": mirror,
                   "mirror_slope": mirror_slope, "itune_min": itune_min, "c1": c1, "c1_gate": c1_gate, "c2": c2,
                   "c2_gate": c2_gate, "cdg": cdg, "vcm": float(np.median(ota["vcmout"]))}
     parameters.update({f"ratio{code}": float(value) for code, value in enumerate(ratio)})
-    return parameters
+    return parameters, misfit
 
 
 def model_card(name, parameters):

@@ -6,6 +6,10 @@
 `define BIT(k, i, b) (((k) / (i)) % 2 ? (b) : 1 - (b))
 `define CODE(k, r) + (r) * `BIT(k, 32, b5) * `BIT(k, 16, b4) * `BIT(k, 8, b3) * `BIT(k, 4, b2) * `BIT(k, 2, b1) * `BIT(k, 1, b0)
 
+// One transconductor as nt_ota is wired (INP, INN, OUTP, OUTN): its pair's differential current less the
+// drain charge's answer to the gates, half into each output, and go on each side.
+`define GM_CELL(a, b, p, q) I(p, q) <+ go / 2 * V(p, q) - (pair(V(a, b), gm, tail) - ddt(ctrans * V(a, b))) / 2
+
 module numbat(VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM);
 inout VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM;
 electrical VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM;
@@ -104,10 +108,11 @@ parameter real ratio62 = 62.0 / 64 from [0:inf);
 parameter real ratio63 = 63.0 / 64 from [0:inf);
 
 real b5, b4, b3, b2, b1, b0, enable, running;
-real iref, ratio, ut, id, qs, gm, go, cx, cy, ctrans;
+real iref, ratio, ut, id, qs, cx, cy, ctrans;
 (* desc = "tuning current", units = "A" *) real itune;
 (* desc = "tail current of each transconductor", units = "A" *) real tail;
-(* desc = "gm of one input transistor", units = "S" *) real gm_pair;
+(* desc = "gm of one input transistor", units = "S" *) real gm;
+(* desc = "output conductance of one transconductor, each side", units = "S" *) real go;
 (* desc = "natural frequency", units = "Hz" *) real w0_hz;
 
 analog function real smooth_step;
@@ -201,6 +206,7 @@ analog begin
     `CODE(63, ratio63);
 
   // bias
+  // mirror is the tail's ratio to ITUNE at 1 uA, and the floor keeps pair() defined while the tails are off.
   I(IREF, VSS) <+ V(IREF, VSS) / riref;
   iref = max(V(IREF, VSS) / riref, 0);
   itune = enable * ratio * iref;
@@ -214,7 +220,6 @@ analog begin
   gm = id / (n * ut) * 2 / (1 + sqrt(1 + 4 * id / ispec));
   go = id / (early * pow(id / ispec, early_slope));
   ctrans = cdg * qs / (1 + qs);
-  gm_pair = gm;
 
   // gm4 drives its own inputs, so its cdg term takes ctrans off the output nodes; cy gives it back, which
   // keeps c2 and c2_gate the node's whole capacitance.
@@ -224,11 +229,11 @@ analog begin
   // Each node carries two outputs, so 2 go per side.
   w0_hz = sqrt(2 * go * (gm + 2 * go) + gm * gm) / (`M_TWO_PI * sqrt(cx * (cy - ctrans) + ctrans * ctrans));
 
-  // Tow-Thomas biquad: gm1 and gm2 into X1, gm3 and gm4 into the outputs
-  I(X1P, X1N) <+ go / 2 * V(X1P, X1N) - pair(V(INP, INN), gm, tail) / 2 + ddt(ctrans * V(INP, INN)) / 2;
-  I(X1P, X1N) <+ go / 2 * V(X1P, X1N) - pair(V(OUTN, OUTP), gm, tail) / 2 + ddt(ctrans * V(OUTN, OUTP)) / 2;
-  I(OUTP, OUTN) <+ go / 2 * V(OUTP, OUTN) - pair(V(X1P, X1N), gm, tail) / 2 + ddt(ctrans * V(X1P, X1N)) / 2;
-  I(OUTP, OUTN) <+ go / 2 * V(OUTP, OUTN) - pair(V(OUTN, OUTP), gm, tail) / 2 + ddt(ctrans * V(OUTN, OUTP)) / 2;
+  // Tow-Thomas biquad
+  `GM_CELL(INP, INN, X1P, X1N);
+  `GM_CELL(OUTN, OUTP, X1P, X1N);
+  `GM_CELL(X1P, X1N, OUTP, OUTN);
+  `GM_CELL(OUTN, OUTP, OUTP, OUTN);
 
   I(X1P, VSS) <+ ddt(cx * V(X1P, VSS));
   I(X1N, VSS) <+ ddt(cx * V(X1N, VSS));

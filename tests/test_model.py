@@ -174,7 +174,7 @@ class WholeFit(unittest.TestCase):
     def fitted(self, **options):
         with tempfile.TemporaryDirectory() as folder:
             write_block_runs(folder, **options)
-            return fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
+            return fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)[0]
 
     def test_parameters_recovered(self):
         found = self.fitted()
@@ -186,6 +186,14 @@ class WholeFit(unittest.TestCase):
     def test_doubled_gm_breaks_the_fit(self):
         found = self.fitted(gm_scale=2)
         self.assertAlmostEqual(found["n"], TRUE["n"] / 2, delta=1e-4)
+
+    def test_exact_laws_fit_without_misfit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_block_runs(folder, waiting=(1, 2))
+            misfit = fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)[1]
+        self.assertEqual(misfit.pop("codes_off"), 2)
+        for name, value in misfit.items():
+            self.assertLess(value, 1e-3, name)
 
     def test_waiting_codes_are_left_out(self):
         found = self.fitted(waiting=(1, 2))
