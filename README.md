@@ -47,10 +47,10 @@ step (38% at fast against 5%).
 
 ## Set-up
 
-The project needs ngspice, Python 3 with NumPy, gdstk (from PyPI, for the layout), the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of
-the specification, the drawn core's DRC and LVS, and the planted faults. Only a last line of `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs ngspice, OpenVAF (for the Verilog-A model), Python 3 with NumPy, gdstk (from PyPI, for the
+layout), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design
+machines. `signoff` judges every row of the specification, the drawn core's DRC and LVS, and the planted faults.
+Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
     make job     # the whole filter at typical: its 1 MHz code, cutoff, gain and rejection
     make test    # the project's own tests
@@ -58,8 +58,9 @@ signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 `make layout` draws the divider core and checks our own two layout rules on it, `make bench BENCH=wake
 CORNER=slow` runs one bench at one corner, `make signoff` runs every configuration in `signoff/`, and `.ci/run`
 does what CI does (tests, layout, sign-off, then the pending list and its own wall and CPU time). Longer runs
-outside CI are `make sweep` (all 64 codes, for the datasheet's curves), `make crossings` (the crossings of the
-ranges, written to `doc/crossings.md`) and `make results` (`doc/results.md` from the last sign-off run).
+outside CI are `make sweep` (all 64 codes, for the datasheet's curves), `make curves` (the model's tuning curves
+at every corner and temperature, written to `tests/cases/curves/`), `make crossings` (the crossings of the ranges,
+written to `doc/crossings.md`) and `make results` (`doc/results.md` from the last sign-off run).
 
 ## Layout of the repository
 
@@ -70,5 +71,6 @@ ranges, written to `doc/crossings.md`) and `make results` (`doc/results.md` from
 | `benches/` | ngspice decks, one a bench; `benches/blocks/` for the block benches used while designing and `benches/crossings/` for the crossings |
 | `scripts/` | `measure.py` (figures from the benches' tables), `gmid_sweep.py` (gm/ID tables), `plots.py` (datasheet curves), `crossings.py` and `results.py` (generated records) |
 | `signoff/` | the configurations `numbat.toml` and `nt_div.toml`, the locked limits, and `pending` |
-| `tests/` | unit tests of the measurements, the layout and the generated records, and the planted faults |
+| `model/` | `numbat.va`, the Verilog-A model (`make model` compiles it into `build/model/`), and `bench.py` and `fit.py`, the `model` bench's block runs and fit |
+| `tests/` | unit tests of the measurements, the model's fit, the layout and the generated records, the planted faults, and the model's tuning curves in `tests/cases/curves/` |
 | `doc/` | datasheet, results, crossings, design review, design notes, gm/ID table and plots |
