@@ -34,7 +34,7 @@ parameter real c2 = 2.6e-12 from (0:inf);
 parameter real c2_gate = 1.3e-12 from [0:inf);
 parameter real cdg = 0.25e-12 from [0:inf);
 
-// pins
+// pins: IREF is a resistor to VSS, about one unit's VGS at 5 uA
 parameter real riref = 100e3 from (0:inf);
 parameter real vcm = 0.75;
 parameter real rvcm = 1e3 from (0:inf);
@@ -205,8 +205,7 @@ analog begin
     `CODE(62, ratio62)
     `CODE(63, ratio63);
 
-  // bias
-  // mirror is the tail's ratio to ITUNE at 1 uA, and the floor keeps pair() defined while the tails are off.
+  // bias: mirror is the tail's ratio to ITUNE at 1 uA, and the floor keeps pair() defined while the tails are off
   I(IREF, VSS) <+ V(IREF, VSS) / riref;
   iref = max(V(IREF, VSS) / riref, 0);
   itune = enable * ratio * iref;
