@@ -47,8 +47,9 @@ step (38% at fast against 5%).
 
 ## Set-up
 
-The project needs ngspice, Python 3 with NumPy, gdstk (from PyPI, for the layout), Icarus Verilog (for the start-up
-search's testbench), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
+The project needs ngspice, OpenVAF (for the Verilog-A model), Icarus Verilog (for the start-up search's
+testbench), OpenROAD-flow-scripts with OpenROAD and Yosys (for the search's flow), Python 3 with NumPy, gdstk (from
+PyPI, for the layout), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
 design machines. `signoff` judges every row of the specification, the drawn core's DRC and LVS, and the planted
 faults. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending
 list.
@@ -59,8 +60,9 @@ list.
 `make layout` draws the divider core and checks our own two layout rules on it, `make bench BENCH=wake
 CORNER=slow` runs one bench at one corner, `make signoff` runs every configuration in `signoff/`, and `.ci/run`
 does what CI does (tests, layout, sign-off, then the pending list and its own wall and CPU time). Longer runs
-outside CI are `make sweep` (all 64 codes, for the datasheet's curves), `make crossings` (the crossings of the
-ranges, written to `doc/crossings.md`) and `make results` (`doc/results.md` from the last sign-off run).
+outside CI are `make curves` (the model's tuning curves at every corner and temperature, written to
+`tests/cases/curves/`), `make sweep` (all 64 codes on transistors), `make crossings` (the crossings of the ranges,
+written to `doc/crossings.md`) and `make results` (`doc/results.md` from the last sign-off run).
 `make flow` takes the start-up search logic through the stock OpenROAD flow in `build/flow`, as the `flow` bench
 of the sign-off run does, and copies the picture of the routed block to `doc/nt_search_routed.png`.
 
@@ -75,5 +77,6 @@ of the sign-off run does, and copies the picture of the routed block to `doc/nt_
 | `flow/` | `run.sh`, which takes `nt_search` through the stock OpenROAD flow on ihp-sg13g2 and prints its violations and slacks, with the flow's configuration, constraints and timing scripts; `scripts/flow_figures.py` reads the figures from its logs |
 | `scripts/` | `measure.py` (figures from the benches' tables), `gmid_sweep.py` (gm/ID tables), `plots.py` (datasheet curves), `crossings.py` and `results.py` (generated records) |
 | `signoff/` | the configurations `numbat.toml` and `nt_div.toml`, the locked limits, and `pending` |
-| `tests/` | unit tests of the measurements, the layout and the generated records, and the planted faults |
+| `model/` | `numbat.va`, the Verilog-A model (`make model` compiles it into `build/model/`), and `bench.py` and `fit.py`, the `model` bench's block runs and fit |
+| `tests/` | unit tests of the measurements, the model's fit, the layout and the generated records, the planted faults, and the model's tuning curves in `tests/cases/curves/` |
 | `doc/` | datasheet, results, crossings, design review, design notes, gm/ID table and plots |
