@@ -17,10 +17,10 @@ module nt_search (
     // 64 periods of a 1 MHz oscillation are 2048 crystal cycles, so one count is 0.05%, far inside the 3% window
     localparam int PERIODS = 64;
 
-    // The tune mode oscillates at w0, and the typical curve (tt, 27 C) has fc = 1.000 w0 at its 1 MHz code, so
-    // 1 MHz is 32 MHz / 1 MHz * 64 * 1.000 counts. This one calibration serves every curve, because the count
-    // cannot see the corner's own fc/w0 (0.985 to 1.018).
-    localparam int TARGET = 2048;
+    // The tune mode oscillates at w0, and the model's typical curve (tt, 27 C) has fc = 0.968 w0 at its 1 MHz code,
+    // so 1 MHz is 32 MHz / 1 MHz * 64 * 0.968 counts. This one calibration serves every curve, because the count
+    // cannot see the corner's own fc/w0 (0.941 at slow and 85 C to 0.986 at fast).
+    localparam int TARGET = 1982;
 
     // 3% window on frequency, as counts
     localparam int WINDOW_LOW = (TARGET * 100 + 102) / 103;

@@ -50,7 +50,8 @@ class BadTable(Exception):
 def read_curve(path):
     """w0 and fc of codes 0 to 63 from one generated curve table, checked row by row.
 
-    An fc of 0 above code 0 marks a low code with no -3 dB point in the model's sweep.
+    An fc of 0 above code 0 marks a low code with no -3 dB point in the model's sweep, and w0 and fc both 0 a
+    code whose ITUNE is too small to wake the bias, so the filter neither filters nor oscillates.
     """
     path = Path(path)
     if not path.is_file():
@@ -75,6 +76,8 @@ def read_curve(path):
         if code == 0:
             if natural != 0 or cutoff != 0:
                 raise BadTable(f"{path}: code 0 must read 0 and 0")
+        elif natural == 0 and cutoff == 0:
+            pass
         elif not (math.isfinite(natural) and math.isfinite(cutoff) and natural > 0 and cutoff >= 0):
             raise BadTable(f"{path}: code {code} has no positive w0, or a negative fc")
         w0.append(natural)
