@@ -10,7 +10,7 @@ rows of ``signoff/numbat.toml`` or of the locked limits that it includes. A find
 on ``signoff/pending``. The second review's cases were found by reading alone. Cases C1 and C3 to C6 are covered
 by the rows named below, which the sign-off run simulates at all three corners. Case C2 concerns the tune mode,
 which is not built, and was not simulated. Every case of the third and fourth tables is covered by a row that
-the sign-off run simulates, or by the run named, except D3 and D4, which belong to the start-up search.
+the sign-off run simulates, or by the run named. D3 is covered but not yet met.
 
 First review
 ------------
@@ -220,15 +220,21 @@ Review of the plan for the drawn core, the model and the search
      - A search judged on w0 picks a code 3.35% off at fast and −40 C and still reports found, because fc/w0
        moves from 0.985 to 1.018 with the corner's Q.
      - serious, later
-     - The search's bench models ``osc`` at w0 and judges the chosen code on its cutoff.
-     - Not built yet. Rows ``search_failures`` and ``search_cases`` are pending.
+     - The search's bench models ``osc`` at w0 and judges the chosen code on its cutoff, over the model's
+       curves at every corner and temperature and their perturbed copies. The search is calibrated once, on the
+       typical curve (fc = 0.968 w0).
+     - ``search_failures`` and ``search_cases`` (54 searches, ``search`` in the sign-off run). The model puts
+       fc/w0 between 0.941 and 0.986, and one case (slow, 85 C, divider gain 10% high) misses at 3.08%. The row
+       is pending, with three calibrations recorded in the design notes.
    * - D4
      - A count that starts at the code edge can be biased by half a code step, because ITUNE dips and
        overshoots for up to 2 us after a step.
      - moderate, later
-     - The search waits at least 2 us after each code change, and the bench's ``osc`` follows the worst
-       ``codestep`` transient.
-     - Not built yet. Row ``search_failures`` is pending.
+     - The search waits 3 us (96 clock cycles) after each code change. The bench's ``osc`` follows the worst
+       ITUNE transient of ``codestep`` at the three corners (``tests/cases/codestep/worst.csv``, 0.615 to 1.428
+       of final), raised to the power 0.6.
+     - ``search_failures``, whose self-check counts every count window that opens less than 2 us after a code
+       change (none in the sign-off run; 477 from the bench run by hand on a copy whose wait is cut to 8 cycles).
    * - D5
      - 90 CPU-minutes of CI take at least 45 minutes on a 2-core machine.
      - moderate

@@ -183,6 +183,57 @@ one dummy's gate via, and M1.d at the resistor heads. The gate strips got 0.05 u
 contact and opened a notch against a dummy's tie (M1.b) and a gate via without end cap, so the gate strap now
 starts at a fixed 0.5 um.
 
+## Model cutoff low without the pairs' drain charge
+
+The first Verilog-A model took gm and output conductance from `nt_ota` and C1 and C2 from the node admittances
+of `numbat`, and its cutoff was 3.8%, 4.5% and 5.2% low at codes 16, 32 and 63 (`model` bench, tt). The
+admittance run showed a cross term between the nodes of 0.05 to 0.16 pF that rises with the current. The pairs'
+drain charge follows their gates, which delays each gm, lowers the damping and raises Q and the cutoff. Each gm
+cell of the model now carries a drain-gate transcapacitance that follows the inversion level, fitted from the same
+run, and the errors fell to 0.02 to 0.56% at tt. The node capacitances also move with the code (C2 from 3.01 to
+3.21 pF between codes 16 and 63 at tt), because the pair gates on each node move towards strong inversion, so each
+is a fixed part plus a gate part with the EKV shape.
+
+The same runs show that the tails carry 1.29 to 1.33 times ITUNE at tt (1.26 to 1.36 over the corners), not the
+1.25 of the unit count, because the tail units sit at a lower VDS than the diode. The model fits the ratio as a
+power law of ITUNE.
+
+## Codes whose bias stays asleep
+
+At codes 1 and 2 at tt (up to 4 at fast and −40 C) ITUNE is too small for the ITUNE detector in `nt_bias`, which
+then keeps the filter as in sleep, so `make sweep` found no −3 dB point there. The model holds the filter off
+below the same ITUNE (`itune_min`), its tuning curves give 0 for w0 and the cutoff at those codes, and the search
+bench first rejected such tables. It now reads a code with both at 0 as one that neither filters nor oscillates.
+
+## One calibration of the search
+
+The tune mode oscillates at w0, and the search has one calibration from w0 to the cutoff for every corner and
+temperature. The model puts fc/w0 at the 1 MHz code between 0.941 (slow, 85 C) and 0.986 (fast), wider than the
+0.985 to 1.018 that the plan's review expected. C1 is 86% MIM and C2 only 48%, because C2 also carries the 0.5 pF
+load and two pair gates, so the MIM corner moves Q. Half a code step adds up to 1.9% at fast and −40 C. Three
+calibrations were run through the `search` bench on the model's curves (54 searches):
+
+1. fc = w0, the plan's Butterworth value (TARGET 2048): 56 failures, every slow curve and most typical ones low.
+2. fc = 0.968 w0, the typical curve's own ratio (TARGET 1982): 2 failures, both from one case. With the divider
+   gain 10% high at slow and 85 C the search holds code 47 at 969.2 kHz (3.08% off) and reports found, where
+   codes 48 to 52 lie within 3%.
+3. The middle of the spread, fc = 0.964 w0 (TARGET 1975): 5 failures, at fast and 85 C, where the ratio is
+   highest. It also breaks the bench's check that the search holds the typical calibration.
+
+The second is kept. Equal MIM shares on both nodes would take the corner out of Q, but the 0.5 pF load and the
+pair gates are set by the specification and the transconductors, so C1 would need about 2.8 pF of non-MIM
+capacitance per side, which only a MOS capacitor gives, with its own corner and nonlinearity. `search_failures`
+stays on the pending list.
+
+## Flow of the search logic
+
+The first flow left the clock root driving 16 leaf buffers, above the Liberty fanout limit of 8, because with
+CTS_BUF_DISTANCE of 100 um the tree builder put no buffer between them on this small block. A distance of 40 um
+gives four levels and no fanout violation. The flow's routing DRC and antenna reports are empty files on a
+clean route, so a zero could not be told from a report that was never written. `flow/run.sh` counts DRC markers
+itself with `drt::check_drc` and reads the antenna count from `check_antennas`. In a fresh timing session
+`sta::max_fanout_violation_count` crashed OpenROAD until `report_check_types` had run first.
+
 ## Open items
 
 - The code step (`itune_dip_pct`) stays above 5%, with three attempts recorded under "ITUNE glitch on a code
@@ -193,8 +244,10 @@ starts at a fixed 0.5 um.
   transient method, which converges. No bench asks for that operating point.
 - The input pair's own VDS − VDSAT is 26 to 28 mV beyond a 25 mV swing allowance at fast with the input common
   mode 0.1 V high (`ota` block bench). The pair is not part of `ota_sat_margin_v`.
-- The lowest codes (1 to 4 at fast and −40 C, 1 and 2 at tt) show no −3 dB point between 10 kHz and 10 MHz
-  (`make sweep`). This has not been looked into. The corners' 1 MHz codes are 19 and above.
+- The lowest codes (1 to 4 at fast and −40 C, 1 and 2 at tt) leave the filter asleep (see "Codes whose bias
+  stays asleep"). The corners' 1 MHz codes are 19 and above.
+- One search case misses (see "One calibration of the search"), with three calibrations recorded.
+- The flow times both Liberty corners on its one SPEF, not on the slowest and fastest RC.
 - A whole-filter transient can still stall at node `en` when the bench around it changes numerically (see
   "Transients that stalled on EN").
 - Margins that are thin: `job_gain_cold_low_db` is −0.93 dB against −1 dB, and `vg_settle_us` 0.47 us against
