@@ -62,7 +62,8 @@ def tuning():
     for corner in CORNERS:
         for suffix, label in TEMPERATURES:
             codes, cutoffs = read_curve(CURVES / f"{corner}_{suffix}.csv")
-            keep = codes > 0
+            # codes whose bias stays asleep read 0
+            keep = cutoffs > 0
             axis.plot(codes[keep], cutoffs[keep] / 1e6, styles[suffix], color=COLOURS[corner], linewidth=1,
                       label=f"{corner}, {label}")
     axis.axhspan(0.97, 1.03, color="grey", alpha=0.2, linewidth=0)
