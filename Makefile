@@ -4,7 +4,7 @@ BENCH ?= job
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists layout bench block job sweep crossings test signoff results gmid flow clean
+.PHONY: all netlists layout bench block job sweep crossings test signoff results plots gmid flow clean
 
 all: test layout model signoff
 
@@ -21,25 +21,25 @@ layout:
 	$(PYTHON) layout/rules.py build/layout/nt_div.gds nt_div
 
 # one bench at one corner, e.g. make bench BENCH=wake CORNER=slow
-bench: netlists
+bench: netlists layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench at one corner, e.g. make block BENCH=cmloop CORNER=fast
-block: netlists
+block: netlists layout
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 # the main job: the whole filter at typical, printing its code, cutoff, gain and rejection
-job: netlists
+job: netlists layout
 	signoff sim $(CONFIG) tune --corner tt
 	signoff sim $(CONFIG) job --corner tt
 
 # the cutoff at all 64 codes at every corner and temperature, for the datasheet (outside CI)
-sweep: netlists
+sweep: netlists layout
 	signoff sim benches/blocks/blocks.toml sweep --at temp=-40,27,85
 
 # each block's shortest bench and the whole filter's main benches at the crossings of the ranges, outside CI,
 # on two cores; writes doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) scripts/crossings.py -j 2
 
 test: netlists
@@ -65,6 +65,10 @@ curves: model
 # doc/results.md from the last sign-off run of the filter
 results:
 	$(PYTHON) scripts/results.py build/signoff/numbat "signoff run signoff/numbat.toml"
+
+# the datasheet's plots in doc/ from the last sign-off run of the filter and the model's curves (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/numbat
 
 # gm/ID tables of the kit's devices (doc/gmid_table.csv, doc/gmid.png)
 gmid:

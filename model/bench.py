@@ -261,7 +261,9 @@ def main():
     parameters, misfit = fit.fit_all(setup.folder, ratios, setup.temp, setup.vdd, NODE_CODES)
 
     # the model against the transistors
-    simulate(setup, "model", model_deck(setup, fit.model_card("numbat_fit", parameters)))
+    card = fit.model_card("numbat_fit", parameters)
+    (setup.folder / "numbat.mod").write_text(card + "\n")
+    simulate(setup, "model", model_deck(setup, card))
     model = fit.responses(setup.folder / "model.txt", CHECKED)
     transistors = fit.responses(setup.folder / "transistors.txt", CHECKED)
     fit.write_curve(setup.folder / "curve.csv", fit.curve(setup.folder / "model.txt"))

@@ -5,23 +5,35 @@ receiver of a duty-cycled radio, on IHP SG13G2. Four identical transconductors f
 grounded MIM capacitors, and their bias comes from a 6-bit M-2M current divider made of one `sg13_lv_nmos` unit,
 whose units are also its bit switches. The tuning code is a pin that the radio holds through sleep, so the
 filter needs no relock. It is filtering 1.47 us after enable at the worst corner, or 1.85 us when the reference
-current arrives 0.4 us late (`wake` in the sign-off run below).
+current arrives 0.4 us late (`wake` in the sign-off run below). A start-up search in SystemVerilog finds the
+1 MHz code against the radio's 32 MHz crystal, and a Verilog-A model carries the whole tuning curve. The
+datasheet, `doc/datasheet.md`, is the place to start.
 
 ```
 IREF ──► nt_itune ── ITUNE = k·IREF·code/64 ──► nt_bias ──► VBN, VBC, VCM, HOLD
 D5..D0 ──┘ (nt_div: drawn M-2M ladder and mirror;   ▲ EN
-            nt_vgbuf: VG buffer; six nt_bitdrv)
+   ▲        nt_vgbuf: VG buffer; six nt_bitdrv)
+   │
 INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
-              ▲ gm2 (−OUT into X1)      ▲ gm4 (−OUT into OUT, damping)
-            nt_cmfb on X1             nt_cmfb on OUT          nt_hold ties X1 and OUT to VCM in sleep
+   │          ▲ gm2 (−OUT into X1)      ▲ gm4 (−OUT into OUT, damping)
+   │        nt_cmfb on X1             nt_cmfb on OUT          nt_hold ties X1 and OUT to VCM in sleep
+   │
+nt_search (logic, 32 MHz crystal) ── code[5:0] ── held by the radio's controller through sleep
 ```
+
+| View | File | Judged by |
+|---|---|---|
+| transistors | `spice/*.sp`, the top cell `numbat` | every analog row of `signoff/numbat.toml` |
+| drawn divider core | `layout/nt_div.py` (writes `build/layout/nt_div.gds`) | `signoff/nt_div.toml` (DRC, LVS, DNL extracted) |
+| Verilog-A model | `model/numbat.va`, fitted cards in `model/cards/` | the `model` bench, against the transistors |
+| start-up search | `rtl/nt_search.sv` | the `search` bench in Icarus and the `flow` bench in OpenROAD |
 
 ## Results
 
 All figures are from `signoff run signoff/numbat.toml` (the CI run), worst over the tt, slow and fast corners
-unless a corner is named. The divider core `nt_div` is drawn, and every bench simulates it extracted from its
-layout. The other blocks are simulated from their schematics with estimated wire loads. The Verilog-A model is
-not built yet. `doc/results.md` gives every row at every corner.
+unless a corner is named. The divider core `nt_div` is drawn, and every transistor bench simulates it extracted
+from its layout. The other blocks are simulated from their schematics with estimated wire loads.
+`doc/results.md` and the datasheet give every row at every corner, with the view that it was judged on.
 
 | Requirement | Limit | Result | Worst at |
 |---|---|---|---|
@@ -36,14 +48,17 @@ not built yet. `doc/results.md` gives every row at every corner.
 | 200 kHz tone against a 3 MHz blocker, from enable | at least 17 dB | 18.8 dB | tt |
 | 200 kHz gain | −1 to 1 dB | −0.66 dB | slow |
 | Common-mode loop phase margin, codes 16, 32 and 63 | at least 45 deg | 83 deg (X1), 74 deg (output) | fast |
+| Model cutoff against the transistors, codes 16, 32 and 63 | at most 3% | 1.18% | fast, code 63 |
+| Start-up search: searches whose code misses 3% or whose found is wrong, of 54 | 0 | 2 failures from one case, not met | slow, 85 C |
+| Start-up search: outputs unknown after reset | 0 | 0 | |
+| Search logic after the OpenROAD flow: violations; slack at slow and fast with a 5% derate | 0; at least 0 | 0; 0.28 and 0.11 ns | |
 | Stretch: wake-up | at most 1 us | 1.47 us, missed | slow |
 | Stretch: HD3 | at most −45 dBc | −50.2 dBc | slow |
-| Model cutoff against the transistors | within 3% | not built yet | |
 
 The drawn core passes the kit's DRC and LVS, and its own configuration `signoff/nt_div.toml` holds the DNL of
-the extracted core alone to 0.5 LSB (0.28 LSB worst of 20 samples). Rows that are not met yet, and parts that
-are not built yet, are listed in `signoff/pending`, which CI prints. The largest is the ITUNE dip on a code
-step (38% at fast against 5%).
+the extracted core alone to 0.5 LSB (0.28 LSB worst of 20 samples). Rows that are not met are listed in
+`signoff/pending`, which CI prints: the ITUNE dip on a code step (38% at fast against 5%) and one case of the
+start-up search, each with three recorded attempts, and the tune mode, a later part.
 
 ## Set-up
 
@@ -62,7 +77,8 @@ CORNER=slow` runs one bench at one corner, `make signoff` runs every configurati
 does what CI does (tests, layout, sign-off, then the pending list and its own wall and CPU time). Longer runs
 outside CI are `make curves` (the model's tuning curves at every corner and temperature, written to
 `tests/cases/curves/`), `make sweep` (all 64 codes on transistors), `make crossings` (the crossings of the ranges,
-written to `doc/crossings.md`) and `make results` (`doc/results.md` from the last sign-off run).
+written to `doc/crossings.md`), `make results` (`doc/results.md` and the datasheet's table from the last sign-off
+run) and `make plots` (the datasheet's plots from the same run, with matplotlib).
 `make flow` takes the start-up search logic through the stock OpenROAD flow in `build/flow`, as the `flow` bench
 of the sign-off run does, and copies the picture of the routed block to `doc/nt_search_routed.png`.
 
@@ -77,6 +93,6 @@ of the sign-off run does, and copies the picture of the routed block to `doc/nt_
 | `flow/` | `run.sh`, which takes `nt_search` through the stock OpenROAD flow on ihp-sg13g2 and prints its violations and slacks, with the flow's configuration, constraints and timing scripts; `scripts/flow_figures.py` reads the figures from its logs |
 | `scripts/` | `measure.py` (figures from the benches' tables), `gmid_sweep.py` (gm/ID tables), `plots.py` (datasheet curves), `crossings.py` and `results.py` (generated records) |
 | `signoff/` | the configurations `numbat.toml` and `nt_div.toml`, the locked limits, and `pending` |
-| `model/` | `numbat.va`, the Verilog-A model (`make model` compiles it into `build/model/`), and `bench.py` and `fit.py`, the `model` bench's block runs and fit |
+| `model/` | `numbat.va`, the Verilog-A model (`make model` compiles it into `build/model/`), its fitted cards in `cards/` (generated by `make curves`), and `bench.py` and `fit.py`, the `model` bench's block runs and fit |
 | `tests/` | unit tests of the measurements, the model's fit, the layout and the generated records, the planted faults, and the model's tuning curves in `tests/cases/curves/` |
 | `doc/` | datasheet, results, crossings, design review, design notes, gm/ID table and plots |

@@ -2,16 +2,21 @@
 
 Numbat-Tune is a fully differential second-order gm-C low-pass filter for the receiver of a duty-cycled radio on
 IHP SG13G2. Its 1 MHz cutoff is set by a 6-bit tuning code that the radio's controller holds through sleep, so
-the filter needs no relock after enable and is filtering within 2 us. The bias of all four transconductors comes
-from an M-2M current divider built from one MOSFET unit, whose input looks the same at every code.
+the filter needs no relock after enable and is filtering within 2 us. Four equal transconductors form a
+Tow-Thomas biquad on grounded MIM capacitors, and their bias comes from an M-2M current divider built from one
+MOSFET unit, whose input looks the same at every code. A start-up search in logic finds the 1 MHz code once
+against the radio's 32 MHz crystal, and a Verilog-A model carries the whole tuning curve for system simulation.
 
 ```
 IREF ──► nt_itune ── ITUNE = k·IREF·code/64 ──► nt_bias ──► VBN, VBC, VCM, HOLD
 D5..D0 ──┘ (nt_div: drawn M-2M ladder and mirror;   ▲ EN
-            nt_vgbuf: VG buffer; six nt_bitdrv)
+   ▲        nt_vgbuf: VG buffer; six nt_bitdrv)
+   │
 INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
-              ▲ gm2 (−OUT into X1)      ▲ gm4 (−OUT into OUT, damping)
-            nt_cmfb on X1             nt_cmfb on OUT          nt_hold ties X1 and OUT to VCM in sleep
+   │          ▲ gm2 (−OUT into X1)      ▲ gm4 (−OUT into OUT, damping)
+   │        nt_cmfb on X1             nt_cmfb on OUT          nt_hold ties X1 and OUT to VCM in sleep
+   │
+nt_search (logic, 32 MHz crystal) ── code[5:0] ── held by the radio's controller through sleep
 ```
 
 ## Pins
@@ -20,61 +25,116 @@ INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, −40 to 85 C | single supply |
 | EN | input | CMOS level, sinks about 0.2 uA while high | 1 runs the filter, 0 puts it to sleep |
-| D5..D0 | input | CMOS level, static | tuning code, D5 is the MSB |
+| D5..D0 | input | CMOS level, static while filtering | tuning code, D5 is the MSB |
 | IREF | input, current into the pin | 5 uA while enabled, 0 in sleep, valid at most 0.4 us after EN rises | reference current; the pin sits one unit's VGS above VSS and leaves the source at least 0.27 V beyond its 0.15 V of compliance (`dnl_iref_margin`) |
 | INP, INN | input | 2 kOhm source per side, common mode VCM ± 0.1 V | 50 mVpp differential nominal |
 | OUTP, OUTN | output | 0.5 pF per side, no DC load | filtered output, common mode at VCM |
 | VCM | output | gate loads only; at VDD in sleep | common-mode reference for the stage in front |
 
-The top cell is `.subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM` in `spice/numbat.sp`.
+The top cell is `.subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM` in `spice/numbat.sp`,
+and the model `model/numbat.va` has the same pins. The radio sources IREF into the pin, for example from a PMOS
+mirror.
 
-The radio sources IREF into the pin, for example from a PMOS mirror. The filter times its wake-up from the
-arrival of IREF, so a reference that comes up to 0.4 us late costs at most that much more wake-up time.
-
-## Operation
+## States and timing
 
 | EN | State | What happens |
 |---|---|---|
 | 0 | sleep | IREF is off, VG and every bias gate sit at VSS, the OTAs and CMFB draw no current, and HOLD ties X1 and OUT to VCM, which is switched to VDD |
 | 0 to 1 | wake-up | the VG buffer slews the ladder gates as soon as IREF arrives, a PMOS follower at 2·ITUNE pulls VCM and the held nodes down to a target that follows the transconductors' headroom, and HOLD falls once ITUNE/8 has run a timer down |
-| 1 | filter | HOLD is low and the two CM loops hold the outputs at VCM; a code change moves the cutoff within 2 us |
+| 1 | filter | HOLD is low and the two CM loops hold the outputs at VCM |
 | 1 to 0 | sleep entry | the bias gates go to the rails and HOLD rises |
 
-If EN is high while IREF is absent, the bias stays as in sleep and draws at most 0.36 uA (`idd_noiref_ua`, fast).
-The filter wakes within 1.47 us of IREF's arrival (`noiref_wake_us`, slow). A code change dips or lifts ITUNE
-for up to 0.28 us (`itune_recovery_us`), and by up to 38% on a 32 to 31 step (`itune_dip_pct`, fast), so a
-search that measures the filter should wait 2 us after each change.
+The filter times its wake-up from the arrival of IREF, so a reference that comes up to 0.4 us late costs at most
+that much more. If EN is high while IREF is absent, the bias stays as in sleep. The wake-up time ends when the
+supply current is within 2% of final, the output common mode within 10 mV and the differential output within 5%
+of its steady-state 200 kHz sine.
 
-## Tuning
+| Parameter | Limit | Worst | At | Bench |
+|---|---|---|---|---|
+| Wake-up from EN | at most 2 us | 1.47 us | slow | `wake` |
+| Wake-up with IREF 0.4 us after EN | at most 2 us | 1.85 us | slow | `wake` |
+| Wake-up from IREF's arrival after 10 us enabled without it | at most 2 us | 1.47 us | slow | `noiref` |
+| VG within 1% of final after EN | at most 0.5 us | 0.40 us | fast | `wake` |
+| Supply current with EN high and IREF absent | at most 10 uA | 0.36 uA | fast | `noiref` |
+| ITUNE within 1% after a code step (31 to 32 or 32 to 31) | at most 2 us | 0.28 us | fast | `codestep` |
+| ITUNE dip on that code step | at most 5% | 38.5%, not met | fast | `codestep` |
 
-ITUNE is IREF·k·code/64 with k between 1.00 and 1.04 over 20 mismatch samples at tt (`dnl` in the sign-off run). Every OTA tail
-carries 1.25·ITUNE and the input pairs work at gm/ID of about 16 at the typical code (the gm/ID table), so the cutoff rises more
-slowly than the code, as the curves below show. The code that puts the cutoff nearest 1 MHz is 33 at tt
-(`code_tt`). Code 63 reaches at least 1.057 MHz at slow and 85 C in every one of 20 mismatch samples
-(`fc_top_slow_mhz`), and at fast and −40 C the best code lies within 1.70% of 1 MHz in every sample
-(`fc_err_fast_mc_pct`). The code is found once per part and temperature range (the start-up search that does
-this on chip is a later part). The curves below come from `make sweep`, which runs all 64 codes on the
-transistors, and are plotted by `scripts/plots.py`. The lowest codes (1 to 4 at fast and −40 C, 1 and 2 at tt)
-show no −3 dB point between 10 kHz and 10 MHz in that run and are left out of the curves.
-
-![Cutoff against code](tuning.png)
-
-## Wake-up
-
-The `wake` bench ramps VDD with EN low, enables the filter 10 us later, puts it to sleep for 1 us and enables it
-again. The wake-up time ends when the supply current is within 2% of final, the output common mode within 10 mV
-and the differential output within 5% of its steady-state 200 kHz sine.
+After a code change ITUNE is within 1% of its new value in 0.28 us, but it dips by up to 38% on a 32 to 31
+step on the way, so a code should only change while the received signal does not matter. The start-up search waits
+3 us after each of its code changes for this reason.
 
 ![Wake-up after power-up](wake.png)
 
-The plot comes from `wake` at tt in the sign-off run, plotted by `scripts/plots.py`.
+The wake-up waveform is `wake` at tt in the sign-off run. It ramps VDD with EN low, enables the filter 10 us
+later, puts it to sleep for 1 us and enables it again.
+
+## Tuning law
+
+ITUNE is IREF·k·code/64, with k between 1.00 and 1.04 over 20 mismatch samples at tt (`dnl` in the sign-off
+run). Every OTA tail carries 1.29 to 1.33 times ITUNE at tt, and the input pairs move from weak towards strong
+inversion over the codes, so gm, and with it the cutoff, rises more slowly than the code. The capacitors move by
+±10% with the MIM corner and gm/C by about 1/T, so the 1 MHz code moves with corner and temperature:
+
+| 1 MHz code (model) | −40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 24 | 33 | 44 |
+| slow | 29 | 41 | 54 |
+| fast | 19 | 27 | 35 |
+
+On transistors, the best code lies within 1.05% of 1 MHz at every corner and temperature (`fc_err_pct`), code
+63 reaches at least 1.057 MHz at slow and 85 C in every one of 20 mismatch samples (`fc_top_slow_mhz`), and at
+fast and −40 C the best code lies within 1.70% in every sample (`fc_err_fast_mc_pct`). At the 1 MHz code one
+step moves the cutoff by 1.1% at slow and 85 C and by 3.9% at fast and −40 C (model). Codes 1 and 2 at tt (up to 4 at fast and −40 C) give
+too little ITUNE to wake the bias, and the filter stays as in sleep there.
+
+![Cutoff against code](tuning.png)
+
+The curves come from the Verilog-A model, fitted at each corner and temperature by the `model` bench
+(`make curves`, which writes `tests/cases/curves/` and `model/cards/`), and are plotted by `scripts/plots.py`.
+
+## Start-up search
+
+`nt_search` finds the code whose cutoff is nearest 1 MHz. It needs a tune mode that makes the biquad oscillate at
+its natural frequency w0, which is a later part of the filter, so today the search runs only in its testbench.
+The search sets the six bits by successive approximation, then measures the result and the codes on either side
+and keeps the one nearest the target. Each measurement counts crystal cycles over 64 periods of `osc`, after a
+wait of 3 us (96 cycles) for ITUNE to settle from the code change. The target is 1982 cycles, which is 1 MHz of
+cutoff where fc = 0.968·w0, the ratio of the model's typical curve. `found` is high when the kept code's count
+lies within 3% of the target. A search takes 9 measurements, about 0.6 ms near 1 MHz, and at most about 72,000
+clock cycles (2.3 ms) if `osc` stops, because each count ends at 3963 cycles.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 32 MHz crystal clock |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a high level in the idle or finished state begins a search |
+| osc | input | the filter's oscillation in tune mode, asynchronous, synchronised inside |
+| code[5:0] | output | the tuning code, held after the search, 32 after reset |
+| done, found | output | the search has ended; the kept code's count lies within 3% of the target |
+
+The ratio fc/w0 is not the same at every corner. It follows Q, and Q moves with the MIM corner because C1 is 86%
+MIM and C2, which also carries the 0.5 pF load and two pair gates, only 48%. The model gives 0.941 at slow and
+85 C and 0.986 at fast, so the search, which sees only w0, aims 2.8% below 1 MHz at slow and 85 C. Its
+testbench (`search`) runs 54 searches on the model's curves at every corner and temperature and on perturbed
+copies (a DNL step of 0.5 LSB at a major carry, the divider gain 10% off either way, a top code below 1 MHz),
+judges each kept code on its cutoff, and follows every code change with the worst ITUNE transient of
+`codestep`. One case misses: with the divider gain 10% high at slow and 85 C the search keeps code 47 at
+969.2 kHz (3.08% off) and reports found. The row `search_failures` is therefore not met. The design notes
+record the three calibrations that were tried.
+
+The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`) with 747 cells on a 29,500 um² core at
+39% utilisation. It routes with no DRC or antenna violation, and with a 5% derate it keeps 0.28 ns of slack at
+the slow Liberty corner (1.08 V, 125 C) and 0.11 ns at the fast one (1.32 V, −40 C), both set by hold.
+
+![Routed search logic](nt_search_routed.png)
 
 ## Performance
 
-Figures are from `signoff run signoff/numbat.toml`, the sign-off run that CI makes. Every bench simulates the
-divider core `nt_div` extracted from its layout, with its wiring capacitance, and the other blocks from their
-schematics with estimated wire loads. `results.md`, generated from the same run by `scripts/results.py`, gives
-every row at every corner.
+Every row of the specification and of the project's own configuration is given below at each corner, from the
+sign-off run that CI makes. Each figure is the worst of its corner over the row's temperatures, cases and
+mismatch samples. The view column says what the row was judged on. Every transistor bench simulates the divider
+core `nt_div` extracted from its layout, with its wiring capacitance, and the other blocks from their schematics
+with estimated wire loads.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -82,26 +142,56 @@ every row at every corner.
 | slow | ss | 1.08 V | −40 C | wcs |
 | fast | ff | 1.32 V | 85 C | bcs |
 
-| Row | Limit | Worst | At |
-|---|---|---|---|
-| Wake-up | at most 2 us | 1.47 us | slow |
-| Wake-up with IREF 0.4 us after EN | at most 2 us | 1.85 us | slow |
-| Cutoff error of the best code at −40, 27 and 85 C | at most 3% | 1.05% | tt, −40 C |
-| Untrimmed DNL, 20 samples | at most 0.5 LSB | 0.28 LSB | tt |
-| HD3, 50 mVpp at 200 kHz, input CM at VCM and VCM ± 0.1 V | at most −40 dBc | −50.0 dBc | slow |
-| Input-referred noise, 1 kHz to 1 MHz | at most 200 uVrms | 89 uVrms | tt |
-| Enabled supply current | at most 60 uA at tt | 51.6 uA | tt |
-| Power-down supply current | at most 500 nA at fast | 301 nA | fast |
-| 200 kHz gain, input CM at VCM and VCM ± 0.1 V | −1 to 1 dB | −0.85 dB | slow |
-| 200 kHz gain at fast, 1.08 V, −40 C, input CM 0.1 V low | −1 to 1 dB | −0.93 dB | fast |
-| Blocker rejection at 3 MHz | at least 17 dB | 18.8 dB | tt |
-| CM loop phase margin at X1 and at the output | at least 45 deg | 83 and 74 deg | fast |
-| VG buffer phase margin | at least 45 deg | 54 deg | fast |
-| Transconductors' least VDS − VDSAT | at least 50 mV | 93 mV | slow |
-| ITUNE dip on a code step | at most 5% | 38%, not met | fast |
+<!-- results: generated by scripts/results.py, do not edit -->
+<!-- end of results -->
 
-The ITUNE dip is not met and stands on the pending list, with three attempts recorded in the design notes.
-The stretch rows give a wake-up of 1.47 us against 1 us (missed) and HD3 of −50.2 dBc against −45 dBc (met).
+Two rows are not met and stand on the pending list: the ITUNE dip on a code step, and one case of the start-up
+search. Both have three recorded attempts in the design notes. The stretch row for a 1 us wake-up is missed.
+
+## Curves
+
+![DNL of the extracted core](dnl.png)
+
+The DNL of ITUNE from `dnl` on the extracted core, for the 20 mismatch samples at tt. The steps at the major
+carries (16, 32, 48) are the largest.
+
+![HD3 spectrum](hd3.png)
+
+Harmonics of a 50 mVpp differential 200 kHz tone at each corner's 1 MHz code, from `hd3`. The even harmonics
+cancel to the simulator's floor, and HD3 is at most −50 dBc.
+
+![Input-referred noise density](noise.png)
+
+Input-referred noise density from `noise` at tt and code 33. The integral from 1 kHz to 1 MHz is 89 uVrms.
+
+![Common-mode loop gain](cmloop.png)
+
+Loop gain of the common-mode loops at X1 and at the output, at code 32, broken at the filter's own probes in the
+CMFB sense lines by `cmstab`.
+
+![Model against transistors](model.png)
+
+The model against `numbat` on transistors at codes 16, 32 and 63, at tt, from the `model` bench.
+
+## Verilog-A model
+
+`model/numbat.va` is the biquad of the architecture with the same pins as `numbat`. It holds the 64 divider
+ratios as parameters, the tail current as a fitted power law of ITUNE, one EKV gm/ID law for all four
+transconductors (slope factor n and specific current Ispec, with UT from the temperature), an Early-voltage law
+for the output conductance, the node capacitances as a fixed part and a pair-gate part that follows the inversion
+level, and a drain-gate transcapacitance of the pairs, which raises Q by a few percent. It has no wake-up,
+code-step or supply-current behaviour, and its VCM is a constant. `make model` compiles it with OpenVAF into
+`build/model/numbat.osdi`, which ngspice loads with `pre_osdi`. The fitted cards are in `model/cards/`, one for
+each corner and temperature, for example:
+
+    pre_osdi build/model/numbat.osdi
+    .include model/cards/tt_27.mod
+    nfilter vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat_fit
+
+The `model` bench fits the parameters at each corner from block runs of the cells (the 64 ratios of `nt_itune`
+at DC, gm and output conductance of one `nt_ota` on `nt_bias` with its CMFB over the tail currents of codes 1 to
+63, and the node admittances of `numbat`), then compares the model's cutoff with the transistors' at codes 16, 32
+and 63. The worst difference is 1.18% (fast, code 63), against 3%.
 
 ## Layout of the divider core
 
@@ -109,10 +199,11 @@ The divider core `nt_div` is drawn by `layout/nt_div.py`, a gdstk script, as a 5
 (w=1.8 um, l=14 um) with dummy units all round, inside a substrate-tie ring. The branches, the rungs and the
 termination each have their centroid on the array's centre, and the source-side units fill its middle rows.
 The PMOS column beside the array holds the mirror pair as eight fingers of 5 um in AABBBBAA order and the DUMP
-twin as four more, in their own n-well with an n-tap ring. The cell is 86.4 × 41.7 um (3600 um², as `make layout` prints). It is clean
-in the kit's DRC deck and matches its schematic in LVS, and its own configuration `signoff/nt_div.toml` holds
-the DNL of the extracted core to 0.5 LSB over 20 samples (0.28 LSB worst, `signoff run signoff/nt_div.toml`).
-Our own script `layout/rules.py` measures LU.b and the wide-metal spacing rules on the drawn GDS.
+twin as four more, in their own n-well with an n-tap ring. The cell is 86.4 × 41.7 um (3600 um², as `make
+layout` prints). It is clean in the kit's DRC deck and matches its schematic in LVS, and its own configuration
+`signoff/nt_div.toml` holds the DNL of the extracted core to 0.5 LSB over 20 samples (0.28 LSB worst,
+`signoff run signoff/nt_div.toml`). Our own script `layout/rules.py` measures LU.b and the wide-metal spacing
+rules on the drawn GDS.
 
 ![Drawn divider core](nt_div_layout.png)
 
@@ -131,6 +222,7 @@ The picture is written by `layout/nt_div.py`.
 | `nt_bias` | ITUNE diode of 4 units, VBC copy, VCM target and PMOS follower, ITUNE detector, HOLD timer, enable logic | VCM from 0.68 V at code 16 to 0.82 V at code 63 (`bias` block bench) |
 | `nt_hold` | transmission gates from X1P, X1N, OUTP, OUTN to VCM | w=6u l=0.13u each device |
 | `numbat` | C1 and C2 as grounded `cap_cmim` | C1 63.1 × 63.1 um, C2 35.2 × 35.2 um, plus the 0.5 pF load |
+| `nt_search` | synchroniser, successive-approximation and neighbour control, 12-bit cycle counter, 7-bit period counter and settling timer | 64 periods a count, 96 cycles of settling |
 
 Every device size comes from the gm/ID tables in `gmid_table.csv` (plotted in `gmid.png`), which
 `scripts/gmid_sweep.py` sweeps from the kit's `sg13_lv_nmos` and `sg13_lv_pmos`. The crossings of the
@@ -139,12 +231,8 @@ transistors) are recorded in `crossings.md`, generated by `make crossings`.
 
 ## Later parts
 
-A Verilog-A model, compiled with OpenVAF, will carry the four gm cells with their gm(I) law fitted at each
-corner, C1 and C2, and the 64 divider ratios, so that it holds the whole tuning curve.
-
-A start-up search will find the 1 MHz code against the radio's 32 MHz crystal clock, by counting clock cycles
-over a number of periods of the filter in a tune mode. The tune mode must make the biquad oscillate at a
-frequency that bears one fixed ratio to the cutoff at every corner and temperature. Reversing a part of gm4
-while the rest still damps does not oscillate, and letting the pairs compress sets the frequency by the output
-conductance and the supply. So the tune mode must switch off the rest of gm4 and keep the pairs linear with an
-amplitude control, and the search must be tested with one fixed ratio over all corners and temperatures.
+The tune mode is not built. It must make the biquad oscillate at w0 with one fixed ratio to the cutoff at every
+corner and temperature. Reversing a part of gm4 while the rest still damps does not oscillate, and letting the
+pairs compress sets the frequency by the output conductance and the supply, so the tune mode must switch off the
+rest of gm4 and keep the pairs linear with an amplitude control. Until then the search is tested on the model's
+w0 with one calibration, as described above.
