@@ -220,7 +220,9 @@ calibrations were run through the `search` bench on the model's curves (54 searc
 3. The middle of the spread, fc = 0.964 w0 (TARGET 1975): 5 failures, at fast and 85 C, where the ratio is
    highest. It also breaks the bench's check that the search holds the typical calibration.
 
-The second is kept. Equal MIM shares on both nodes would take the corner out of Q, but the 0.5 pF load and the
+The second is kept. The bench was then run by hand on copies of the search with every whole target from 1960 to
+1996 cycles. None passes. Targets from 1978 to 1987 leave the one case above, lower ones miss at fast and 85 C,
+and higher ones at slow. Equal MIM shares on both nodes would take the corner out of Q, but the 0.5 pF load and the
 pair gates are set by the specification and the transconductors, so C1 would need about 2.8 pF of non-MIM
 capacitance per side, which only a MOS capacitor gives, with its own corner and nonlinearity. `search_failures`
 stays on the pending list.
