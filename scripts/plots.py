@@ -14,7 +14,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches/search"))
 import measure  # noqa: E402
+import run as search  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -47,21 +49,17 @@ def save(figure, name):
     print(f"wrote doc/{name}")
 
 
-def read_curve(path):
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# generated"):
-        sys.exit(f"plots.py: {path} is not a generated curve table")
-    rows = list(csv.DictReader(lines[1:]))
-    return np.array([int(row["code"]) for row in rows]), np.array([float(row["fc_hz"]) for row in rows])
-
-
 # cutoff against code, from the model
 def tuning():
     figure, axis = small()
     styles = {"m40": ":", "27": "-", "85": "--"}
     for corner in CORNERS:
         for suffix, label in TEMPERATURES:
-            codes, cutoffs = read_curve(CURVES / f"{corner}_{suffix}.csv")
+            try:
+                _, cutoffs = search.read_curve(CURVES / f"{corner}_{suffix}.csv")
+            except search.BadTable as error:
+                sys.exit(f"plots.py: {error}")
+            codes, cutoffs = np.arange(len(cutoffs)), np.array(cutoffs)
             # codes whose bias stays asleep read 0
             keep = cutoffs > 0
             axis.plot(codes[keep], cutoffs[keep] / 1e6, styles[suffix], color=COLOURS[corner], linewidth=1,
