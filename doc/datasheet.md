@@ -112,8 +112,8 @@ clock cycles (2.3 ms) if `osc` stops, because each count ends at 3963 cycles.
 | code[5:0] | output | the tuning code, held after the search, 32 after reset |
 | done, found | output | the search has ended; the kept code's count lies within 3% of the target |
 
-The ratio fc/w0 is not the same at every corner. It follows Q, and Q moves with the MIM corner because C1 is 86%
-MIM and C2, which also carries the 0.5 pF load and two pair gates, only 48%. The model gives 0.941 at slow and
+The ratio fc/w0 is not the same at every corner. It follows Q, and Q moves with the MIM corner because C1 is about
+92% MIM and C2, which also carries the 0.5 pF load and two pair gates, only about 60%. The model gives 0.941 at slow and
 85 C and 0.986 at fast, so the search, which sees only w0, aims 2.8% below 1 MHz at slow and 85 C. Its
 testbench (`search`) runs 54 searches on the model's curves at every corner and temperature and on perturbed
 copies (a DNL step of 0.5 LSB at a major carry, the divider gain 10% off either way, a top code below 1 MHz),

@@ -209,8 +209,10 @@ bench first rejected such tables. It now reads a code with both at 0 as one that
 
 The tune mode oscillates at w0, and the search has one calibration from w0 to the cutoff for every corner and
 temperature. The model puts fc/w0 at the 1 MHz code between 0.941 (slow, 85 C) and 0.986 (fast), wider than the
-0.985 to 1.018 that the plan's review expected. C1 is 86% MIM and C2 only 48%, because C2 also carries the 0.5 pF
-load and two pair gates, so the MIM corner moves Q. Half a code step adds up to 1.9% at fast and −40 C. Three
+0.985 to 1.018 that the plan's review expected. At tt and the 1 MHz code C1 is about 92% MIM (5.98 of 6.47 pF)
+and C2 only about 60% (1.86 of 3.13 pF), because C2 also carries the 0.5 pF load and two pair gates, so the MIM
+corner moves Q. The MIM values are the kit's 1.5 fF/um² on the drawn areas and the totals are the model's fit
+(`model` bench, tt). Half a code step adds up to 1.9% at fast and −40 C. Three
 calibrations were run through the `search` bench on the model's curves (54 searches):
 
 1. fc = w0, the plan's Butterworth value (TARGET 2048): 56 failures, every slow curve and most typical ones low.
@@ -223,7 +225,7 @@ calibrations were run through the `search` bench on the model's curves (54 searc
 The second is kept. The bench was then run by hand on copies of the search with every whole target from 1960 to
 1996 cycles. None passes. Targets from 1978 to 1987 leave the one case above, lower ones miss at fast and 85 C,
 and higher ones at slow. Equal MIM shares on both nodes would take the corner out of Q, but the 0.5 pF load and the
-pair gates are set by the specification and the transconductors, so C1 would need about 2.8 pF of non-MIM
+pair gates are set by the specification and the transconductors, so C1 would need about 2 pF more of non-MIM
 capacitance per side, which only a MOS capacitor gives, with its own corner and nonlinearity. `search_failures`
 stays on the pending list.
 
