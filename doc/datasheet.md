@@ -71,7 +71,8 @@ later, puts it to sleep for 1 us and enables it again.
 ## Tuning law
 
 ITUNE is IREF·k·code/64, with k between 1.00 and 1.04 over 20 mismatch samples at tt (`dnl` in the sign-off
-run). Every OTA tail carries 1.29 to 1.33 times ITUNE at tt, and the input pairs move from weak towards strong
+run). Every OTA tail carries 1.29 to 1.33 times ITUNE at tt from code 16 to code 63, and more at the lowest codes
+(the `model` bench's `nt_ota` run in the sign-off run), and the input pairs move from weak towards strong
 inversion over the codes, so gm, and with it the cutoff, rises more slowly than the code. The capacitors move by
 ±10% with the MIM corner and gm/C by about 1/T, so the 1 MHz code moves with corner and temperature:
 
@@ -100,8 +101,8 @@ The search sets the six bits by successive approximation, then measures the resu
 and keeps the one nearest the target. Each measurement counts crystal cycles over 64 periods of `osc`, after a
 wait of 3 us (96 cycles) for ITUNE to settle from the code change. The target is 1982 cycles, which is 1 MHz of
 cutoff where fc = 0.968·w0, the ratio of the model's typical curve. `found` is high when the kept code's count
-lies within 3% of the target. A search takes 9 measurements, about 0.6 ms near 1 MHz, and at most about 72,000
-clock cycles (2.3 ms) if `osc` stops, because each count ends at 3963 cycles.
+lies within 3% of the target. A search takes 9 measurements. Counted from the design (not measured), that is about 0.6 ms near
+1 MHz, and at most about 72,000 clock cycles (2.3 ms) if `osc` stops, because each count ends at 3963 cycles.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -113,7 +114,7 @@ clock cycles (2.3 ms) if `osc` stops, because each count ends at 3963 cycles.
 | done, found | output | the search has ended; the kept code's count lies within 3% of the target |
 
 The ratio fc/w0 is not the same at every corner. It follows Q, and Q moves with the MIM corner because C1 is about
-92% MIM and C2, which also carries the 0.5 pF load and two pair gates, only about 60%. The model gives 0.941 at slow and
+92% MIM and C2, which also carries the 0.5 pF load and two pair gates, only about 60%. The model's curves (`make curves`) give 0.941 at slow and
 85 C and 0.986 at fast, so the search, which sees only w0, aims 2.8% below 1 MHz at slow and 85 C. Its
 testbench (`search`) runs 54 searches on the model's curves at every corner and temperature and on perturbed
 copies (a DNL step of 0.5 LSB at a major carry, the divider gain 10% off either way, a top code below 1 MHz),
@@ -122,8 +123,8 @@ judges each kept code on its cutoff, and follows every code change with the wors
 969.2 kHz (3.08% off) and reports found. The row `search_failures` is therefore not met. The design notes
 record the three calibrations that were tried.
 
-The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`) with 747 cells on a 29,500 um² core at
-39% utilisation. It routes with no DRC or antenna violation, and with a 5% derate it keeps 0.28 ns of slack at
+In the `flow` bench of the sign-off run the logic goes through the kit's stock OpenROAD flow (`flow/run.sh`)
+with 747 cells on a 29,500 um² core at 39% utilisation. It routes with no DRC or antenna violation, and with a 5% derate it keeps 0.28 ns of slack at
 the slow Liberty corner (1.08 V, 125 C) and 0.11 ns at the fast one (1.32 V, −40 C), both set by hold.
 
 ![Routed search logic](nt_search_routed.png)

@@ -194,7 +194,8 @@ run, and the errors fell to 0.02 to 0.56% at tt. The node capacitances also move
 3.21 pF between codes 16 and 63 at tt), because the pair gates on each node move towards strong inversion, so each
 is a fixed part plus a gate part with the EKV shape.
 
-The same runs show that the tails carry 1.29 to 1.33 times ITUNE at tt (1.26 to 1.36 over the corners), not the
+The same runs show that the tails carry 1.29 to 1.33 times ITUNE at tt from code 16 to 63 (1.41 at code 3, and
+1.25 to 1.48 over the corners and all running codes in the sign-off run's `model` bench), not the
 1.25 of the unit count, because the tail units sit at a lower VDS than the diode. The model fits the ratio as a
 power law of ITUNE.
 
