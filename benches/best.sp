@@ -1,7 +1,7 @@
 Numbat-Tune cutoff error of the code found by the binary search
 .include ../spice/numbat.sp
 .include harness.inc
-xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat
+xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 
 vvdd vdd 0 {vdd}
 ven enin 0 {vdd}

@@ -1,7 +1,7 @@
 Numbat-Tune common-mode loops broken in the CMFB sense lines
 .include ../spice/numbat.sp
 .include harness.inc
-xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat
+xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 .param acsig=0
 
 vvdd vdd 0 {vdd}

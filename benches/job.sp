@@ -1,7 +1,7 @@
 Numbat-Tune from enable: a 200 kHz tone beside a 3 MHz blocker
 .include ../spice/numbat.sp
 .include harness.inc
-xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat
+xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 .param blocker=50m
 
 * filter asleep until 1 us, then enabled; the radio's reference follows EN

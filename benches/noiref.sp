@@ -1,7 +1,7 @@
 Numbat-Tune enabled with the reference absent for 10 us, then the reference arrives
 .include ../spice/numbat.sp
 .include harness.inc
-xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat
+xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 
 * supply ramps with EN low; EN rises at 20 us and the radio's reference only at 30 us
 vvdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -1,7 +1,7 @@
 Numbat-Tune input-referred noise, 1 kHz to 1 MHz
 .include ../spice/numbat.sp
 .include harness.inc
-xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat
+xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 
 vvdd vdd 0 {vdd}
 ven enin 0 {vdd}

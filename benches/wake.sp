@@ -1,7 +1,7 @@
 Numbat-Tune wake-up from power-up and from a short sleep
 .include ../spice/numbat.sp
 .include harness.inc
-xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat
+xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 .param iref_delay=0
 
 * supply ramps with EN low; enable at 20 us, a 1 us sleep at 34 us, enable again at 35 us

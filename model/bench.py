@@ -192,7 +192,7 @@ def filter_deck(setup):
     return f"""numbat on transistors: response at the checked codes and node admittances
 {setup.transistors("numbat.sp")}
 .include {ROOT / "benches/harness.inc"}
-xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat
+xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 
 vvdd vdd 0 {{vdd}}
 ven enin 0 {{vdd}}
@@ -229,7 +229,7 @@ def model_deck(setup, card):
 .include {setup.header}
 .include {setup.stdcells}
 .include {ROOT / "benches/harness.inc"}
-nmodel vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat_fit
+nmodel vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat_fit
 {card}
 
 vvdd vdd 0 {{vdd}}

@@ -10,9 +10,9 @@
 // drain charge's answer to the gates, half into each output, and go on each side.
 `define GM_CELL(a, b, p, q) I(p, q) <+ go / 2 * V(p, q) - (pair(V(a, b), gm, tail) - ddt(ctrans * V(a, b))) / 2
 
-module numbat(VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM);
-inout VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM;
-electrical VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM;
+module numbat(VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM, TUNE, OSC);
+inout VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM, TUNE, OSC;
+electrical VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM, TUNE, OSC;
 electrical X1P, X1N;
 
 // transconductor: EKV interpolation of gm/ID, and an Early voltage that rises with the inversion level
@@ -245,5 +245,8 @@ analog begin
   I(OUTP, VSS) <+ gcm * ((V(OUTP, VSS) + V(OUTN, VSS)) / 2 - V(VCM, VSS));
   I(OUTN, VSS) <+ gcm * ((V(OUTP, VSS) + V(OUTN, VSS)) / 2 - V(VCM, VSS));
   I(VCM, VSS) <+ (V(VCM, VSS) - running * vcm - (1 - running) * V(VDD, VSS)) / rvcm;
+
+  // tune mode is not modelled yet: OSC stays low
+  I(OSC, VSS) <+ V(OSC, VSS) / rvcm;
 end
 endmodule

@@ -1,7 +1,7 @@
 * numbat: second-order gm-C low-pass with M-2M tuned bias
 .include nt_itune.sp
 
-.subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM
+.subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM TUNE OSC
 
 * bias
 xitune VDD VSS IREF D5 D4 D3 D2 D1 D0 EN ITUNE nt_itune
@@ -21,6 +21,9 @@ vp1n S1N X1N 0
 vp2p S2P OUTP 0
 vp2n S2N OUTN 0
 xhold VDD VSS X1P X1N OUTP OUTN VCM HOLD nt_hold
+
+* tune mode
+xosc VDD VSS OUTP OUTN VBN HOLD TUNE OSC nt_osc
 
 * C1 and C2, grounded
 * Sized on the node totals, with the 0.5 pF load and about 1.3 pF of input-pair gates and wiring in C2,
