@@ -70,7 +70,7 @@ test: netlists packages
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff: netlists kit
-	@$(call need,iverilog,Icarus Verilog, for the start-up search's testbench)
+	@$(call need,iverilog,Icarus Verilog for the start-up search testbench)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
