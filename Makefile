@@ -10,10 +10,10 @@ all: test layout model signoff
 
 # The netlists are the hand-written subcircuits; this checks that every cell that numbat uses has its file.
 netlists:
-	@for cell in nt_ota nt_cmfb nt_div nt_bitdrv nt_vgbuf nt_itune nt_bias nt_hold nt_osc numbat; do \
+	@for cell in nt_ota nt_cmfb nt_div nt_bitdrv nt_vgbuf nt_itune nt_bias nt_hold nt_gatecap nt_osc numbat; do \
 	  test -s spice/$$cell.sp || { echo "spice/$$cell.sp is missing"; exit 1; }; \
 	  grep -qi "^\.subckt $$cell " spice/$$cell.sp || { echo "spice/$$cell.sp has no subcircuit $$cell"; exit 1; }; \
-	done; echo "netlists: 10 cells"
+	done; echo "netlists: 11 cells"
 
 # the drawn divider core (build/layout/nt_div.gds, doc/nt_div_layout.png), then our own LU.b and wide-metal checks
 layout:

@@ -8,7 +8,8 @@ ven enin 0 {vdd}
 venir irenin 0 {vdd}
 
 * Least VDS - VDSAT over the tails and loads of gm1 to gm4, and the tails and VCMFB masters of both CMFB
-* amplifiers, at codes 16 and 63 with the input common mode 0.1 V below and above VCM.
+* amplifiers, at codes 16 and 63 with the input common mode 0.1 V below and above VCM. A transconductor's tail
+* is fifteen stacks of three units, and a stack leaves saturation with its top device, so only the tops are read.
 .control
 let least = 1
 foreach code 16 63
@@ -29,7 +30,7 @@ foreach code 16 63
     op
     let here = 1
     foreach ota xgm1 xgm2 xgm3 xgm4
-      foreach unit xt1 xt2 xt3 xt4 xt5
+      foreach unit xt1a xt2a xt3a xt4a xt5a xt6a xt7a xt8a xt9a xt10a xt11a xt12a xt13a xt14a xt15a
         let margin = @n.xdut.{$ota}.{$unit}.nsg13_lv_nmos[vds] - @n.xdut.{$ota}.{$unit}.nsg13_lv_nmos[vdss]
         if margin < here
           let here = margin

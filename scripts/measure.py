@@ -173,6 +173,20 @@ def cutoff(frequency, gain_db):
     return math.exp(math.log(frequency[i - 1]) + share * (math.log(frequency[i]) - math.log(frequency[i - 1])))
 
 
+def phase_crossing(frequency, real, imaginary, degrees=-90.0):
+    """Frequency at which the phase has turned by degrees from its value at DC (0 or 180), in log frequency."""
+    phase = np.unwrap(np.angle(np.asarray(real) + 1j * np.asarray(imaginary)))
+    turn = np.degrees(phase - math.pi * round(phase[0] / math.pi))
+    if abs(turn[0]) > 30:
+        raise BadData(f"the phase starts {turn[0]:.1f} deg away from DC")
+    past = np.nonzero(turn < degrees if degrees < 0 else turn > degrees)[0]
+    if not len(past) or past[0] == 0:
+        raise BadData(f"the phase never turns {degrees:g} deg in the sweep")
+    i = past[0]
+    share = (turn[i - 1] - degrees) / (turn[i - 1] - turn[i])
+    return math.exp(math.log(frequency[i - 1]) + share * (math.log(frequency[i]) - math.log(frequency[i - 1])))
+
+
 def worst(values, pick):
     """The worst of a set of figures: pick is min or max. Refuses an empty set or a value that is not finite."""
     values = list(values)
@@ -340,6 +354,43 @@ def tune(folder):
     return {"code_1mhz": best, "fc_err_pct": abs(corners[best] - 1e6) / 1e4, "fc_best_mhz": corners[best] / 1e6}
 
 
+# ratio bench: 105 is the 1 MHz code at the 0.5 pF load, 104 and 106 the same code at 0.4 and 0.6 pF
+RATIO_CODES = (105, 104, 106, 16, 32, 63)
+
+
+def natural_ratio(frequency, real, imaginary):
+    """Cutoff, -90 deg frequency, DC gain, and the cutoff over the natural frequency of a low-pass biquad.
+
+    Output conductance moves the -90 deg point above w0 by exactly the factor by which it lowers the DC gain
+    below gm1/gm2, so f90 * sqrt(DC gain) is w0 when gm1 equals gm2.
+    """
+    gain = np.hypot(real, imaginary)
+    fc = cutoff(frequency, 20 * np.log10(gain))
+    f90 = phase_crossing(frequency, real, imaginary)
+    return fc, f90, gain[0], fc / (f90 * math.sqrt(gain[0]))
+
+
+def ratio(folder):
+    data = read_table(folder / "ratio.txt", ["frequency", "code", "hr", "hi"])
+    labels = np.rint(data["code"]).astype(int)
+    found = {}
+    for label in RATIO_CODES:
+        rows = labels == label
+        if rows.sum() < 10:
+            raise BadData(f"ratio.txt holds no response for code {label}")
+        found[label] = natural_ratio(data["frequency"][rows], data["hr"][rows], data["hi"][rows])
+    fc, f90, gain, natural = found[105]
+    results = {"fc_mhz": fc / 1e6, "f90_mhz": f90 / 1e6, "dc_gain_db": 20 * math.log10(gain), "ratio": fc / f90}
+    for code in (16, 32, 63):
+        results[f"ratio{code}"] = found[code][0] / found[code][1]
+    results["ratio_w0"] = natural
+    for code in (16, 32, 63):
+        results[f"ratio_w0_{code}"] = found[code][3]
+    low, high = found[104][0] / found[104][1], found[106][0] / found[106][1]
+    results["load_pct_per_100ff"] = (high - low) / 2 / (fc / f90) * 100
+    return results
+
+
 def largest_overshoot(time, values, start, final):
     """Highest rise above final after start, as a ratio to final (1 when it never rises above)."""
     if final == 0:
@@ -369,7 +420,7 @@ def codestep(folder):
 
 
 BENCHES = {"wake": wake, "noiref": noiref, "job": job, "hd3": hd3, "dnl": dnl_bench, "cmstab": cmstab, "tune": tune,
-           "codestep": codestep, "vgbuf": vgbuf}
+           "codestep": codestep, "vgbuf": vgbuf, "ratio": ratio}
 
 
 def main(argv):

@@ -13,22 +13,50 @@ XMENIP eni enb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMENLD EN EN VSS VSS sg13_lv_nmos w=0.15u l=40u
 
 * ITUNE diode, 4 units like the tails (gm/ID about 12 at ITUNE/4 per unit)
-XMSW ITUNE eni VBN VSS sg13_lv_nmos w=1u l=0.13u
-XMD1 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XMD2 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XMD3 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XMD4 ITUNE VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XMVBNOFF VBN enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* In sleep the ITUNE pin goes to VDD, where the divider's output mirror carries nothing even if IREF is
-* present, rather than floating between off devices.
-XMITOFF ITUNE eni VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+* The diode and the bias units inside this cell sit on their own short gate line, vdio, which settles in
+* tens of nanoseconds. VBN carries the transconductors' large tails (about 10 pF) and is joined to vdio once
+* HOLD falls. Until then VBN is held at VSS while ITUNE is absent and the pre-charge buffer below copies vdio
+* onto it once ITUNE is present.
+XMSW ITUNE eni vdio VSS sg13_lv_nmos w=1u l=0.13u
+XMD1 ITUNE vdio VSS VSS sg13_lv_nmos w=1u l=4u
+XMD2 ITUNE vdio VSS VSS sg13_lv_nmos w=1u l=4u
+XMD3 ITUNE vdio VSS VSS sg13_lv_nmos w=1u l=4u
+XMD4 ITUNE vdio VSS VSS sg13_lv_nmos w=1u l=4u
+XMVDOFF vdio enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMVBNOFF VBN runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* In sleep the ITUNE pin goes to VSS, where the divider's output mirror carries nothing because VG is off.
+* A pin left at VDD would dump its charge onto vdio at enable and could fire the ITUNE detector early.
+XMITOFF ITUNE enb VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XMJOIN VBN joined vdio VSS sg13_lv_nmos w=2u l=0.13u
+
+* join, open while enabled and HOLD is high
+XMJN1 joined eni jn VSS sg13_lv_nmos w=0.3u l=0.13u
+XMJN2 jn HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMJP1 joined eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMJP2 joined HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* pre-charge window, from ITUNE present until HOLD falls
+XMQN1 preb run qn VSS sg13_lv_nmos w=0.3u l=0.13u
+XMQN2 qn HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMQP1 preb run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMQP2 preb HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* VBN pre-charge buffer, unity gain, on only in the window
+* PMOS inputs, because vdio sits at 0.28 to 0.45 V. Its tens of microamps slew VBN in about 0.1 us, and the
+* offset of a few millivolts that it leaves is taken out by the diode after the join.
+XQT qs preb VDD VDD sg13_lv_pmos w=1u l=1u
+XQ1 qa vdio qs VDD sg13_lv_pmos w=8u l=1u
+XQ2 VBN VBN qs VDD sg13_lv_pmos w=8u l=1u
+XQ3 qa qa VSS VSS sg13_lv_nmos w=2u l=2u
+XQ4 VBN qa VSS VSS sg13_lv_nmos w=2u l=2u
+XQOFF qs preb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * ITUNE copy into the PMOS mirror
 XMCS pg eni cd VSS sg13_lv_nmos w=1u l=0.13u
-XMC1 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XMC2 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XMC3 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XMC4 cd VBN VSS VSS sg13_lv_nmos w=1u l=4u
+XMC1 cd vdio VSS VSS sg13_lv_nmos w=1u l=4u
+XMC2 cd vdio VSS VSS sg13_lv_nmos w=1u l=4u
+XMC3 cd vdio VSS VSS sg13_lv_nmos w=1u l=4u
+XMC4 cd vdio VSS VSS sg13_lv_nmos w=1u l=4u
 XMCOFF cd enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * PMOS mirror units at gm/ID about 8, so VSG stays under 0.67 V at slow
 XMP1 pg pg VDD VDD sg13_lv_pmos w=2u l=4u
@@ -51,7 +79,7 @@ XMVBCOFF VBC runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * While EN is high and IREF is still absent, run stays low and holds the timer, VCM and the target's nodes as
 * in sleep, because they would otherwise drift on leakage (VCM fell to 0.4 V in 10 us at fast) and the timer
 * could release HOLD without IREF.
-XMID nok VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, ITUNE/4
+XMID nok vdio VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, ITUNE/4
 XMIP1 ni1 VSS VDD VDD sg13_lv_pmos w=0.15u l=40u
 XMIP2 nok VSS ni1 VDD sg13_lv_pmos w=0.15u l=40u
 XMIIN iok nok VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -114,11 +142,11 @@ XMVK3 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
 * sleep, and at wake-up the follower pulls them down with several tens of microamps, so no pre-charge
 * current is needed and nothing is drawn until IREF arrives. The target's triode units sit on VBC, which
 * settles after pg, so the target never dips below its final level and VCM never undershoots. The level
-* shift's sinks stay on VBN, because pg copies VBN more closely than VBC, and the diode's current is what is
+* shift's sinks stay on the diode's line, because pg copies it more closely than VBC, and the diode's current is what is
 * left of XMVR after the level shift (VBC sinks there cost 25 mV of tail headroom at fast and 1.08 V).
 XMVL vg vg vt VDD sg13_lv_pmos w=5u l=1u $ level shift at ITUNE/2, one finger of XMVF
-XMVL1 vg VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
-XMVL2 vg VBN VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+XMVL1 vg vdio VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
+XMVL2 vg vdio VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
 XMVF VSS vg VCM VDD sg13_lv_pmos w=20u l=1u ng=4 $ four level-shift fingers at 2 ITUNE
 XMVS VCM pg VDD VDD sg13_lv_pmos w=8u l=4u $ four pg units, 2 ITUNE, for a 0.1 us settling tail on the held nodes
 XCV VCM VSS cap_cmim w=32u l=32u

@@ -21,6 +21,7 @@ vp1n S1N X1N 0
 vp2p S2P OUTP 0
 vp2n S2N OUTN 0
 xhold VDD VSS X1P X1N OUTP OUTN VCM HOLD nt_hold
+xgate VDD VSS X1P X1N VBN nt_gatecap
 
 * tune mode
 xosc VDD VSS OUTP OUTN VBN HOLD TUNE OSC nt_osc
@@ -28,10 +29,10 @@ xosc VDD VSS OUTP OUTN VBN HOLD TUNE OSC nt_osc
 * C1 and C2, grounded
 * Sized on the node totals, with the 0.5 pF load and about 1.3 pF of input-pair gates and wiring in C2,
 * for Q near 0.72 at typical.
-xc1p X1P VSS cap_cmim w=63.1u l=63.1u
-xc1n X1N VSS cap_cmim w=63.1u l=63.1u
-xc2p OUTP VSS cap_cmim w=35.2u l=35.2u
-xc2n OUTN VSS cap_cmim w=35.2u l=35.2u
+xc1p X1P VSS cap_cmim w=45.4u l=45.4u
+xc1n X1N VSS cap_cmim w=45.4u l=45.4u
+xc2p OUTP VSS cap_cmim w=33.5u l=33.5u
+xc2n OUTN VSS cap_cmim w=33.5u l=33.5u
 
 * estimated wire loads
 xw1p X1P VSS cparasitic c=20f
