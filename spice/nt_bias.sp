@@ -1,4 +1,4 @@
-* Numbat-Tune bias: ITUNE diode, VBC copy, VCM target and follower, HOLD timer, enable logic
+* Numbat-Tune bias: ITUNE diode, VBN pre-charge, VBC copy, VCM target and follower, HOLD timer, enable logic
 .subckt nt_bias VDD VSS EN ITUNE VBN VBC VCM HOLD
 
 * enable buffer
@@ -24,9 +24,9 @@ XMD3 ITUNE vdio VSS VSS sg13_lv_nmos w=1u l=4u
 XMD4 ITUNE vdio VSS VSS sg13_lv_nmos w=1u l=4u
 XMVDOFF vdio enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMVBNOFF VBN runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* In sleep the ITUNE pin goes to VSS, where the divider's output mirror carries nothing because VG is off.
-* A pin left at VDD would dump its charge onto vdio at enable and could fire the ITUNE detector early.
-XMITOFF ITUNE enb VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+* In sleep the ITUNE pin goes to VDD, where the divider's output mirror carries nothing even if IREF is
+* present, rather than floating between off devices.
+XMITOFF ITUNE eni VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 XMJOIN VBN joined vdio VSS sg13_lv_nmos w=2u l=0.13u
 
 * join, open while enabled and HOLD is high
@@ -142,8 +142,8 @@ XMVK3 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
 * sleep, and at wake-up the follower pulls them down with several tens of microamps, so no pre-charge
 * current is needed and nothing is drawn until IREF arrives. The target's triode units sit on VBC, which
 * settles after pg, so the target never dips below its final level and VCM never undershoots. The level
-* shift's sinks stay on the diode's line, because pg copies it more closely than VBC, and the diode's current is what is
-* left of XMVR after the level shift (VBC sinks there cost 25 mV of tail headroom at fast and 1.08 V).
+* shift's sinks stay on the diode's line, because pg copies it more closely than VBC, and the diode's current
+* is what is left of XMVR after the level shift (VBC sinks there cost 25 mV of tail headroom at fast and 1.08 V).
 XMVL vg vg vt VDD sg13_lv_pmos w=5u l=1u $ level shift at ITUNE/2, one finger of XMVF
 XMVL1 vg vdio VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
 XMVL2 vg vdio VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode

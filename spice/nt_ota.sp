@@ -6,9 +6,9 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=9u l=8u $ gm/ID near 16 at 1.7 uA, so gm fo
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=9u l=8u $ gm/ID near 16 at 1.7 uA, so gm follows the tail over the codes; no wider, for VDS at fast
 
 * tail, 1.25 ITUNE
-* Fifteen stacks of three bias-diode units, so five units in all, each of them a 3 x 3 array of the diode's
-* own 1u/4u device. Nine times the area cuts the tail's current mismatch threefold, and the diode's own device
-* keeps the tail to ITUNE ratio over temperature, where longer or wider units drift by several percent.
+* Five units, each a 3 x 3 array of the bias diode's own 1u/4u device (fifteen stacks of three). Nine times
+* the gate area cuts the tail's current mismatch threefold. A scaled single device (2.5u/10u) drifted by 13%
+* against the 1u/4u diode from -40 to 85 C, so the arrays keep the diode's device.
 XT1A TAIL VBN T1B VSS sg13_lv_nmos w=1u l=4u
 XT1B T1B VBN T1C VSS sg13_lv_nmos w=1u l=4u
 XT1C T1C VBN VSS VSS sg13_lv_nmos w=1u l=4u

@@ -21,14 +21,17 @@ vp1n S1N X1N 0
 vp2p S2P OUTP 0
 vp2n S2N OUTN 0
 xhold VDD VSS X1P X1N OUTP OUTN VCM HOLD nt_hold
+
+* gate capacitance on C1 that follows the input pairs, like the pair gates of gm2 and gm4 on C2
 xgate VDD VSS X1P X1N VBN nt_gatecap
 
 * tune mode
 xosc VDD VSS OUTP OUTN VBN HOLD TUNE OSC nt_osc
 
 * C1 and C2, grounded
-* Sized on the node totals, with the 0.5 pF load and about 1.3 pF of input-pair gates and wiring in C2,
-* for Q near 0.72 at typical.
+* Both nodes carry the same share of MIM (about half), so that the +-10% MIM corner leaves C2/C1 and Q alone.
+* C2's non-MIM part is the 0.5 pF load and two pair gates, C1's is nt_gatecap and one pair gate. Set with the
+* ratio block bench for a typical code of 34 and fc/f90 flat within 0.05% from bcs to wcs at tt.
 xc1p X1P VSS cap_cmim w=45.4u l=45.4u
 xc1n X1N VSS cap_cmim w=45.4u l=45.4u
 xc2p OUTP VSS cap_cmim w=33.5u l=33.5u

@@ -28,6 +28,19 @@ def first_order_db(frequency, corner):
     return -10 * np.log10(1 + (frequency / corner) ** 2)
 
 
+def biquad(frequency, natural, quality, gain=1.0):
+    """Real and imaginary parts of a second-order low-pass with its natural frequency and Q."""
+    s = 1j * frequency / natural
+    response = gain / (s * s + s / quality + 1)
+    return response.real, response.imag
+
+
+def cutoff_over_natural(quality):
+    """-3 dB frequency of a second-order low-pass over its natural frequency (3 dB, not half power)."""
+    linear = 1 / quality ** 2 - 2
+    return math.sqrt((-linear + math.sqrt(linear ** 2 + 4 * (10 ** 0.3 - 1))) / 2)
+
+
 class Tables(unittest.TestCase):
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(BadData):
@@ -183,6 +196,42 @@ class Loops(unittest.TestCase):
         gain = -10 * np.log10(1 + (frequency / 0.5e6) ** 4)
         self.assertAlmostEqual(measure.cutoff(frequency, gain) / 0.5e6, BELOW_POLE ** 0.5, delta=0.001)
 
+    def test_minus_90_at_the_natural_frequency(self):
+        frequency = np.logspace(4, 7, 601)
+        for gain in (1.0, -1.0):
+            real, imaginary = biquad(frequency, 0.9e6, 0.72, gain)
+            self.assertAlmostEqual(measure.phase_crossing(frequency, real, imaginary) / 0.9e6, 1.0, delta=2e-4)
+
+    def test_ratio_follows_q(self):
+        frequency = np.logspace(4, 7, 3001)
+        for quality in (0.68, 1 / math.sqrt(2), 0.76):
+            real, imaginary = biquad(frequency, 1e6, quality)
+            fc, f90, gain, natural = measure.natural_ratio(frequency, real, imaginary)
+            self.assertAlmostEqual(fc / f90, cutoff_over_natural(quality), delta=5e-4)
+            self.assertAlmostEqual(natural, cutoff_over_natural(quality), delta=5e-4)
+            self.assertAlmostEqual(gain, 1.0, delta=1e-3)
+
+    def test_output_conductance_leaves_the_natural_ratio(self):
+        # Tow-Thomas half circuit with lossy integrators: the -90 deg point moves up, the DC gain down.
+        frequency = np.logspace(4, 7, 3001)
+        gm, c1, c2, go = 28e-6, 6.2e-12, 3.3e-12, 1.6e-6
+        s = 2j * math.pi * frequency
+        response = gm * gm / ((s * c1 + go) * (s * c2 + gm + go) + gm * gm)
+        fine = np.logspace(5, 7, 200001)
+        loss = np.abs(gm * gm / ((2j * math.pi * fine * c1 + go) * (2j * math.pi * fine * c2 + gm + go) + gm * gm))
+        lossless = gm * gm / (gm * gm + go * (gm + go))
+        fc = fine[np.argmin(np.abs(loss - lossless * 10 ** -0.15))]
+        natural = gm / math.sqrt(c1 * c2) / (2 * math.pi)
+        found = measure.natural_ratio(frequency, response.real, response.imag)
+        self.assertAlmostEqual(found[3], fc / natural, delta=1e-3)
+        self.assertGreater(found[1] / natural, 1.02)
+
+    def test_phase_that_never_turns_fails(self):
+        frequency = np.logspace(4, 7, 301)
+        response = 1 / (1 + 1j * frequency / 1e6)
+        with self.assertRaises(BadData):
+            measure.phase_crossing(frequency, response.real, response.imag)
+
 
 class Worst(unittest.TestCase):
     def test_both_orders(self):
@@ -226,6 +275,40 @@ class Benches(unittest.TestCase):
                                             "sat_margin": np.full(63, 0.1), "iref_margin": np.full(63, 0.2)})
             with self.assertRaises(BadData):
                 measure.dnl_bench(Path(folder))
+
+    @staticmethod
+    def ratio_table(qualities):
+        frequency = np.logspace(4, 7, 3001)
+        columns = {"frequency": [], "code": [], "hr": [], "hi": []}
+        for code, quality in qualities.items():
+            real, imaginary = biquad(frequency, 1e6, quality)
+            columns["frequency"].append(frequency)
+            columns["code"].append(np.full_like(frequency, code))
+            columns["hr"].append(real)
+            columns["hi"].append(imaginary)
+        return {key: np.concatenate(value) for key, value in columns.items()}
+
+    def test_ratio_bench(self):
+        qualities = {105: 0.72, 104: 0.71, 106: 0.73, 16: 0.70, 32: 0.72, 63: 0.75}
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "ratio.txt", self.ratio_table(qualities))
+            figures = measure.ratio(Path(folder))
+        self.assertAlmostEqual(figures["ratio"], cutoff_over_natural(0.72), delta=5e-4)
+        self.assertAlmostEqual(figures["ratio16"], cutoff_over_natural(0.70), delta=5e-4)
+        self.assertAlmostEqual(figures["ratio63"], cutoff_over_natural(0.75), delta=5e-4)
+        self.assertAlmostEqual(figures["f90_mhz"], 1.0, delta=2e-4)
+        step = (cutoff_over_natural(0.73) - cutoff_over_natural(0.71)) / 2 / cutoff_over_natural(0.72) * 100
+        self.assertAlmostEqual(figures["load_pct_per_100ff"], step, delta=0.02)
+        qualities[104], qualities[106] = qualities[106], qualities[104]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "ratio.txt", self.ratio_table(qualities))
+            self.assertAlmostEqual(measure.ratio(Path(folder))["load_pct_per_100ff"], -step, delta=0.02)
+
+    def test_ratio_bench_needs_every_code(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "ratio.txt", self.ratio_table({105: 0.72, 104: 0.71, 106: 0.73, 16: 0.7, 32: 0.72}))
+            with self.assertRaises(BadData):
+                measure.ratio(Path(folder))
 
     @staticmethod
     def two_steps(up_dip, down_dip, down_overshoot):

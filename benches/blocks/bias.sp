@@ -32,27 +32,12 @@ xc2n x2n 0 cap_cmim w=30u l=30u
 cl2p x2p 0 0.5p
 cl2n x2n 0 0.5p
 
-* tails on VBN (4 OTAs of 5 units)
-xt01 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt02 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt03 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt04 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt05 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt06 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt07 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt08 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt09 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt10 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt11 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt12 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt13 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt14 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt15 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt16 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt17 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt18 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt19 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
-xt20 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
+* tails on VBN: 4 OTAs of 15 stacks of three units, and the replica sink of nt_gatecap
+* A nominal load, so the m= copies sharing one mismatch draw do not matter here.
+xt1 vload vbn t1 0 sg13_lv_nmos w=1u l=4u m=60
+xt2 t1 vbn t2 0 sg13_lv_nmos w=1u l=4u m=60
+xt3 t2 vbn 0 0 sg13_lv_nmos w=1u l=4u m=60
+xt4 vload vbn 0 0 sg13_lv_nmos w=1u l=4u
 
 * tails on VBC (2 CMFB amplifiers)
 xc01 vload vbc 0 0 sg13_lv_nmos w=1u l=4u

@@ -48,7 +48,7 @@ while index < 6
   let farads = load * 1e-13
   alter clp = $&farads
   alter cln = $&farads
-  ac dec 200 10k 10meg
+  ac dec 1000 10k 10meg
   let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
   let hr = real(h)
   let hi = imag(h)

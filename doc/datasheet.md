@@ -71,8 +71,8 @@ later, puts it to sleep for 1 us and enables it again.
 ## Tuning law
 
 ITUNE is IREF·k·code/64, with k between 1.00 and 1.04 over 20 mismatch samples at tt (`dnl` in the sign-off
-run). Every OTA tail carries 1.29 to 1.33 times ITUNE at tt from code 16 to code 63, and more at the lowest codes
-(the `model` bench's `nt_ota` run in the sign-off run), and the input pairs move from weak towards strong
+run). Every OTA tail carries 1.24 times ITUNE at the typical code at tt (operating point of the `tune` deck at
+code 34), and the input pairs move from weak towards strong
 inversion over the codes, so gm, and with it the cutoff, rises more slowly than the code. The capacitors move by
 ±10% with the MIM corner and gm/C by about 1/T, so the 1 MHz code moves with corner and temperature:
 
@@ -113,10 +113,12 @@ lies within 3% of the target. A search takes 9 measurements. Counted from the de
 | code[5:0] | output | the tuning code, held after the search, 32 after reset |
 | done, found | output | the search has ended; the kept code's count lies within 3% of the target |
 
-The ratio fc/w0 is not the same at every corner. It follows Q, and Q moves with the MIM corner because C1 is about
-92% MIM and C2, which also carries the 0.5 pF load and two pair gates, only about 60%. The model's curves (`make curves`) give 0.941 at slow and
-85 C and 0.986 at fast, so the search, which sees only w0, aims 2.8% below 1 MHz at slow and 85 C. Its
-testbench (`search`) runs 54 searches on the model's curves at every corner and temperature and on perturbed
+The ratio fc/w0 follows Q. The model's curves (`make curves`) were fitted when C1 was about 92% MIM and C2, which
+also carries the 0.5 pF load and two pair gates, only about 60%, so Q moved with the MIM corner. They give 0.941
+at slow and 85 C and 0.986 at fast, so the search, which sees only w0, aims 2.8% below 1 MHz at slow and 85 C.
+Both nodes are now about half MIM and C1 carries gate capacitance that follows the input pairs (see Design), and
+the `ratio` block bench puts fc/w0 between 1.026 and 1.034 at every corner and temperature. The curves and the
+calibration have not been fitted again since. The search's testbench (`search`) runs 54 searches on the model's curves at every corner and temperature and on perturbed
 copies (a DNL step of 0.5 LSB at a major carry, the divider gain 10% off either way, a top code below 1 MHz),
 judges each kept code on its cutoff, and follows every code change with the worst ITUNE transient of
 `codestep`. One case misses: with the divider gain 10% high at slow and 85 C the search keeps code 47 at
@@ -260,15 +262,16 @@ The picture is written by `layout/nt_div.py`.
 
 | Block | Contents | Sizing |
 |---|---|---|
-| `nt_ota` | NMOS pair, PMOS loads on VCMFB, tail of five bias units | pair w=9u l=8u at gm/ID 16 at the typical code; loads 5 × w=1u l=3u per side; tail units w=1u l=4u |
+| `nt_ota` | NMOS pair, PMOS loads on VCMFB, tail of five bias units | pair w=9u l=8u at gm/ID 16 at the typical code; loads 5 × w=1u l=3u per side; each tail unit a 3 × 3 array of w=1u l=4u, for a tail current sigma near 0.35% |
 | `nt_cmfb` | two differential pairs comparing each output with VCM, six-unit PMOS master on VCMFB | sense devices w=2u l=2u, tails 3 units a pair, 1.5·ITUNE in all |
 | `nt_div` | 26 ladder units w=1.8u l=14u (25 um²) with the replica, PMOS output mirror w=20u l=2u with an `rhigh` filter, and a PMOS diode twin on DUMP | unit current sigma about 0.5% by the kit's matching coefficients |
 | `nt_bitdrv` | a VDD inverter and two drivers supplied from VG with current-limited pull-downs, one a bit | T rises and C falls in about 40 ns, T falls over 60 to 100 ns |
 | `nt_vgbuf` | class-AB follower: an input pair whose sources are held by flipped followers of the other input, 1:3 output mirrors | 18 um² followers and pair at gm/ID 16, 0.83 uA branches; offset sigma 1.5 mV (`vgoffset` block bench, tt) |
 | `nt_itune` | the parent of `nt_div`, `nt_vgbuf`, six `nt_bitdrv` and the enable buffer | |
-| `nt_bias` | ITUNE diode of 4 units, VBC copy, VCM target and PMOS follower, ITUNE detector, HOLD timer, enable logic | VCM from 0.68 V at code 16 to 0.82 V at code 63 (`bias` block bench) |
+| `nt_bias` | ITUNE diode of 4 units on its own gate line, VBN pre-charge buffer, VBC copy, VCM target and PMOS follower, ITUNE detector, HOLD timer, enable logic | VCM from 0.68 V at code 16 to 0.82 V at code 63 (`bias` block bench); the buffer drives VBN from ITUNE's arrival until HOLD falls |
+| `nt_gatecap` | gate capacitors on X1P and X1N whose source and drain sit on a replica of gm3's tail | 4 × w=9u l=8u a side, replica pair 2 × w=1.8u l=8u on one bias unit |
 | `nt_hold` | transmission gates from X1P, X1N, OUTP, OUTN to VCM | w=6u l=0.13u each device |
-| `numbat` | C1 and C2 as grounded `cap_cmim` | C1 63.1 × 63.1 um, C2 35.2 × 35.2 um, plus the 0.5 pF load |
+| `numbat` | C1 and C2 as grounded `cap_cmim` | C1 45.4 × 45.4 um, C2 33.5 × 33.5 um, plus the 0.5 pF load; both nodes about half MIM |
 | `nt_search` | synchroniser, successive-approximation and neighbour control, 12-bit cycle counter, 7-bit period counter and settling timer | 64 periods a count, 96 cycles of settling |
 
 Every device size comes from the gm/ID tables in `gmid_table.csv` (plotted in `gmid.png`), which

@@ -239,6 +239,122 @@ clean route, so a zero could not be told from a report that was never written. `
 itself with `drt::check_drc` and reads the antenna count from `check_antennas`. In a fresh timing session
 `sta::max_fanout_violation_count` crashed OpenROAD until `report_check_types` had run first.
 
+## Q held by the make-up of C1 and C2
+
+The search counts the tune mode's oscillation at w0 while the specification judges the cutoff, so fc/w0, which
+follows Q, must not move with the corners. We track it with the `ratio` block bench, which finds the corner's 1 MHz
+code by the binary search and divides the -3 dB frequency by the frequency where the response from the input pair's
+gates to OUTP - OUTN has turned by -90 deg (f90). With C1 about 92% MIM and C2 about 60% MIM, the MIM corner alone
+moved that ratio at code 32 from 0.993 (wcs) to 1.040 (bcs) at tt, 27 C, and the ratio rose by 5.4% from code 16 to
+code 63 at tt, because only C2 carries gates whose capacitance grows with the pairs' inversion level (the pair
+gates of gm2 and gm4 against one of gm3 on C1). At the corners' 1 MHz codes it spread from 0.986 (slow, 85 C) to
+1.044 (fast, 85 C).
+
+C1 now carries a new leaf, `nt_gatecap`: four devices a side of the input pair's own size (w=9u l=8u) with the gate
+on the node and source and drain on a node SRC, which a replica pair (a fifth of the input pair on one tail unit,
+with its gates on X1P and X1N) holds near gm3's tail. Each gate therefore sees the pair's gate-source voltage at
+zero drain-source voltage, and its capacitance (0.65 pF at the typical code) moves with code, process and
+temperature like the pair gates on C2. The MIM went from 63.1 to 45.4 um square on C1 and from 35.2 to 33.5 um
+square on C2, so both nodes are about half MIM. The number of devices sets both the MIM shares and the code slope,
+and the two pull apart a little, which we checked at tt with the MIM corner alone:
+
+| C1 gate devices a side (w=9u l=8u equivalent) | C1 MIM | C2 MIM | ratio at code 32, wcs / typical / bcs | code 16 to 63 |
+|---|---|---|---|---|
+| none (before) | 63.1 um | 35.2 um | 0.993 / 1.015 / 1.040 | +5.4% |
+| 3 | 52 um | 35.2 um | 0.5% lower at wcs | +1.5% |
+| 4 (kept) | 45.4 um | 33.5 um | 1.0009 / 1.0013 / 1.0018 | +0.6% |
+| 5 | 43 um | 35.2 um | 0.5% higher at wcs | -0.1% |
+
+From code 16 to code 63 the ratio now moves by 0.3 to 0.9% (1.3% at slow and 85 C), against 3.5 to 6.1% before. HD3
+(-55.8 dBc at tt, -50.1 dBc at slow), noise (89.6 uVrms) and the job gain (-0.65 dB at tt) are where they were
+(sign-off benches at each corner, this branch), and the typical code is 34.
+
+The 0.5 pF load has no corner, while the MOS capacitance that matches it on C1 follows the oxide (about 4% at slow
+and fast). The proxy moves by 1.6% per 100 fF of load on each output at tt (1.5% at slow, 1.7% at fast; `ratio`
+bench with 0.4 and 0.6 pF). A load that moved with the oxide like the gates (20 fF) would shift K by about 0.3% at
+slow and at fast, which is the part of the residual that the load leaves. At 27 C the ratio is 0.998 at slow, 1.002
+at tt and 1.003 at fast.
+
+## The -90 deg point and output conductance
+
+At slow, 1.08 V and 85 C the ratio fell to 0.988 at code 52, against 0.999 with the same corner at 1.2 V, while
+every other corner and temperature stayed within 0.998 to 1.003. The loads there have 55 mV of VDS - VDSAT, so the
+output conductance rises, which lowers Q and the cutoff and moves f90 up, because f90² is (gm2·gm3 + go1·(gm4 +
+go2))/(C1·C2). The tune mode cancels the damping and oscillates at w0 = sqrt(gm2·gm3/(C1·C2)) whatever the output
+conductance, so the -90 deg point overstates that corner. The same term lowers the DC gain below gm1/gm2 by exactly
+the factor by which it raises f90², so the bench also prints `ratio_w0`, the cutoff over f90·sqrt(DC gain), which
+is fc/w0 when gm1 equals gm2. It spreads from 1.026 to 1.034 over the corners and temperatures (about ±0.4%),
+against 1.018 to 1.079 before. It carries gm1's mismatch against gm2, so mismatch is judged on the plain ratio.
+
+## Tail mismatch against the calibration
+
+Over 20 samples at tt the ratio had a sigma of 0.78%, from the tails: five 1u/4u units at gm/ID 12 give each tail
+about 1% of current sigma, and Q follows gm4 against gm2·gm3. Scaled single units of the same W/L do not track the
+1u/4u diode. Against it, a w=2.5u l=10u unit carried 1.46, 1.34 and 1.27 times a unit's current at -40, 27 and 85
+C, and two w=1u l=8u units 1.24 to 1.15, which would cost several percent of the top code's reach at slow and 85 C.
+Every tail unit is now a 3 x 3 array of the diode's own device, which drifts against it by 2% at most over
+temperature. The tail carries 1.24 times ITUNE at the typical code (1.29 to 1.33 before), because the arrays show
+less drain-induced gain than a single unit. The sigma fell to 0.35% over 20 samples at tt. With the tails' mismatch
+switched off in the same samples it is 0.11%, so the tails still hold most of it, and a 4 x 4 array would be
+expected to give about 0.27%. The least VDS - VDSAT of the tails (`headroom`, slow) is 0.091 V.
+
+## VBN too slow for the wake-up
+
+The arrays put 5.3 pF of gates on VBN at the typical code (about 0.8 pF before), which only ITUNE charged. The
+wake-up at slow rose from 1.47 to 1.78 us and with IREF 0.4 us late to 2.16 us, above the 2 us limit (`wake`,
+slow). Three attempts followed.
+
+1. A source follower from VDD with its gate on the ITUNE pin, which was joined to VBN through a long switch. It
+   charged VBN at once, but the ITUNE pin sat at VDD from sleep, so VBN rose to 0.26 V before IREF arrived, the
+   ITUNE detector fired, HOLD fell at 0.44 us and the first integrator's common mode moved by 102 mV afterwards
+   (`wake`, fast).
+2. The same with the ITUNE pin held at VSS in sleep. VBN's last 20 mV still settled with C/gm of the diode (about
+   0.35 us), HOLD fell with VBN 17 mV low, and the common mode then moved by 48 mV (`wake`, fast).
+3. The diode, the ITUNE detector and the other bias units of `nt_bias` on their own gate line (vdio, about 0.3 pF),
+   and VBN held at VSS until ITUNE is present and then driven by a unity-gain buffer with PMOS inputs until HOLD
+   falls, when VBN is joined to vdio. This one is kept.
+
+With the third the ITUNE pin was first still held at VSS in sleep, and `job` at slow with the input common mode 0.1
+V low stopped in its first operating point ("trouble with node en"). The pin went back to VDD, where the charge it
+brings onto vdio at enable lifts vdio by about 0.1 V at fast, too little for the ITUNE detector.
+
+The buffer draws 12 uA on average at slow and 28 uA at fast (peaks of 23 and 36 uA) for 0.57 and 0.31 us after
+ITUNE arrives, and nothing otherwise. The wake-up is now 1.13, 1.42 and 1.07 us at tt, slow and fast (1.55, 1.82
+and 1.49 us with IREF 0.4 us late). The largest common mode move after HOLD falls is 34.6 mV at fast (7.2 mV
+before), because VCM now follows ITUNE without VBN's delay and sits about 20 mV below its final level when HOLD
+falls, while ITUNE still creeps up with VG.
+
+## New parts
+
+| Group | Devices | Current | Gate or plate area |
+|---|---|---|---|
+| `nt_gatecap` gate capacitors | 8 × w=9u l=8u | none | 576 um² |
+| `nt_gatecap` replica pair and sink | 2 × w=1.8u l=8u, 1 × w=1u l=4u | 0.71 uA at the typical code (ITUNE/4) | 33 um² |
+| tail arrays, four transconductors | 4 × 45 × w=1u l=4u, replacing 4 × 5 | the same tails | 720 um² (was 80) |
+| VBN pre-charge buffer, join switch and logic | 16 devices | 12 to 28 uA, only from ITUNE's arrival until HOLD falls | 26 um² |
+| MIM | C1 2 × 45.4² um², C2 2 × 33.5² um² | none | 6370 um² (was 10440) |
+
+The enabled supply current at tt is 52.7 uA (51.6 uA before) and the power-down current at fast 274 nA (`wake`,
+this branch).
+
+## Proxy ratio before and after
+
+fc/f90 at each corner's 1 MHz code, then at codes 16, 32 and 63 (`ratio` block bench, before on commit 2ffa7bf and
+after on this branch). The last rows are the sigma over 20 samples at tt.
+
+| Corner | Temperature | Before: 1 MHz code | Before: ratio, 16, 32, 63 | After: 1 MHz code | After: ratio, 16, 32, 63 |
+|---|---|---|---|---|---|
+| tt | -40 C | 24 | 1.0134, 0.9956, 1.0251, 1.0479 | 24 | 1.0012, 0.9984, 1.0034, 1.0072 |
+| tt | 27 C | 33 | 1.0161, 0.9845, 1.0149, 1.0378 | 34 | 1.0017, 0.9979, 1.0013, 1.0033 |
+| tt | 85 C | 44 | 1.0206, 0.9779, 1.0086, 1.0300 | 44 | 0.9998, 0.9958, 0.9987, 0.9984 |
+| slow | -40 C | 29 | 0.9922, 0.9691, 0.9957, 1.0131 | 28 | 0.9996, 0.9952, 1.0006, 1.0015 |
+| slow | 27 C | 41 | 0.9928, 0.9584, 0.9854, 0.9989 | 39 | 0.9982, 0.9944, 0.9979, 0.9926 |
+| slow | 85 C | 55 | 0.9864, 0.9520, 0.9784, 0.9857 | 52 | 0.9876, 0.9923, 0.9945, 0.9812 |
+| fast | -40 C | 19 | 1.0336, 1.0256, 1.0575, 1.0828 | 21 | 1.0030, 1.0020, 1.0054, 1.0090 |
+| fast | 27 C | 27 | 1.0390, 1.0138, 1.0469, 1.0735 | 29 | 1.0031, 1.0016, 1.0036, 1.0062 |
+| fast | 85 C | 35 | 1.0442, 1.0066, 1.0403, 1.0672 | 39 | 1.0016, 0.9991, 1.0008, 1.0030 |
+| tt, 20 samples | 27 C | 31 to 35 | sigma 0.78% | 32 to 35 | sigma 0.35% |
+
 ## Open items
 
 - The code step (`itune_dip_pct`) stays above 5%, with three attempts recorded under "ITUNE glitch on a code
@@ -250,13 +366,20 @@ itself with `drt::check_drc` and reads the antenna count from `check_antennas`. 
 - The input pair's own VDS − VDSAT is 26 to 28 mV beyond a 25 mV swing allowance at fast with the input common
   mode 0.1 V high (`ota` block bench). The pair is not part of `ota_sat_margin_v`.
 - The lowest codes (1 to 4 at fast and −40 C, 1 and 2 at tt) leave the filter asleep (see "Codes whose bias
-  stays asleep"). The corners' 1 MHz codes are 19 and above.
-- One search case misses (see "One calibration of the search"), with three calibrations recorded.
+  stays asleep"). The corners' 1 MHz codes are 21 and above.
+- One search case misses (see "One calibration of the search"), with three calibrations recorded. The search
+  bench's tuning curves and its calibration (fc = 0.968 w0) come from the model fitted to the earlier C1 and C2,
+  so `make curves` and the calibration have to be run again on this design, and K then taken from the tune mode
+  rather than from the `ratio` bench's -90 deg proxy.
+- The proxy ratio's sigma over 20 samples at tt is 0.35%, above the 0.3% aimed at (see "Tail mismatch against the
+  calibration").
+- The largest common mode move after HOLD falls is 34.6 mV at fast against 50 mV (see "VBN too slow for the
+  wake-up").
 - The flow times both Liberty corners on its one SPEF, not on the slowest and fastest RC.
 - A whole-filter transient can still stall at node `en` when the bench around it changes numerically (see
   "Transients that stalled on EN").
-- Margins that are thin: `job_gain_cold_low_db` is −0.93 dB against −1 dB, and `vg_settle_us` 0.47 us against
-  0.5 us at fast and 1.08 V (`make crossings`).
+- Margins that are thin: `vg_settle_us` is 0.47 us against 0.5 us at fast and 1.08 V (`make crossings`).
+  `job_gain_cold_low_db` was −0.93 dB against −1 dB and is −0.80 dB with C1's gate capacitance (`job`, fast).
 
 ## Departures from the plan
 
