@@ -44,7 +44,7 @@ hout iout 0 vop 1e6
 alterparam icm = -0.1
 reset
 op
-let tail_margin = @n.xdut.xt1.nsg13_lv_nmos[vds] - @n.xdut.xt1.nsg13_lv_nmos[vdss]
+let tail_margin = @n.xdut.xt1a.nsg13_lv_nmos[vds] - @n.xdut.xt1a.nsg13_lv_nmos[vdss]
 let load_margin = @n.xdut.xlp1.nsg13_lv_pmos[vds] - @n.xdut.xlp1.nsg13_lv_pmos[vdss] - 0.025
 echo "tail_margin_v = $&tail_margin"
 echo "load_margin_v = $&load_margin"
@@ -63,7 +63,7 @@ op
 let tail_ua = i(vsso)*1e6
 let load_ua = -i(vddo)*1e6
 print tail_ua load_ua v(outp) v(outn) v(vcmfb) v(xdut.tail) v(vbn) v(vbc)
-print @n.xdut.xt1.nsg13_lv_nmos[vds] @n.xdut.xt1.nsg13_lv_nmos[vdss] @n.xdut.xm1.nsg13_lv_nmos[gm] @n.xdut.xm1.nsg13_lv_nmos[ids]
+print @n.xdut.xt1a.nsg13_lv_nmos[vds] @n.xdut.xt1a.nsg13_lv_nmos[vdss] @n.xdut.xm1.nsg13_lv_nmos[gm] @n.xdut.xm1.nsg13_lv_nmos[ids]
 print @n.xdut.xlp1.nsg13_lv_pmos[vds] @n.xdut.xlp1.nsg13_lv_pmos[vdss]
 print @n.xdut.xlp1.nsg13_lv_pmos[gds] @n.xdut.xm2.nsg13_lv_nmos[gds] @n.xdut.xlp1.nsg13_lv_pmos[gm]
 set tail = "$&tail_ua"
