@@ -56,8 +56,9 @@ rsp sp inp 2k
 rsn sn inn 2k
 
 * next stage
-clp outp 0 0.5p
-cln outn 0 0.5p
+.param cload=0.5p
+clp outp 0 {cload}
+cln outn 0 {cload}
 
 * the search logic's input
 cosc osc 0 0.1p

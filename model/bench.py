@@ -13,10 +13,15 @@ from fit import BadData  # noqa: E402
 
 CHECKED = (16, 32, 63)
 NODE_CODES = (6, 20, 40, 60)
+OSC_CODE = 32
+GAIN_CODE = 32
+BLOCKER_HZ = 3e6
 OSDI = ROOT / "build/model/numbat.osdi"
 SWEEP = "ac dec 100 10k 10meg"
 # The node capacitances do not move with frequency, so three points are enough.
 NODE_SWEEP = "ac dec 1 100k 10meg"
+# TUNE rises at 0.2 us, and the oscillation must settle within 5 us of that.
+OSC_RUN = "tran 5n 40u 0 10n"
 
 
 class Setup:
@@ -41,6 +46,17 @@ class Setup:
         # ngspice keeps the first definition of a subcircuit, so the parents come after the listed cells.
         lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.stdcells}"]
         return "\n".join(lines + [f".include {ROOT / 'spice' / parent}" for parent in parents])
+
+    def numbat(self):
+        """numbat on transistors in the filter's fixture."""
+        return "\n".join([self.transistors("numbat.sp"), f".include {ROOT / 'benches/harness.inc'}",
+                          "xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat"])
+
+    def model(self, card):
+        """The model with its card in the filter's fixture."""
+        return "\n".join([f".include {self.header}", f".include {self.stdcells}",
+                          f".include {ROOT / 'benches/harness.inc'}",
+                          "nmodel vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat_fit", card])
 
 
 def bits(code, prefix):
@@ -158,8 +174,8 @@ set wr_singlescale
 """
 
 
-def filter_deck(setup):
-    steps = [f"""
+def transistors_deck(setup):
+    steps = "".join(f"""
 {bits(code, "eb")}
   {SWEEP}
   let gdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
@@ -167,11 +183,26 @@ def filter_deck(setup):
   wrdata transistors.txt code gdb
   set appendwrite
   unset wr_vecnames
-  setplot const""" for code in CHECKED]
-    steps.append("""
-  unset appendwrite
-  set wr_vecnames
-  alter vsig acmag = 0""")
+  setplot const""" for code in CHECKED)
+    return f"""numbat on transistors: response at the checked codes
+{setup.numbat()}
+
+vvdd vdd 0 {{vdd}}
+ven enin 0 {{vdd}}
+venir irenin 0 {{vdd}}
+
+.control
+set wr_vecnames
+set wr_singlescale
+{steps}
+.endc
+.end
+"""
+
+
+def nodes_deck(setup, name, tune):
+    # The harness's load is left out, so that C2 is numbat's own and the model deck adds the load once.
+    steps = []
     for code in NODE_CODES:
         for node, other in (("x", "y"), ("y", "x")):
             steps.append(f"""
@@ -184,15 +215,14 @@ def filter_deck(setup):
   let yr = real(v(outp) - v(outn))
   let yi = imag(v(outp) - v(outn))
   let code = 0 * xr + {code}
-  wrdata nodes_{node}.txt code xr xi yr yi
+  wrdata {name}_{node}.txt code xr xi yr yi
   setplot const""")
         steps.append("""
   set appendwrite
   unset wr_vecnames""")
-    return f"""numbat on transistors: response at the checked codes and node admittances
-{setup.transistors("numbat.sp")}
-.include {ROOT / "benches/harness.inc"}
-xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
+    return f"""numbat on transistors: node admittances without the load, {"tune" if tune else "filter"} mode
+{setup.numbat()}
+.param cload=0 acsig=0 tune={int(tune)}
 
 vvdd vdd 0 {{vdd}}
 ven enin 0 {{vdd}}
@@ -216,21 +246,20 @@ def model_deck(setup, card):
 {bits(code, "eb")}
   op
   let w0 = @nmodel[w0_hz]
+  let fosc = @nmodel[fosc_hz]
   set w0 = "$&w0"
+  set fosc = "$&fosc"
   {SWEEP}
   let gdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
   let code = 0 * gdb + {code}
   let w0_hz = 0 * gdb + $w0
-  wrdata model.txt code gdb w0_hz
+  let fosc_hz = 0 * gdb + $fosc
+  wrdata model.txt code gdb w0_hz fosc_hz
   set appendwrite
   unset wr_vecnames
   setplot const""" for code in range(fit.CODES))
     return f"""numbat model in the filter's fixture, at all 64 codes
-.include {setup.header}
-.include {setup.stdcells}
-.include {ROOT / "benches/harness.inc"}
-nmodel vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat_fit
-{card}
+{setup.model(card)}
 
 vvdd vdd 0 {{vdd}}
 ven enin 0 {{vdd}}
@@ -246,6 +275,43 @@ set wr_singlescale
 """
 
 
+def oscillation_deck(title, circuit, table, osdi=None):
+    # The run starts awake, because the operating point with EN low fails at slow. HOLD is low from the start, so
+    # TUNE rising is what starts the oscillation.
+    load = f"pre_osdi {osdi}\n" if osdi else ""
+    return f"""{title}
+{circuit}
+.param tune=0 tune_start=0.2u tune_stop=1 amp=0
+
+vvdd vdd 0 {{vdd}}
+ven enin 0 {{vdd}}
+venir irenin 0 {{vdd}}
+
+.control
+{load}set wr_vecnames
+set wr_singlescale
+save outp outn osc
+{bits(OSC_CODE, "eb")}
+  {OSC_RUN}
+  let vd = v(outp) - v(outn)
+  let osc = v(osc)
+  wrdata {table} vd osc
+.endc
+.end
+"""
+
+
+def oscillation(setup, name, deck):
+    """Frequency and swing of OUTP - OUTN in tune mode, once settled."""
+    simulate(setup, name, deck)
+    table = fit.read_table(setup.folder / f"{name}.txt", ["time", "vd", "osc"])
+    try:
+        frequency, swing, _ = fit.oscillation(table["time"], table["vd"])
+    except BadData as error:
+        raise BadData(f"{name}: {error}") from None
+    return frequency, swing
+
+
 def main():
     setup = Setup()
     if not OSDI.is_file():
@@ -257,7 +323,9 @@ def main():
     simulate(setup, "itune", itune_deck(setup))
     ratios = fit.ratios(setup.folder / "itune.txt")
     simulate(setup, "ota", ota_deck(setup, [(code, ratios[code] * setup.iref) for code in range(1, fit.CODES)]))
-    simulate(setup, "transistors", filter_deck(setup))
+    simulate(setup, "transistors", transistors_deck(setup))
+    simulate(setup, "nodes", nodes_deck(setup, "nodes", tune=False))
+    simulate(setup, "tune", nodes_deck(setup, "tune", tune=True))
     parameters, misfit = fit.fit_all(setup.folder, ratios, setup.temp, setup.vdd, NODE_CODES)
 
     # the model against the transistors
@@ -266,8 +334,12 @@ def main():
     simulate(setup, "model", model_deck(setup, card))
     model = fit.responses(setup.folder / "model.txt", CHECKED)
     transistors = fit.responses(setup.folder / "transistors.txt", CHECKED)
-    fit.write_curve(setup.folder / "curve.csv", fit.curve(setup.folder / "model.txt"))
+    curve = fit.curve(setup.folder / "model.txt")
+    fit.write_curve(setup.folder / "curve.csv", curve)
     fit.write_comparison(setup.folder / "model_vs_transistors.csv", model, transistors)
+    fosc_model = curve[OSC_CODE][3]
+    fosc_model_run, swing_model = oscillation(
+        setup, "model_osc", oscillation_deck("numbat model in tune mode", setup.model(card), "model_osc.txt", OSDI))
 
     for name, value in {**fit.figures(parameters), **misfit}.items():
         print(f"{name} = {value:.6g}")
@@ -276,6 +348,23 @@ def main():
         print(f"fc{code}_model_mhz = {fc_model / 1e6:.6g}")
         print(f"fc{code}_transistors_mhz = {fc_transistors / 1e6:.6g}")
         print(f"err{code}_pct = {fit.error_pct(fc_model, fc_transistors):.4g}")
+    gain_model = fit.gain_at(*model[GAIN_CODE], BLOCKER_HZ)
+    gain_transistors = fit.gain_at(*transistors[GAIN_CODE], BLOCKER_HZ)
+    print(f"gain3m_model_db = {gain_model:.4g}")
+    print(f"gain3m_transistors_db = {gain_transistors:.4g}")
+    print(f"gain3m_err_db = {abs(gain_model - gain_transistors):.4g}")
+    print(f"fosc{OSC_CODE}_model_mhz = {fosc_model / 1e6:.6g}")
+    print(f"fosc{OSC_CODE}_model_run_mhz = {fosc_model_run / 1e6:.6g}")
+    print(f"osc{OSC_CODE}_model_mvpp = {swing_model * 1e3:.4g}")
+    sys.stdout.flush()
+
+    # The transistors' tune mode runs last, so that the figures above are printed even when it fails.
+    fosc_transistors, swing_transistors = oscillation(
+        setup, "transistors_osc",
+        oscillation_deck("numbat on transistors in tune mode", setup.numbat(), "transistors_osc.txt"))
+    print(f"fosc{OSC_CODE}_transistors_mhz = {fosc_transistors / 1e6:.6g}")
+    print(f"osc{OSC_CODE}_transistors_mvpp = {swing_transistors * 1e3:.4g}")
+    print(f"osc{OSC_CODE}_err_pct = {fit.error_pct(fosc_model, fosc_transistors):.4g}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ from measure import BadData, cutoff, read_table  # noqa: E402,F401
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 CODES = 64
+CURVE_HEADER = "code,w0_hz,fc_hz,fosc_hz"
 
 # An operating point that fails falls back on a transient one, which the AC runs must not use.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -128,6 +129,20 @@ def fit_power(x, y):
     return math.exp(offset), slope
 
 
+def fit_go_ratio(ic, ratio):
+    """a, b and c of go/gm = a + b ic + c ic^2 over the inversion coefficients ic, by least relative error."""
+    ic, ratio = np.asarray(ic, dtype=float), np.asarray(ratio, dtype=float)
+    if len(ic) < 3 or np.any(ic <= 0) or np.any(ratio <= 0):
+        raise BadData("the go fit needs three or more points of positive current and go")
+    design = np.column_stack([np.ones_like(ic), ic, ic * ic]) / ratio[:, None]
+    solution, *_ = np.linalg.lstsq(design, np.ones_like(ic), rcond=None)
+    return tuple(float(value) for value in solution)
+
+
+def go_law(gm, ic, a, b, c):
+    return np.asarray(gm) * (a + b * np.asarray(ic) + c * np.asarray(ic) ** 2)
+
+
 def fit_linear(shape, y):
     """a and b of y = a + b shape, by least squares."""
     shape, y = np.asarray(shape, dtype=float), np.asarray(y, dtype=float)
@@ -204,7 +219,7 @@ def fit_all(folder, ratio, celsius, vdd, node_codes):
     mirror, mirror_slope = fit_power(ota["itune"] / 1e-6, ota["tail"] / ota["itune"])
     drain = ota["tail"] / 2
     n, ispec = fit_gm(drain, ota["gm"], ut)
-    early, early_slope = fit_power(drain / ispec, drain / ota["go"])
+    go_ratio = fit_go_ratio(drain / ispec, ota["go"] / ota["gm"])
 
     nodes = capacitances(folder / "nodes_x.txt", folder / "nodes_y.txt", node_codes)
     codes = list(ota["code"].astype(int))
@@ -215,19 +230,25 @@ def fit_all(folder, ratio, celsius, vdd, node_codes):
     c2, c2_gate = fit_linear(gate_share(charge), [nodes[code][1] for code in node_codes])
     cdg = fit_proportional(drain_share(charge), [nodes[code][2] for code in node_codes])
 
+    # what the tune-mode parts add to the nodes
+    tuned = capacitances(folder / "tune_x.txt", folder / "tune_y.txt", node_codes)
+    c1_tune = float(np.mean([tuned[code][0] - nodes[code][0] for code in node_codes]))
+    c2_tune = float(np.mean([tuned[code][1] - nodes[code][1] for code in node_codes]))
+
     misfit = {
         "tail_fit_pct": worst_pct(mirror * ota["itune"] * (ota["itune"] / 1e-6) ** mirror_slope, ota["tail"]),
         "gm_fit_pct": worst_pct(ekv_gm(drain, n, ispec, ut), ota["gm"]),
-        "go_fit_pct": worst_pct(drain / (early * (drain / ispec) ** early_slope), ota["go"]),
+        "go_fit_pct": worst_pct(go_law(ekv_gm(drain, n, ispec, ut), drain / ispec, *go_ratio), ota["go"]),
         "c_fit_pct": max(worst_pct(c1 + c1_gate * gate_share(charge), [nodes[code][0] for code in node_codes]),
                          worst_pct(c2 + c2_gate * gate_share(charge), [nodes[code][1] for code in node_codes])),
         "cdg_fit_pct": worst_pct(cdg * drain_share(charge), [nodes[code][2] for code in node_codes]),
         "codes_off": float(CODES - 1 - running.sum()),
     }
 
-    parameters = {"n": n, "ispec": ispec, "early": early, "early_slope": early_slope, "mirror": mirror,
-                  "mirror_slope": mirror_slope, "itune_min": itune_min, "c1": c1, "c1_gate": c1_gate, "c2": c2,
-                  "c2_gate": c2_gate, "cdg": cdg, "vcm": float(np.median(ota["vcmout"]))}
+    parameters = {"n": n, "ispec": ispec, "go_ratio": go_ratio[0], "go_ratio_slope": go_ratio[1],
+                  "go_ratio_curve": go_ratio[2], "mirror": mirror, "mirror_slope": mirror_slope,
+                  "itune_min": itune_min, "c1": c1, "c1_gate": c1_gate, "c2": c2, "c2_gate": c2_gate, "cdg": cdg,
+                  "c1_tune": c1_tune, "c2_tune": c2_tune, "vcm": float(np.median(ota["vcmout"]))}
     parameters.update({f"ratio{code}": float(value) for code, value in enumerate(ratio)})
     return parameters, misfit
 
@@ -240,10 +261,11 @@ def model_card(name, parameters):
 
 def figures(parameters):
     """The fitted parameters in the units of the datasheet."""
-    return {"n": parameters["n"], "ispec_ua": parameters["ispec"] * 1e6, "early_v": parameters["early"],
+    return {"n": parameters["n"], "ispec_ua": parameters["ispec"] * 1e6, "go_ratio": parameters["go_ratio"],
             "mirror": parameters["mirror"], "c1_pf": parameters["c1"] * 1e12, "c1_gate_pf": parameters["c1_gate"] * 1e12,
             "c2_pf": parameters["c2"] * 1e12, "c2_gate_pf": parameters["c2_gate"] * 1e12,
-            "cdg_pf": parameters["cdg"] * 1e12, "ratio63": parameters["ratio63"]}
+            "cdg_pf": parameters["cdg"] * 1e12, "c1_tune_pf": parameters["c1_tune"] * 1e12,
+            "c2_tune_pf": parameters["c2_tune"] * 1e12, "ratio63": parameters["ratio63"]}
 
 
 # Responses
@@ -252,6 +274,14 @@ def error_pct(model, transistors):
     if not transistors > 0 or not math.isfinite(model):
         raise BadData(f"no error of a cutoff of {model:g} Hz against {transistors:g} Hz")
     return 100 * abs(model - transistors) / transistors
+
+
+def gain_at(frequency, gain_db, at):
+    """Gain of a response at one frequency, interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1] or np.any(np.diff(frequency) <= 0):
+        raise BadData(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold {at:g} Hz")
+    return float(np.interp(math.log(at), np.log(frequency), gain_db))
 
 
 def responses(path, codes):
@@ -267,27 +297,30 @@ def responses(path, codes):
 
 
 def curve(path):
-    """(code, w0_hz, fc_hz) at every code of the model's table. A code at which the filter is off (code 0, or
-    nt_bias waiting for ITUNE) has 0 for both, as its gain lies far below 0 dB."""
-    table = read_table(path, ["frequency", "code", "gdb", "w0_hz"])
+    """(code, w0_hz, fc_hz, fosc_hz) at every code of the model's table. A code at which the filter is off (code 0,
+    or nt_bias waiting for ITUNE) has 0 for all three, as its gain lies far below 0 dB."""
+    table = read_table(path, ["frequency", "code", "gdb", "w0_hz", "fosc_hz"])
     rows = []
     for code in range(CODES):
         pick = table["code"] == code
         if pick.sum() < 10:
             raise BadData(f"{path} holds no response at code {code}")
-        frequency, gain, w0 = table["frequency"][pick], table["gdb"][pick], table["w0_hz"][pick][0]
+        frequency, gain = table["frequency"][pick], table["gdb"][pick]
+        w0, fosc = table["w0_hz"][pick][0], table["fosc_hz"][pick][0]
         if code == 0 or gain[0] < -20:
-            rows.append((code, 0.0, 0.0))
+            rows.append((code, 0.0, 0.0, 0.0))
+        elif not (w0 > 0 and fosc > 0):
+            raise BadData(f"{path}: the model runs at code {code} but gives w0 {w0:g} Hz and f_osc {fosc:g} Hz")
         else:
-            rows.append((code, float(w0), cutoff(frequency, gain)))
+            rows.append((code, float(w0), cutoff(frequency, gain), float(fosc)))
     if rows[-1][2] == 0:
         raise BadData(f"{path}: the model is off at code 63")
     return rows
 
 
 def write_curve(path, rows, heading=None):
-    lines = ([heading] if heading else []) + ["code,w0_hz,fc_hz"]
-    lines += [f"{code},{w0:.6g},{fc:.6g}" for code, w0, fc in rows]
+    lines = ([heading] if heading else []) + [CURVE_HEADER]
+    lines += [f"{code},{w0:.6g},{fc:.6g},{fosc:.6g}" for code, w0, fc, fosc in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -300,3 +333,49 @@ def write_comparison(path, model, transistors):
             raise BadData(f"the model's and the transistors' sweeps differ at code {code}")
         lines += [f"{code},{f:.6g},{a:.6g},{b:.6g}" for f, a, b in zip(frequency, model_db, transistors_db)]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Oscillation
+
+def rising_crossings(time, values, hysteresis):
+    """Times at which values rise through zero, each after a fall below -hysteresis and on to above it."""
+    crossings, armed, pending = [], False, None
+    for i in range(1, len(values)):
+        if values[i] < -hysteresis:
+            armed, pending = True, None
+        elif armed and values[i - 1] < 0 <= values[i]:
+            share = -values[i - 1] / (values[i] - values[i - 1])
+            pending = time[i - 1] + share * (time[i] - time[i - 1])
+        if pending is not None and values[i] > hysteresis:
+            crossings.append(pending)
+            armed, pending = False, None
+    return np.array(crossings)
+
+
+def oscillation(time, values, least_vpp=10e-3, least_periods=10, band=0.1):
+    """Frequency, swing (peak to peak) and number of whole periods of a settled oscillation.
+
+    The periods are counted between rising zero crossings from the first cycle after which every cycle's swing
+    lies within band of the median swing of the last quarter of the cycles."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise BadData("the record is too short or its time does not rise")
+    end = values[time >= time[-1] - (time[-1] - time[0]) / 5]
+    if not np.ptp(end) >= least_vpp:
+        raise BadData(f"no oscillation: {np.ptp(end) * 1e3:.3g} mVpp over the last fifth of the record, "
+                      f"less than {least_vpp * 1e3:g} mVpp")
+    crossings = rising_crossings(time, values, np.ptp(end) / 4)
+    if len(crossings) < 5:
+        raise BadData(f"only {len(crossings)} rising zero crossings")
+    swings = np.array([np.ptp(values[(time >= start) & (time <= stop)])
+                       for start, stop in zip(crossings[:-1], crossings[1:])])
+    final = float(np.median(swings[-max(len(swings) // 4, 1):]))
+    outside = np.nonzero(np.abs(swings / final - 1) > band)[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    periods = len(crossings) - 1 - first
+    if periods < least_periods:
+        raise BadData(f"{periods} whole periods after the swing settled, fewer than {least_periods}")
+    settled = np.diff(crossings[first:])
+    if np.ptp(settled) > 0.05 * np.median(settled):
+        raise BadData(f"the settled periods spread from {settled.min():.4g} to {settled.max():.4g} s")
+    return periods / (crossings[-1] - crossings[first]), final, periods

@@ -15,11 +15,12 @@ inout VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM, TUN
 electrical VDD, VSS, EN, IREF, D5, D4, D3, D2, D1, D0, INP, INN, OUTP, OUTN, VCM, TUNE, OSC;
 electrical X1P, X1N;
 
-// transconductor: EKV interpolation of gm/ID, and an Early voltage that rises with the inversion level
+// transconductor: EKV interpolation of gm/ID, and go over gm as a quadratic in the inversion coefficient
 parameter real n = 1.2 from (0:inf);
 parameter real ispec = 1e-6 from (0:inf);
-parameter real early = 2 from (0:inf);
-parameter real early_slope = 0.25;
+parameter real go_ratio = 0.027 from (0:inf);
+parameter real go_ratio_slope = 0;
+parameter real go_ratio_curve = 0;
 
 // bias: tail current over ITUNE in nt_bias's mirror, and the ITUNE below which nt_bias waits as in sleep
 parameter real mirror = 1.3 from (0:inf);
@@ -34,12 +35,27 @@ parameter real c2 = 2.6e-12 from (0:inf);
 parameter real c2_gate = 1.3e-12 from [0:inf);
 parameter real cdg = 0.25e-12 from [0:inf);
 
+// The load on each output is outside the model. w0_hz, fosc_hz and the amplitude control take it as cload, the
+// pin table's 0.5 pF.
+parameter real cload = 0.5e-12 from [0:inf);
+
 // pins: IREF is a resistor to VSS, about one unit's VGS at 5 uA
 parameter real riref = 100e3 from (0:inf);
 parameter real vcm = 0.75;
 parameter real rvcm = 1e3 from (0:inf);
 parameter real gcm = 1e-4 from (0:inf);
+parameter real gleak = 1e-12 from [0:inf);
 parameter real vlogic = 0.02 from (0:inf);
+parameter real rosc = 1e3 from (0:inf);
+
+// Tune mode: the differential swing at the outputs that the amplitude control holds, the negative conductance
+// beyond the sustaining one at zero swing, the kick's charge, and the capacitance that the tune-mode parts add
+// to each side of X1 and of the outputs.
+parameter real osc_vpp = 35e-3 from (0:inf);
+parameter real osc_excess = 0.25 from (0:inf);
+parameter real osc_kick = 20e-15 from [0:inf);
+parameter real c1_tune = 0;
+parameter real c2_tune = 0;
 
 // ITUNE over IREF at each code; the defaults are the ideal ladder
 parameter real ratio0 = 0.0 / 64 from [0:inf);
@@ -107,13 +123,15 @@ parameter real ratio61 = 61.0 / 64 from [0:inf);
 parameter real ratio62 = 62.0 / 64 from [0:inf);
 parameter real ratio63 = 63.0 / 64 from [0:inf);
 
-real b5, b4, b3, b2, b1, b0, enable, running;
-real iref, ratio, ut, id, qs, cx, cy, ctrans;
+real b5, b4, b3, b2, b1, b0, enable, tune, running, tuning;
+real iref, ratio, ut, id, ic, qs, cx, cy, ctrans;
+real cx_tune, cy_tune, gkeep, gsustain, level, gneg, wosc, xpeak;
 (* desc = "tuning current", units = "A" *) real itune;
 (* desc = "tail current of each transconductor", units = "A" *) real tail;
 (* desc = "gm of one input transistor", units = "S" *) real gm;
 (* desc = "output conductance of one transconductor, each side", units = "S" *) real go;
 (* desc = "natural frequency", units = "Hz" *) real w0_hz;
+(* desc = "tune-mode frequency", units = "Hz" *) real fosc_hz;
 
 analog function real smooth_step;
   input x, width;
@@ -129,7 +147,7 @@ analog function real pair;
 endfunction
 
 analog begin
-  // code and enable
+  // code, enable and tune
   b5 = smooth_step(V(D5, VSS) - V(VDD, VSS) / 2, vlogic);
   b4 = smooth_step(V(D4, VSS) - V(VDD, VSS) / 2, vlogic);
   b3 = smooth_step(V(D3, VSS) - V(VDD, VSS) / 2, vlogic);
@@ -137,6 +155,7 @@ analog begin
   b1 = smooth_step(V(D1, VSS) - V(VDD, VSS) / 2, vlogic);
   b0 = smooth_step(V(D0, VSS) - V(VDD, VSS) / 2, vlogic);
   enable = smooth_step(V(EN, VSS) - V(VDD, VSS) / 2, vlogic);
+  tune = smooth_step(V(TUNE, VSS) - V(VDD, VSS) / 2, vlogic);
 
   // divider
   ratio = 0
@@ -215,9 +234,10 @@ analog begin
   // one pair at ID = tail / 2
   ut = $vt;
   id = tail / 2;
-  qs = (sqrt(1 + 4 * id / ispec) - 1) / 2;
-  gm = id / (n * ut) * 2 / (1 + sqrt(1 + 4 * id / ispec));
-  go = id / (early * pow(id / ispec, early_slope));
+  ic = id / ispec;
+  qs = (sqrt(1 + 4 * ic) - 1) / 2;
+  gm = id / (n * ut) * 2 / (1 + sqrt(1 + 4 * ic));
+  go = gm * (go_ratio + go_ratio_slope * ic + go_ratio_curve * ic * ic);
   ctrans = cdg * qs / (1 + qs);
 
   // gm4 drives its own inputs, so its cdg term takes ctrans off the output nodes; cy gives it back, which
@@ -226,18 +246,46 @@ analog begin
   cy = c2 + c2_gate * qs * (2 * qs + 3) / (3 * (qs + 1) * (qs + 1)) + ctrans;
 
   // Each node carries two outputs, so 2 go per side.
-  w0_hz = sqrt(2 * go * (gm + 2 * go) + gm * gm) / (`M_TWO_PI * sqrt(cx * (cy - ctrans) + ctrans * ctrans));
+  w0_hz = sqrt(2 * go * (gm + 2 * go) + gm * gm) / (`M_TWO_PI * sqrt(cx * (cy - ctrans + cload) + ctrans * ctrans));
+
+  // Tune mode. In the half circuit the outputs keep gkeep of damping, which just balances X1's go and the
+  // undamping of the drain charge, and a negative conductance cancels the rest. Its excess is trimmed by the
+  // energy stored on both nodes, which stays constant over a cycle of a sine, so the control needs no rectifier
+  // and leaves the waveform clean.
+  tuning = tune * running;
+  cx_tune = cx + c1_tune;
+  cy_tune = cy - ctrans + c2_tune + cload;
+  gkeep = 2 * (gm * ctrans - go * cy_tune) / cx_tune;
+  gsustain = gm + 2 * go - gkeep;
+  level = (cx_tune * V(X1P, X1N) * V(X1P, X1N) + cy_tune * V(OUTP, OUTN) * V(OUTP, OUTN))
+          / (cy_tune * osc_vpp * osc_vpp / 4);
+  gneg = tuning * gsustain * (1 + osc_excess * (1 - level));
+
+  // Tune-mode frequency. gm2 and gm3 compress at the set swing by the describing function of tanh, 1 - x^2 / 4
+  // for a peak x in units of the pair's linear range, and X1 swings less than the outputs by wosc cy / gm.
+  wosc = sqrt((2 * go * gkeep + gm * gm) / (cx_tune * cy_tune + ctrans * ctrans));
+  xpeak = gm * osc_vpp / (2 * tail);
+  fosc_hz = wosc / `M_TWO_PI * sqrt((1 - xpeak * xpeak / 4) * (1 - pow(xpeak * wosc * cy_tune / gm, 2) / 4));
 
   // Tow-Thomas biquad
   `GM_CELL(INP, INN, X1P, X1N);
   `GM_CELL(OUTN, OUTP, X1P, X1N);
   `GM_CELL(X1P, X1N, OUTP, OUTN);
   `GM_CELL(OUTN, OUTP, OUTP, OUTN);
+  I(OUTP, OUTN) <+ -gneg / 2 * V(OUTP, OUTN);
 
-  I(X1P, VSS) <+ ddt(cx * V(X1P, VSS));
-  I(X1N, VSS) <+ ddt(cx * V(X1N, VSS));
-  I(OUTP, VSS) <+ ddt(cy * V(OUTP, VSS));
-  I(OUTN, VSS) <+ ddt(cy * V(OUTN, VSS));
+  // While the tails are off only a leak holds the differential operating point.
+  I(X1P, X1N) <+ gleak * V(X1P, X1N);
+  I(OUTP, OUTN) <+ gleak * V(OUTP, OUTN);
+
+  I(X1P, VSS) <+ ddt((cx + tuning * c1_tune) * V(X1P, VSS));
+  I(X1N, VSS) <+ ddt((cx + tuning * c1_tune) * V(X1N, VSS));
+  I(OUTP, VSS) <+ ddt((cy + tuning * c2_tune) * V(OUTP, VSS));
+  I(OUTN, VSS) <+ ddt((cy + tuning * c2_tune) * V(OUTN, VSS));
+
+  // The model sits still at its operating point, as the netlist does, so tune mode starts with a kick of
+  // charge into X1.
+  I(X1N, X1P) <+ osc_kick * ddt(tuning);
 
   // common mode held at VCM, which a source with rvcm drives
   I(X1P, VSS) <+ gcm * ((V(X1P, VSS) + V(X1N, VSS)) / 2 - V(VCM, VSS));
@@ -246,7 +294,7 @@ analog begin
   I(OUTN, VSS) <+ gcm * ((V(OUTP, VSS) + V(OUTN, VSS)) / 2 - V(VCM, VSS));
   I(VCM, VSS) <+ (V(VCM, VSS) - running * vcm - (1 - running) * V(VDD, VSS)) / rvcm;
 
-  // tune mode is not modelled yet: OSC stays low
-  I(OSC, VSS) <+ V(OSC, VSS) / rvcm;
+  // OSC follows OUTP - OUTN at CMOS level in tune mode and stays low otherwise
+  I(OSC, VSS) <+ (V(OSC, VSS) - tuning * V(VDD, VSS) * smooth_step(V(OUTP, OUTN), osc_vpp / 20)) / rosc;
 end
 endmodule

@@ -56,7 +56,7 @@ def tuning():
     for corner in CORNERS:
         for suffix, label in TEMPERATURES:
             try:
-                _, cutoffs = search.read_curve(CURVES / f"{corner}_{suffix}.csv")
+                _, cutoffs, _ = search.read_curve(CURVES / f"{corner}_{suffix}.csv")
             except search.BadTable as error:
                 sys.exit(f"plots.py: {error}")
             codes, cutoffs = np.arange(len(cutoffs)), np.array(cutoffs)

@@ -21,8 +21,9 @@ NODE_CODES = (6, 20, 40, 60)
 IREF = 5e-6
 
 # a made-up set of parameters in the range that the block runs give
-TRUE = {"n": 1.25, "ispec": 0.9e-6, "early": 1.8, "early_slope": 0.25, "mirror": 1.33, "mirror_slope": -0.03,
-        "c1": 6.1e-12, "c1_gate": 0.85e-12, "c2": 2.6e-12, "c2_gate": 1.3e-12, "cdg": 0.28e-12}
+TRUE = {"n": 1.25, "ispec": 0.9e-6, "go_ratio": 0.032, "go_ratio_slope": -0.001, "go_ratio_curve": 0.0012,
+        "mirror": 1.33, "mirror_slope": -0.03, "c1": 6.1e-12, "c1_gate": 0.85e-12, "c2": 2.1e-12, "c2_gate": 1.3e-12,
+        "cdg": 0.28e-12, "c1_tune": 0.03e-12, "c2_tune": 0.12e-12}
 
 
 def write_table(path, columns):
@@ -43,8 +44,9 @@ def tail_of(itune, p=TRUE):
 def law(drain, p=TRUE):
     """gm, go, C1, C2 and Cdg of the made-up parameters at one device's current."""
     charge = fit.inversion_charge(drain, p["ispec"])
-    return (fit.ekv_gm(drain, p["n"], p["ispec"], UT),
-            drain / (p["early"] * (drain / p["ispec"]) ** p["early_slope"]),
+    gm = fit.ekv_gm(drain, p["n"], p["ispec"], UT)
+    return (gm,
+            fit.go_law(gm, drain / p["ispec"], p["go_ratio"], p["go_ratio_slope"], p["go_ratio_curve"]),
             p["c1"] + p["c1_gate"] * fit.gate_share(charge),
             p["c2"] + p["c2_gate"] * fit.gate_share(charge),
             p["cdg"] * fit.drain_share(charge))
@@ -62,7 +64,7 @@ def half_admittance(frequency, gm, go, c1, c2, cdg):
 
 
 def write_block_runs(folder, ratio=None, waiting=(), gm_scale=1.0):
-    """ota.txt, nodes_x.txt and nodes_y.txt as the bench writes them, from the made-up parameters."""
+    """ota.txt and the node runs in filter and tune mode as the bench writes them, from the made-up parameters."""
     ratio = ladder() if ratio is None else ratio
     codes = np.arange(1, 64)
     itune = ratio[codes] * IREF
@@ -72,17 +74,20 @@ def write_block_runs(folder, ratio=None, waiting=(), gm_scale=1.0):
     write_table(Path(folder) / "ota.txt", {"frequency": np.full(len(codes), 1e3), "code": codes, "itune": itune,
                                            "tail": tail, "gm": gm * gm_scale, "go": go, "vcmout": vcm})
     frequency = np.array([1e5, 1e6, 1e7])
-    tables = {"x": [], "y": []}
-    for code in NODE_CODES:
-        impedance = np.linalg.inv(half_admittance(frequency, *law(tail_of(ratio[code] * IREF) / 2)))
-        for column, node in enumerate(("x", "y")):
-            # differential voltages are twice the half circuit's
-            tables[node].append([frequency, np.full(3, code), 2 * impedance[:, 0, column].real,
-                                 2 * impedance[:, 0, column].imag, 2 * impedance[:, 1, column].real,
-                                 2 * impedance[:, 1, column].imag])
-    for node, parts in tables.items():
-        joined = np.hstack([np.vstack(part) for part in parts])
-        write_table(Path(folder) / f"nodes_{node}.txt", dict(zip(["frequency", "code", "xr", "xi", "yr", "yi"], joined)))
+    for name, added in (("nodes", (0, 0)), ("tune", (TRUE["c1_tune"], TRUE["c2_tune"]))):
+        tables = {"x": [], "y": []}
+        for code in NODE_CODES:
+            gm, go, c1, c2, cdg = law(tail_of(ratio[code] * IREF) / 2)
+            impedance = np.linalg.inv(half_admittance(frequency, gm, go, c1 + added[0], c2 + added[1], cdg))
+            for column, node in enumerate(("x", "y")):
+                # differential voltages are twice the half circuit's
+                tables[node].append([frequency, np.full(3, code), 2 * impedance[:, 0, column].real,
+                                     2 * impedance[:, 0, column].imag, 2 * impedance[:, 1, column].real,
+                                     2 * impedance[:, 1, column].imag])
+        for node, parts in tables.items():
+            joined = np.hstack([np.vstack(part) for part in parts])
+            write_table(Path(folder) / f"{name}_{node}.txt",
+                        dict(zip(["frequency", "code", "xr", "xi", "yr", "yi"], joined)))
 
 
 class Laws(unittest.TestCase):
@@ -118,6 +123,15 @@ class Laws(unittest.TestCase):
             fit.fit_gm(np.array([1e-7, 2e-7, -3e-7]), np.array([1e-6, 2e-6, 3e-6]), UT)
         with self.assertRaises(BadData):
             fit.fit_gm(np.array([1e-7, 2e-7]), np.array([1e-6, 2e-6]), UT)
+
+    def test_go_law_recovered(self):
+        ic = np.geomspace(0.15, 3.7, 40)
+        ratio = 0.032 - 0.001 * ic + 0.0012 * ic * ic
+        found = fit.fit_go_ratio(ic, ratio)
+        np.testing.assert_allclose(found, (0.032, -0.001, 0.0012), rtol=1e-6, atol=1e-10)
+        np.testing.assert_allclose(fit.go_law(2e-5, ic, *found), 2e-5 * ratio, rtol=1e-9)
+        with self.assertRaises(BadData):
+            fit.fit_go_ratio(ic[:2], ratio[:2])
 
     def test_power_and_linear_fits(self):
         x = np.geomspace(0.1, 10, 9)
@@ -168,6 +182,15 @@ class NodeAdmittances(unittest.TestCase):
             self.tables(folder)
             with self.assertRaises(BadData):
                 fit.capacitances(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES + (33,))
+
+    def test_tune_mode_adds_its_own_capacitance(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.tables(folder)
+            filter_mode = fit.capacitances(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES)
+            tune_mode = fit.capacitances(Path(folder) / "tune_x.txt", Path(folder) / "tune_y.txt", NODE_CODES)
+        for code in NODE_CODES:
+            self.assertAlmostEqual((tune_mode[code][0] - filter_mode[code][0]) / TRUE["c1_tune"], 1, delta=1e-6)
+            self.assertAlmostEqual((tune_mode[code][1] - filter_mode[code][1]) / TRUE["c2_tune"], 1, delta=1e-6)
 
 
 class WholeFit(unittest.TestCase):
@@ -220,6 +243,13 @@ class WholeFit(unittest.TestCase):
             with self.assertRaises(BadData):
                 fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
 
+    def test_missing_tune_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_block_runs(folder)
+            (Path(folder) / "tune_y.txt").unlink()
+            with self.assertRaises(BadData):
+                fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
+
     def test_card_names_only_parameters_of_the_model(self):
         declared = set(re.findall(r"^parameter real (\w+)", (ROOT / "model/numbat.va").read_text(), re.M))
         card = fit.model_card("numbat_fit", self.fitted())
@@ -262,25 +292,35 @@ class Ratios(unittest.TestCase):
 class Responses(unittest.TestCase):
     frequency = np.geomspace(1e4, 1e7, 301)
 
-    def model_table(self, folder, off=(0,)):
+    def model_table(self, folder, off=(0,), columns=("frequency", "code", "gdb", "w0_hz", "fosc_hz")):
         rows = []
         for code in range(64):
             corner = 2e4 * (code + 1)
             gain = -10 * np.log10(1 + (self.frequency / corner) ** 4) - (60 if code in off else 0)
-            rows.append(np.column_stack([self.frequency, np.full(301, code), gain, np.full(301, corner)]))
+            rows.append(np.column_stack([self.frequency, np.full(301, code), gain, np.full(301, corner),
+                                         np.full(301, 0.97 * corner)]))
         table = np.vstack(rows)
         path = Path(folder) / "model.txt"
-        write_table(path, dict(zip(["frequency", "code", "gdb", "w0_hz"], table.T)))
+        write_table(path, dict(zip(columns, table.T)))
         return path
 
     def test_curve_of_a_butterworth_table(self):
         with tempfile.TemporaryDirectory() as folder:
             rows = fit.curve(self.model_table(folder, off=(0, 1, 2)))
-        self.assertEqual(rows[0], (0, 0.0, 0.0))
-        self.assertEqual(rows[2], (2, 0.0, 0.0))
+            fit.write_curve(Path(folder) / "curve.csv", rows)
+            lines = (Path(folder) / "curve.csv").read_text().splitlines()
+        self.assertEqual(rows[0], (0, 0.0, 0.0, 0.0))
+        self.assertEqual(rows[2], (2, 0.0, 0.0, 0.0))
         self.assertEqual(rows[3][1], 8e4)
         self.assertAlmostEqual(rows[3][2] / 8e4, 1, delta=2e-3)
+        self.assertAlmostEqual(rows[3][3], 0.97 * 8e4)
         self.assertAlmostEqual(rows[63][2] / 1.28e6, 1, delta=2e-3)
+        self.assertEqual(lines[0], "code,w0_hz,fc_hz,fosc_hz")
+        self.assertTrue(lines[4].startswith("3,80000,") and lines[4].endswith(",77600"), lines[4])
+
+    def test_curve_without_fosc_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BadData):
+            fit.curve(self.model_table(folder, columns=("frequency", "code", "gdb", "w0_hz", "other")))
 
     def test_curve_off_at_the_top_fails(self):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(BadData):
@@ -293,6 +333,13 @@ class Responses(unittest.TestCase):
             path.write_text("\n".join(line for line in lines if not re.match(r"\S+ 4\.1000", line)) + "\n")
             with self.assertRaises(BadData):
                 fit.curve(path)
+
+    def test_gain_at_a_frequency(self):
+        gain = -10 * np.log10(1 + (self.frequency / 1e6) ** 4)
+        self.assertAlmostEqual(fit.gain_at(self.frequency, gain, 3e6), -10 * math.log10(82), delta=0.01)
+        self.assertAlmostEqual(fit.gain_at(self.frequency, gain, 1e6), -10 * math.log10(2), delta=0.01)
+        with self.assertRaises(BadData):
+            fit.gain_at(self.frequency, gain, 20e6)
 
     def test_error_is_against_the_transistors(self):
         self.assertAlmostEqual(fit.error_pct(1.03e6, 1e6), 3.0, places=9)
@@ -308,61 +355,153 @@ class Responses(unittest.TestCase):
         self.assertFalse(fit.is_error("Warning: vmax exceeded"))
 
 
+class Oscillation(unittest.TestCase):
+    """Period counting on signals with a known answer, sampled on an uneven grid as a transient is."""
+
+    def record(self, frequency=1.234e6, vpp=35e-3, stop=40e-6, envelope=None, noise=0.0, seed=1):
+        random = np.random.default_rng(seed)
+        time = np.cumsum(np.concatenate([[0], random.uniform(2e-9, 10e-9, int(stop / 6e-9))]))
+        time = time[time <= stop]
+        envelope = envelope or (lambda t: np.where(t < 1.5e-6, 0, 1 - np.exp(-(t - 1.5e-6) / 1e-6)))
+        phase = 2 * math.pi * frequency * time + 0.3
+        return time, vpp / 2 * envelope(time) * np.sin(phase) + noise * random.standard_normal(len(time))
+
+    def test_known_frequency_and_swing(self):
+        frequency, swing, periods = fit.oscillation(*self.record())
+        self.assertAlmostEqual(frequency / 1.234e6, 1, delta=1e-4)
+        self.assertAlmostEqual(swing / 35e-3, 1, delta=0.01)
+        self.assertGreater(periods, 35)
+
+    def test_slower_oscillation(self):
+        frequency, _, _ = fit.oscillation(*self.record(frequency=0.617e6))
+        self.assertAlmostEqual(frequency / 0.617e6, 1, delta=1e-4)
+
+    def test_noise_at_the_crossings_is_not_counted(self):
+        frequency, _, _ = fit.oscillation(*self.record(noise=1e-3))
+        self.assertAlmostEqual(frequency / 1.234e6, 1, delta=1e-3)
+
+    def test_count_starts_once_settled(self):
+        # a record that is still growing for most of its length leaves too few settled periods
+        with self.assertRaises(BadData):
+            fit.oscillation(*self.record(envelope=lambda t: t / 40e-6))
+
+    def test_no_oscillation_fails(self):
+        time, _ = self.record()
+        with self.assertRaises(BadData):
+            fit.oscillation(time, 1e-6 * np.random.default_rng(2).standard_normal(len(time)))
+        with self.assertRaises(BadData):
+            fit.oscillation(*self.record(envelope=lambda t: np.exp(-t / 3e-6)))
+
+    def test_short_or_garbled_record_fails(self):
+        time, values = self.record(stop=6e-6)
+        with self.assertRaises(BadData):
+            fit.oscillation(time, values)
+        time, values = self.record()
+        with self.assertRaises(BadData):
+            fit.oscillation(time[::-1], values)
+
+    def test_a_frequency_that_moves_fails(self):
+        time, values = self.record()
+        moved = self.record(frequency=1.5e6)[1]
+        later = time > 25e-6
+        values[later] = np.interp(time[later], self.record(frequency=1.5e6)[0], moved)
+        with self.assertRaises(BadData):
+            fit.oscillation(time, values)
+
+
 class CompiledModel(unittest.TestCase):
-    """The model's own AC response against its equations, worked out here from the parameters."""
+    """The compiled model against its equations (AC) and against its own fosc_hz (tune mode)."""
 
     code = 37
     celsius = 27
+    parameters = dict(TRUE, itune_min=0.0, vcm=0.7, **{f"ratio{code}": value for code, value in enumerate(ladder())})
 
-    def expected(self, parameters, frequency):
-        itune = parameters[f"ratio{self.code}"] * IREF
-        tail = tail_of(itune, parameters)
-        drain = tail / 2
-        gm = fit.ekv_gm(drain, parameters["n"], parameters["ispec"], fit.thermal_voltage(self.celsius))
-        go = drain / (parameters["early"] * (drain / parameters["ispec"]) ** parameters["early_slope"])
-        charge = fit.inversion_charge(drain, parameters["ispec"])
-        c1 = parameters["c1"] + parameters["c1_gate"] * fit.gate_share(charge)
-        c2 = parameters["c2"] + parameters["c2_gate"] * fit.gate_share(charge)
-        cdg = parameters["cdg"] * fit.drain_share(charge)
+    @classmethod
+    def setUpClass(cls):
+        for tool in ("openvaf", "ngspice"):
+            if shutil.which(tool) is None:
+                raise AssertionError(f"{tool} is not installed")
+        cls.folder = tempfile.TemporaryDirectory()
+        subprocess.run(["openvaf", str(ROOT / "model/numbat.va"), "-o", str(Path(cls.folder.name) / "numbat.osdi")],
+                       check=True, capture_output=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def run_deck(self, name, circuit, control):
+        pins = " ".join(f"d{bit}" for bit in range(5, -1, -1))
+        levels = "\n".join(f"vd{bit} d{bit} 0 {1.2 * ((self.code >> bit) & 1)}" for bit in range(5, -1, -1))
+        folder = Path(self.folder.name)
+        (folder / f"{name}.sp").write_text(f"""model {name}
+vdd vdd 0 1.2
+{levels}
+iin 0 iref dc {IREF}
+{circuit}
+nmodel vdd 0 en iref {pins} inp inn outp outn vcm tune osc numbat_fit
+{fit.model_card("numbat_fit", self.parameters)}
+.control
+pre_osdi numbat.osdi
+set wr_vecnames
+set wr_singlescale
+{control}
+.endc
+.end
+""")
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stdout[-2000:])
+        return done.stdout, folder
+
+    def printed(self, output, name):
+        match = re.search(rf"^{re.escape(name)} = (\S+)$", output, re.M)
+        self.assertIsNotNone(match, f"ngspice printed no {name}")
+        return float(match.group(1))
+
+    def expected(self, frequency):
+        itune = self.parameters[f"ratio{self.code}"] * IREF
+        gm, go, c1, c2, cdg = law(tail_of(itune, self.parameters) / 2, self.parameters)
         matrix = half_admittance(frequency, gm, go, c1, c2, cdg)
         drive = np.zeros((len(frequency), 2), dtype=complex)
         drive[:, 0] = gm - 2j * math.pi * frequency * cdg
         return np.abs(np.linalg.solve(matrix, drive[..., None])[:, 1, 0])
 
     def test_response_follows_the_equations(self):
-        for tool in ("openvaf", "ngspice"):
-            self.assertIsNotNone(shutil.which(tool), f"{tool} is not installed")
-        parameters = dict(TRUE, itune_min=0.0, vcm=0.7, **{f"ratio{code}": value for code, value in enumerate(ladder())})
         frequency = np.geomspace(1e4, 1e7, 31)
-        with tempfile.TemporaryDirectory() as folder:
-            folder = Path(folder)
-            subprocess.run(["openvaf", str(ROOT / "model/numbat.va"), "-o", str(folder / "numbat.osdi")],
-                           check=True, capture_output=True)
-            pins = " ".join(f"d{bit}" for bit in range(5, -1, -1))
-            levels = "\n".join(f"vd{bit} d{bit} 0 {1.2 * ((self.code >> bit) & 1)}" for bit in range(5, -1, -1))
-            (folder / "model.sp").write_text(f"""model against its equations
-vdd vdd 0 1.2
-ven en 0 1.2
-{levels}
-iin 0 iref dc {IREF}
+        output, folder = self.run_deck("ac", """ven en 0 1.2
+vtune tune 0 0
 vip inp 0 dc 0.7 ac 0.5
-vin inn 0 dc 0.7 ac -0.5
-nmodel vdd 0 en iref {pins} inp inn outp outn vcm numbat_fit
-{fit.model_card("numbat_fit", parameters)}
-.control
-pre_osdi numbat.osdi
+vin inn 0 dc 0.7 ac -0.5""", """op
+print v(osc)
 ac dec 10 10k 10meg
 let gain = mag(v(outp) - v(outn))
-wrdata gain.txt gain
-.endc
-.end
-""")
-            done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True)
-            self.assertEqual(done.returncode, 0, done.stdout[-2000:])
-            table = np.loadtxt(folder / "gain.txt")
-        self.assertEqual(len(table), len(frequency))
-        np.testing.assert_allclose(table[:, 0], frequency, rtol=1e-6)
-        np.testing.assert_allclose(table[:, 1], self.expected(parameters, frequency), rtol=1e-4)
+wrdata gain.txt gain""")
+        table = fit.read_table(folder / "gain.txt", ["frequency", "gain"])
+        self.assertLess(abs(self.printed(output, "v(osc)")), 1e-3)
+        np.testing.assert_allclose(table["frequency"], frequency, rtol=1e-6)
+        np.testing.assert_allclose(table["gain"], self.expected(frequency), rtol=1e-4)
+
+    def test_tune_mode_oscillates_at_fosc(self):
+        circuit = """vtune tune 0 1.2
+vip inp 0 0.7
+vin inn 0 0.7
+clp outp 0 0.5p
+cln outn 0 0.5p
+cosc osc 0 0.1p"""
+        output, _ = self.run_deck("op", "ven en 0 1.2\n" + circuit, """op
+print @nmodel[w0_hz] @nmodel[fosc_hz]""")
+        w0, fosc = self.printed(output, "@nmodel[w0_hz]"), self.printed(output, "@nmodel[fosc_hz]")
+        _, folder = self.run_deck("tran", "ven en 0 dc 0 pwl(0 0 0.2u 0 0.201u 1.2)\n" + circuit, """tran 5n 40u 0 10n
+let vd = v(outp) - v(outn)
+let osc = v(osc) - 0.6
+wrdata osc.txt vd osc""")
+        table = fit.read_table(folder / "osc.txt", ["time", "vd", "osc"])
+        frequency, swing, _ = fit.oscillation(table["time"], table["vd"])
+        pin, level, _ = fit.oscillation(table["time"], table["osc"], least_vpp=1.0)
+        self.assertLess(fosc, 0.99 * w0)
+        self.assertAlmostEqual(frequency / fosc, 1, delta=3e-3)
+        self.assertAlmostEqual(pin / frequency, 1, delta=1e-3)
+        self.assertAlmostEqual(swing / 35e-3, 1, delta=0.03)
+        self.assertGreater(level, 1.15)
 
 
 if __name__ == "__main__":

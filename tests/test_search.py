@@ -26,8 +26,9 @@ def power_law(scale=1.0e6 / 33 ** 0.6, ratio=1.0):
     return w0, [value * ratio for value in w0]
 
 
-def write_curve(folder, name, w0, fc, header=HEADER, columns="code,w0_hz,fc_hz"):
-    rows = [f"{code},{natural:.9g},{cutoff:.9g}" for code, (natural, cutoff) in enumerate(zip(w0, fc))]
+def write_curve(folder, name, w0, fc, fosc=None, header=HEADER, columns="code,w0_hz,fc_hz,fosc_hz"):
+    fosc = [0.97 * value for value in w0] if fosc is None else fosc
+    rows = [",".join(f"{value:.9g}" for value in row) for row in zip(range(64), w0, fc, fosc)]
     path = Path(folder) / name
     path.write_text("\n".join([header, columns] + rows) + "\n")
     return path
@@ -37,22 +38,35 @@ class Curves(unittest.TestCase):
     def test_known_table(self):
         w0, fc = power_law(ratio=1.01)
         with tempfile.TemporaryDirectory() as folder:
-            natural, cutoff = search.read_curve(write_curve(folder, "tt_27.csv", w0, fc))
+            natural, cutoff, oscillation = search.read_curve(write_curve(folder, "tt_27.csv", w0, fc))
         self.assertEqual(len(natural), 64)
         self.assertAlmostEqual(natural[33], 1.0e6, delta=1)
         self.assertAlmostEqual(cutoff[33], 1.01e6, delta=1)
+        self.assertAlmostEqual(oscillation[33], 0.97e6, delta=1)
         self.assertEqual(natural[0], 0)
+        self.assertEqual(oscillation[0], 0)
 
     def test_low_codes_without_a_cutoff(self):
         w0, fc = power_law()
         fc[1] = fc[2] = 0.0
         with tempfile.TemporaryDirectory() as folder:
-            natural, cutoff = search.read_curve(write_curve(folder, "tt_27.csv", w0, fc))
+            natural, cutoff, _ = search.read_curve(write_curve(folder, "tt_27.csv", w0, fc))
         self.assertEqual(cutoff[1:3], [0.0, 0.0])
         self.assertGreater(natural[1], 0)
         self.assertEqual(search.at_code(cutoff, 2.5), 0.0)
         self.assertGreater(search.at_code(cutoff, 3.5), 0.0)
         self.assertTrue(search.judge(cutoff, 2, False)["miss"])
+
+    def test_codes_whose_bias_stays_asleep(self):
+        w0, fc = power_law()
+        w0[1] = w0[2] = fc[1] = fc[2] = 0.0
+        with tempfile.TemporaryDirectory() as folder:
+            natural, _, oscillation = search.read_curve(write_curve(folder, "tt_27.csv", w0, fc))
+            self.assertEqual((natural[2], oscillation[2]), (0.0, 0.0))
+            fosc = [0.97 * value for value in w0]
+            fosc[2] = 1e5
+            with self.assertRaises(search.BadTable):
+                search.read_curve(write_curve(folder, "tt_27.csv", w0, fc, fosc))
 
     def test_missing_table_fails(self):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(search.BadTable):
@@ -68,9 +82,19 @@ class Curves(unittest.TestCase):
     def test_garbled_tables_fail(self):
         w0, fc = power_law()
         with tempfile.TemporaryDirectory() as folder:
+            fosc = [0.97 * value for value in w0]
+            # a table from before the tune mode, without f_osc
+            old = Path(folder) / "j.csv"
+            rows = [f"{code},{natural:.9g},{cutoff:.9g}" for code, (natural, cutoff) in enumerate(zip(w0, fc))]
+            old.write_text("\n".join([HEADER, "code,w0_hz,fc_hz"] + rows) + "\n")
             cases = [
-                write_curve(folder, "a.csv", w0, fc, header="code,w0_hz,fc_hz"),
-                write_curve(folder, "b.csv", w0, fc, columns="code,fc_hz,w0_hz"),
+                write_curve(folder, "a.csv", w0, fc, header="code,w0_hz,fc_hz,fosc_hz"),
+                write_curve(folder, "b.csv", w0, fc, columns="code,fc_hz,w0_hz,fosc_hz"),
+                write_curve(folder, "k.csv", w0, fc, columns="code,w0_hz,fc_hz"),
+                write_curve(folder, "l.csv", w0, fc, fosc[:10] + [-1.0] + fosc[11:]),
+                write_curve(folder, "m.csv", w0, fc, fosc[:10] + [0.0] + fosc[11:]),
+                write_curve(folder, "n.csv", w0, fc, fosc[:10] + [float("nan")] + fosc[11:]),
+                old,
                 write_curve(folder, "c.csv", w0[:63], fc[:63]),
                 write_curve(folder, "d.csv", [1.0] + w0[1:], fc),
                 write_curve(folder, "e.csv", w0[:10] + [-1.0] + w0[11:], fc),

@@ -61,33 +61,36 @@ def generated_rows(path, header):
 
 
 def read_curve(path):
-    """w0 and fc of codes 0 to 63 from one generated curve table, checked row by row.
+    """w0, fc and f_osc of codes 0 to 63 from one generated curve table, checked row by row.
 
-    An fc of 0 above code 0 marks a low code with no -3 dB point in the model's sweep, and w0 and fc both 0 a
-    code whose ITUNE is too small to wake the bias, so the filter neither filters nor oscillates.
+    An fc of 0 above code 0 marks a low code with no -3 dB point in the model's sweep, and all three at 0 a code
+    whose ITUNE is too small to wake the bias, so the filter neither filters nor oscillates.
     """
-    rows = [line for line in generated_rows(path, "code,w0_hz,fc_hz") if line.strip()]
+    header = "code,w0_hz,fc_hz,fosc_hz"
+    rows = [line for line in generated_rows(path, header) if line.strip()]
     if len(rows) != CODES:
         raise BadTable(f"{path} holds {len(rows)} codes, not {CODES}")
-    w0, fc = [], []
+    w0, fc, fosc = [], [], []
     for expected, line in enumerate(rows):
         fields = line.split(",")
         try:
-            code, natural, cutoff = int(fields[0]), float(fields[1]), float(fields[2])
-        except (ValueError, IndexError):
-            raise BadTable(f"{path}: row {line!r} is not code,w0_hz,fc_hz") from None
-        if len(fields) != 3 or code != expected:
+            code = int(fields[0])
+            natural, cutoff, oscillation = (float(field) for field in fields[1:])
+        except ValueError:
+            raise BadTable(f"{path}: row {line!r} is not {header}") from None
+        if code != expected:
             raise BadTable(f"{path}: row {line!r} is not code {expected}")
-        if code == 0:
-            if natural != 0 or cutoff != 0:
-                raise BadTable(f"{path}: code 0 must read 0 and 0")
-        elif natural == 0 and cutoff == 0:
-            pass
-        elif not (math.isfinite(natural) and math.isfinite(cutoff) and natural > 0 and cutoff >= 0):
-            raise BadTable(f"{path}: code {code} has no positive w0, or a negative fc")
+        if code == 0 or natural == cutoff == oscillation == 0:
+            if natural != 0 or cutoff != 0 or oscillation != 0:
+                raise BadTable(f"{path}: code 0 must read 0 for all three")
+        elif not all(math.isfinite(value) for value in (natural, cutoff, oscillation)):
+            raise BadTable(f"{path}: code {code} holds a value that is not finite")
+        elif not (natural > 0 and cutoff >= 0 and oscillation > 0):
+            raise BadTable(f"{path}: code {code} has no positive w0 or f_osc, or a negative fc")
         w0.append(natural)
         fc.append(cutoff)
-    return w0, fc
+        fosc.append(oscillation)
+    return w0, fc, fosc
 
 
 def read_transient(path):
@@ -168,8 +171,8 @@ def build_cases(folder):
     cases = []
     for corner in CORNERS:
         for temperature in TEMPERATURES:
-            curve = read_curve(Path(folder) / f"{corner}_{temperature}.csv")
-            for suffix, perturbed in perturbations(curve):
+            w0, fc, _ = read_curve(Path(folder) / f"{corner}_{temperature}.csv")
+            for suffix, perturbed in perturbations((w0, fc)):
                 cases.append((f"{corner}_{temperature}{suffix}", perturbed))
     return cases
 
@@ -240,7 +243,7 @@ def write_stimulus(work, cases, transient):
 
 def run(curves, work):
     cases = build_cases(curves)
-    typical = read_curve(Path(curves) / "tt_27.csv")
+    typical = read_curve(Path(curves) / "tt_27.csv")[:2]
     transient = read_transient(TRANSIENT)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:

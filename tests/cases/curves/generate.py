@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 CARDS = ROOT / "model/cards"
 CORNERS = ("tt", "slow", "fast")
 TEMPERATURES = (-40, 27, 85)
-HEADER = "code,w0_hz,fc_hz"
+HEADER = "code,w0_hz,fc_hz,fosc_hz"
 
 
 def read_curve(path):
@@ -19,14 +19,14 @@ def read_curve(path):
     if not lines or lines[0] != HEADER:
         raise ValueError(f"{path} does not begin with {HEADER}")
     rows = [line.split(",") for line in lines[1:]]
-    if [row[0] for row in rows] != [str(code) for code in range(64)] or any(len(row) != 3 for row in rows):
+    if [row[0] for row in rows] != [str(code) for code in range(64)] or any(len(row) != 4 for row in rows):
         raise ValueError(f"{path} does not hold one row for each code from 0 to 63")
     for row in rows:
         for word in row[1:]:
             if not float(word) >= 0:
                 raise ValueError(f"{path} holds {word} at code {row[0]}")
-    if float(rows[63][2]) <= 0:
-        raise ValueError(f"{path} has no cutoff at code 63")
+    if float(rows[63][2]) <= 0 or float(rows[63][3]) <= 0:
+        raise ValueError(f"{path} has no cutoff or no f_osc at code 63")
     return lines[1:]
 
 

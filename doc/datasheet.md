@@ -90,8 +90,9 @@ too little ITUNE to wake the bias, and the filter stays as in sleep there.
 
 ![Cutoff against code](tuning.png)
 
-The curves come from the Verilog-A model, fitted at each corner and temperature by the `model` bench
-(`make curves`, which writes `tests/cases/curves/` and `model/cards/`), and are plotted by `scripts/plots.py`.
+The curves (w0, cutoff and tune-mode frequency of every code) come from the Verilog-A model, fitted at each corner
+and temperature by the `model` bench (`make curves`, which writes `tests/cases/curves/` and `model/cards/`), and
+are plotted by `scripts/plots.py`.
 
 ## Start-up search
 
@@ -224,21 +225,43 @@ The model against `numbat` on transistors at codes 16, 32 and 63, at tt, from th
 
 `model/numbat.va` is the biquad of the architecture with the same pins as `numbat`. It holds the 64 divider
 ratios as parameters, the tail current as a fitted power law of ITUNE, one EKV gm/ID law for all four
-transconductors (slope factor n and specific current Ispec, with UT from the temperature), an Early-voltage law
-for the output conductance, the node capacitances as a fixed part and a pair-gate part that follows the inversion
-level, and a drain-gate transcapacitance of the pairs, which raises Q by a few percent. It has no wake-up,
-code-step or supply-current behaviour, and its VCM is a constant. `make model` compiles it with OpenVAF into
-`build/model/numbat.osdi`, which ngspice loads with `pre_osdi`. The fitted cards are in `model/cards/`, one for
-each corner and temperature, for example:
+transconductors (slope factor n and specific current Ispec, with UT from the temperature), the output conductance
+as a share of gm that is a quadratic in the inversion coefficient, the node capacitances as a fixed part and a
+pair-gate part that follows the inversion level, and a drain-gate transcapacitance of the pairs, which raises Q by
+a few percent. The 0.5 pF load on each output is not part of the model, so the netlist around it must hold the
+load. It has no wake-up, code-step or supply-current behaviour, and its VCM is a constant. `make model` compiles it
+with OpenVAF into `build/model/numbat.osdi`, which ngspice loads with `pre_osdi`. The fitted cards are in
+`model/cards/`, one for each corner and temperature, for example:
 
     pre_osdi build/model/numbat.osdi
     .include model/cards/tt_27.mod
-    nfilter vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm numbat_fit
+    nfilter vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat_fit
+
+While TUNE and EN are high the model oscillates with 35 mVpp between OUTP and OUTN, and OSC follows the sign of
+OUTP − OUTN at CMOS level. The output variables give the natural frequency and the tune-mode frequency of the
+present code with the load `cload` (0.5 pF) on each output:
+
+| Variable | Unit | Meaning |
+|---|---|---|
+| `w0_hz` | Hz | natural frequency of the biquad in filter mode |
+| `fosc_hz` | Hz | frequency in tune mode, about 3% below w0 |
+| `itune`, `tail` | A | tuning current and tail current of each transconductor |
+| `gm`, `go` | S | gm of one input transistor, output conductance of one transconductor each side |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `osc_vpp` | 35 mV | differential swing that the amplitude control holds at the outputs |
+| `osc_excess` | 0.25 | negative conductance beyond the sustaining one at zero swing |
+| `osc_kick` | 20 fC | charge into X1 that starts the oscillation as tune mode begins |
+| `c1_tune`, `c2_tune` | 0 | capacitance that the tune-mode parts add to each side of X1 and the outputs |
+| `cload` | 0.5 pF | load on each output that `w0_hz`, `fosc_hz` and the amplitude control assume |
 
 The `model` bench fits the parameters at each corner from block runs of the cells (the 64 ratios of `nt_itune`
 at DC, gm and output conductance of one `nt_ota` on `nt_bias` with its CMFB over the tail currents of codes 1 to
-63, and the node admittances of `numbat`), then compares the model's cutoff with the transistors' at codes 16, 32
-and 63. The worst difference is 1.18% (fast, code 63), against 3%.
+63, and the node admittances of `numbat` without its load, with TUNE low and high). It then compares the model
+with the transistors: the cutoff at codes 16, 32 and 63, the gain at 3 MHz at code 32, and f_osc at code 32 from
+a transient of `numbat` in tune mode after a wake-up. In the sign-off run the worst cutoff difference was 1.18%
+(fast, code 63), against 3%.
 
 ## Layout of the divider core
 

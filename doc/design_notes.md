@@ -239,6 +239,55 @@ clean route, so a zero could not be told from a report that was never written. `
 itself with `drt::check_drc` and reads the antenna count from `check_antennas`. In a fresh timing session
 `sta::max_fanout_violation_count` crashed OpenROAD until `report_check_types` had run first.
 
+## Output load counted twice by the model
+
+The node runs of the `model` bench include the test fixture, so the fitted C2 held the 0.5 pF load on each output,
+and the model deck, which includes the fixture too, added it once more. The cutoff rows did not see it, because
+near Q = 0.707 the cutoff follows w0·Q, and a larger C2 lowers w0 and raises Q by the same square root. The gain
+above the cutoff falls with C2, though, and at code 32 the model was 1.06 dB low at 3 MHz at tt and 0.98 dB low at
+slow and 85 C (`model` bench). The fixture's load is now the parameter `cload`, which the node runs set to 0, so C2
+is the filter's own (its fixed part fell from 2.59 to 2.09 pF at tt). The load lives in the fixture only, and the
+model's `w0_hz` and `fosc_hz` add it from the model's own `cload` (0.5 pF, the pin table's load). The bench prints
+the difference at 3 MHz as `gain3m_err_db`, now 0.09 dB at tt and 0.17 dB at slow and 85 C.
+
+## Output conductance that follows gm
+
+The model took go from an Early voltage that rose as a power of the inversion level. That missed the `nt_ota` run
+by up to 9.5% at tt and 9.6% at slow and 85 C (`go_fit_pct`). The run shows that go follows gm instead. At tt go/gm
+stays between 0.027 and 0.029 over the running codes, and at slow and 85 C it is flat near 0.032 up to code 26 and
+rises to 0.043 at code 63. The model now carries go/gm as a quadratic in the inversion coefficient ID/Ispec, which
+fits within 0.86% at tt and 1.29% at slow and 85 C. The cutoff hardly feels go. With the tt fit's go scaled by ±10%
+the model's cutoff at code 32 moved by ∓0.24%, w0 by ±0.29% and the tune-mode frequency by less than 0.01% (the
+model deck of the `model` bench at tt, rerun with the go coefficients scaled), so the old misfit cost at most about
+0.2% of cutoff.
+
+## Model operating point with the tails off
+
+With go tied to gm, the differential mode of X1 and the outputs had less than 1e-18 S to ground at the codes whose
+bias sleeps, and every operating point of the model deck fell back on ngspice's transient method at codes 0 to 4 at
+fast and −40 C, which the bench refuses. A leak of 1 pS (`gleak`) across each node pair now holds the operating
+point. It is five orders below go at the running codes.
+
+## Tune mode in the model
+
+While TUNE and EN are high, the model puts a negative conductance across the outputs. It cancels all damping except
+the little that balances go at X1 and the undamping of the pairs' drain charge, and at zero swing it adds a further
+25% (`osc_excess`). The excess is trimmed by the energy stored on both nodes, C1·VX² + C2·VY², which stays constant
+over a cycle of a sine, so the control needs no rectifier or extra state and leaves the waveform clean. It holds
+the swing between OUTP and OUTN at `osc_vpp` (35 mVpp). The model, like the netlist, sits still at its operating
+point, so a kick of 20 fC into X1 (`osc_kick`) starts it as tune mode begins. OSC follows the sign of OUTP − OUTN
+at CMOS level.
+
+`fosc_hz` is the tune-mode frequency of each code. It lies below w0, by 3.1% at the 1 MHz code at tt and by 4.1% at
+slow and 85 C, because the sustained oscillation keeps almost no damping at the outputs, so the product of that
+damping and go at X1 drops out of the frequency. gm2 and gm3 also compress a little at the set swing. The
+capacitance that the tune-mode parts add to the nodes (`c1_tune`, `c2_tune`) is the difference between the node
+runs with TUNE high and low. Against the present stub of `nt_osc` it is zero (below 1e-9 pF). A transient of the
+fitted model at code 32 gives f_osc within 0.13% of `fosc_hz` at tt, slow, fast and slow at 85 C.
+
+With these curves K = fc/f_osc at the 1 MHz code runs from 0.981 at slow and 85 C to 1.029 at fast, much as fc/w0
+does (see "One calibration of the search"), so one K still needs Q held by construction.
+
 ## Open items
 
 - The code step (`itune_dip_pct`) stays above 5%, with three attempts recorded under "ITUNE glitch on a code
@@ -255,6 +304,9 @@ itself with `drt::check_drc` and reads the antenna count from `check_antennas`. 
 - The flow times both Liberty corners on its one SPEF, not on the slowest and fastest RC.
 - A whole-filter transient can still stall at node `en` when the bench around it changes numerically (see
   "Transients that stalled on EN").
+- The `model` bench ends with `numbat` in tune mode at code 32 and fails there while `nt_osc` does not
+  oscillate ("no oscillation" at every corner run). `make curves` therefore cannot run yet, and the committed
+  curves and cards still carry the old header and the old go law. The search bench reads only the new header.
 - Margins that are thin: `job_gain_cold_low_db` is −0.93 dB against −1 dB, and `vg_settle_us` 0.47 us against
   0.5 us at fast and 1.08 V (`make crossings`).
 
