@@ -282,8 +282,9 @@ at CMOS level.
 slow and 85 C, because the sustained oscillation keeps almost no damping at the outputs, so the product of that
 damping and go at X1 drops out of the frequency. gm2 and gm3 also compress a little at the set swing. The
 capacitance that the tune-mode parts add to the nodes (`c1_tune`, `c2_tune`) is the difference between the node
-runs with TUNE high and low. Against the present stub of `nt_osc` it is zero (below 1e-9 pF). A transient of the
-fitted model at code 32 gives f_osc within 0.13% of `fosc_hz` at tt, slow, fast and slow at 85 C.
+runs with TUNE high and low, taken at the operating point, where the amplitude control of `nt_osc` sees no swing.
+Against the present stub of `nt_osc` it is zero (below 1e-9 pF). A transient of the fitted model at code 32 gives
+f_osc within 0.13% of `fosc_hz` at tt, slow, fast and slow at 85 C, and 0.21% low at fast and −40 C.
 
 With these curves K = fc/f_osc at the 1 MHz code runs from 0.981 at slow and 85 C to 1.029 at fast, much as fc/w0
 does (see "One calibration of the search"), so one K still needs Q held by construction.
@@ -304,6 +305,9 @@ does (see "One calibration of the search"), so one K still needs Q held by const
 - The flow times both Liberty corners on its one SPEF, not on the slowest and fastest RC.
 - A whole-filter transient can still stall at node `en` when the bench around it changes numerically (see
   "Transients that stalled on EN").
+- The operating point of the sleeping filter (EN and IREF low) at slow falls back on ngspice's transient method
+  at some codes (code 32 with TUNE high, code 35 with TUNE low), so the `model` bench's tune-mode runs start
+  awake and raise TUNE at 0.2 us.
 - The `model` bench ends with `numbat` in tune mode at code 32 and fails there while `nt_osc` does not
   oscillate ("no oscillation" at every corner run). `make curves` therefore cannot run yet, and the committed
   curves and cards still carry the old header and the old go law. The search bench reads only the new header.
