@@ -246,7 +246,8 @@ analog begin
   cy = c2 + c2_gate * qs * (2 * qs + 3) / (3 * (qs + 1) * (qs + 1)) + ctrans;
 
   // Each node carries two outputs, so 2 go per side.
-  w0_hz = sqrt(2 * go * (gm + 2 * go) + gm * gm) / (`M_TWO_PI * sqrt(cx * (cy - ctrans + cload) + ctrans * ctrans));
+  w0_hz = sqrt(2 * go * (gm + 2 * go) + gm * gm)
+          / (`M_TWO_PI * sqrt(cx * (cy - ctrans + cload) + ctrans * ctrans));
 
   // Tune mode. In the half circuit the outputs keep gkeep of damping, which just balances X1's go and the
   // undamping of the drain charge, and a negative conductance cancels the rest. Its excess is trimmed by the
