@@ -7,6 +7,7 @@ Run after a deck as `python3 scripts/measure.py BENCH [FOLDER]` (FOLDER defaults
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -368,8 +369,141 @@ def codestep(folder):
             "overshoot": worst(overshoots, max), "recovery_us": worst(recoveries, max)}
 
 
+# Tune mode
+
+ROOT = Path(__file__).resolve().parent.parent
+K_FILE = ROOT / "rtl" / "nt_k.svh"
+
+# the osc bench counts over the last 16 us before TUNE falls
+COUNT_WINDOW = 16e-6
+
+
+def read_k(path=None):
+    """The design's calibration K = fc / f_osc from the line `localparam int K_PPM = N;`."""
+    path = Path(path or K_FILE)
+    if not path.is_file():
+        raise BadData(f"{path} is missing")
+    found = re.findall(r"^\s*localparam\s+int\s+K_PPM\s*=\s*(\d+)\s*;", path.read_text(), re.M)
+    if len(found) != 1:
+        raise BadData(f"{path} must hold exactly one line `localparam int K_PPM = N;`")
+    k = int(found[0]) / 1e6
+    if not 0.5 < k < 2:
+        raise BadData(f"K = {k} from {path} is not a plausible calibration")
+    return k
+
+
+def cycles(time, values):
+    """Each whole period between rising zero crossings: (start, end, peak-to-peak)."""
+    starts = edges(time, values, 0.0, rising=True)
+    periods = []
+    for start, end in zip(starts, starts[1:]):
+        inside = (time >= start) & (time <= end)
+        if inside.sum() < 2:
+            raise BadData("a period holds fewer than two samples")
+        periods.append((start, end, float(np.ptp(values[inside]))))
+    return periods
+
+
+def envelope_settle(periods, start, final, band):
+    """Time from start until every later period's swing stays within band of final. The period that
+    enters the band for good is counted from its beginning."""
+    later = [period for period in periods if period[0] >= start]
+    if not later:
+        raise BadData("no whole period follows the start")
+    outside = [i for i, (_, _, swing) in enumerate(later) if abs(swing - final) > band]
+    if not outside:
+        return later[0][0] - start
+    if outside[-1] == len(later) - 1:
+        raise BadData("the swing is still outside its band in the last period")
+    return later[outside[-1] + 1][0] - start
+
+
+def edge_frequency(times):
+    """Frequency from interpolated rising edges: whole periods over the time they span."""
+    if len(times) < 3:
+        raise BadData(f"{len(times)} edges are too few to count periods")
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
+def time_average(time, values, start, stop):
+    """Mean of values over start to stop, weighted by time (the simulator's steps are uneven)."""
+    span_time, span = window(time, values, start, stop)
+    grid = np.concatenate(([start], span_time, [stop]))
+    levels = np.interp(grid, time, values)
+    return float(np.trapezoid(levels, grid) / (stop - start))
+
+
+def phase_crossing(frequency, phase_deg, level):
+    """First frequency at which the phase falls through level, interpolated in log frequency."""
+    phase_deg = np.asarray(phase_deg)
+    below = np.nonzero(phase_deg < level)[0]
+    if not len(below) or below[0] == 0:
+        raise BadData(f"the phase never falls through {level} deg in the sweep")
+    i = below[0]
+    share = (phase_deg[i - 1] - level) / (phase_deg[i - 1] - phase_deg[i])
+    return math.exp(math.log(frequency[i - 1]) + share * (math.log(frequency[i]) - math.log(frequency[i - 1])))
+
+
+def osc(folder):
+    data = read_table(folder / "osc.txt", ["time", "idd", "vod", "vocm", "tune", "hold", "osc"])
+    response = read_table(folder / "osc_ac.txt", ["frequency", "gdb", "gph"])
+    time, supply = data["time"], float(np.max(data["tune"]))
+    rises = edges(time, data["tune"], supply / 2, rising=True)
+    falls = edges(time, data["tune"], supply / 2, rising=False)
+    if len(falls) != 1 or len(rises) > 1:
+        raise BadData(f"osc.txt holds {len(rises)} TUNE rises and {len(falls)} falls, not one tune stretch")
+    tune_on = rises[0] if rises else time[0]
+    tune_off = falls[0]
+    releases = [edge for edge in edges(time, data["hold"], supply / 2, rising=False) if edge < tune_off]
+    if not releases and data["hold"][0] > supply / 2:
+        raise BadData("HOLD never falls before TUNE does")
+    # the oscillation may start only once TUNE is high and HOLD low
+    start = max([tune_on] + releases[-1:])
+
+    count_from, count_to = tune_off - COUNT_WINDOW, tune_off - EDGE_GUARD
+    periods = [period for period in cycles(time, data["vod"]) if start <= period[0] and period[1] <= tune_off]
+    counted = [swing for begin, _, swing in periods if begin >= count_from and _ <= count_to]
+    if len(counted) < 8:
+        raise BadData(f"only {len(counted)} whole periods in the count window")
+    amplitude = float(np.mean(counted))
+    settle = envelope_settle([period for period in periods if period[1] <= count_to], start, amplitude,
+                             0.1 * amplitude)
+    if start + settle > count_from:
+        raise BadData(f"the swing settles {settle * 1e6:.2f} us after the start, inside the count window")
+
+    osc_edges = [edge for edge in edges(time, data["osc"], supply / 2, rising=True) if count_from <= edge <= count_to]
+    f_osc = edge_frequency(osc_edges)
+    idd_tune = time_average(time, data["idd"], osc_edges[0], osc_edges[-1])
+
+    fc = cutoff(response["frequency"], response["gdb"])
+    k = read_k()
+    # The biquad's phase passes -90 deg at its natural frequency, where the gain over DC is Q.
+    # only a whole turn or a sign is taken off the phase, never its low-frequency lag
+    w0 = phase_crossing(response["frequency"], response["gph"] - 180 * round(response["gph"][0] / 180), -90)
+    q = 10 ** ((np.interp(math.log(w0), np.log(response["frequency"]), response["gdb"]) - response["gdb"][0]) / 20)
+
+    # TUNE falling back to filtering: supply current, output common mode and the decay of the oscillation
+    end = time[-1]
+    if end - tune_off < 2.5e-6:
+        raise BadData("the record ends less than 2.5 us after TUNE falls")
+    tail = end - 0.5e-6
+    idd_final = time_average(time, data["idd"], tail, end)
+    cm_final = time_average(time, data["vocm"], tail, end)
+    stretch = lambda name: window(time, data[name], tune_off, end)
+    t_idd = settle_time(*stretch("idd"), tune_off, idd_final, 0.02 * abs(idd_final))
+    t_cm = settle_time(*stretch("vocm"), tune_off, cm_final, 0.010)
+    t_vod = settle_time(*stretch("vod"), tune_off, 0.0, 0.05 * amplitude / 2)
+
+    return {"f_osc_mhz": f_osc / 1e6, "fc_mhz": fc / 1e6, "k_measured": fc / f_osc,
+            "osc_cal_err_pct": 100 * abs(k * f_osc - fc) / fc, "osc_start_us": settle * 1e6,
+            "osc_amp_mvpp": amplitude * 1e3, "idd_tune_ua": idd_tune * 1e6,
+            "tune_exit_us": max(t_idd, t_cm, t_vod) * 1e6, "exit_idd_us": t_idd * 1e6,
+            "exit_cm_us": t_cm * 1e6, "exit_vod_us": t_vod * 1e6, "periods_counted": len(osc_edges) - 1,
+            "f_w0_mhz": w0 / 1e6, "q_filter": q, "fc_w0": fc / w0, "osc_w0": f_osc / w0}
+
+
 BENCHES = {"wake": wake, "noiref": noiref, "job": job, "hd3": hd3, "dnl": dnl_bench, "cmstab": cmstab, "tune": tune,
-           "codestep": codestep, "vgbuf": vgbuf}
+           "codestep": codestep, "vgbuf": vgbuf, "osc": osc}
 
 
 def main(argv):

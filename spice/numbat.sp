@@ -23,7 +23,7 @@ vp2n S2N OUTN 0
 xhold VDD VSS X1P X1N OUTP OUTN VCM HOLD nt_hold
 
 * tune mode
-xosc VDD VSS OUTP OUTN VBN HOLD TUNE OSC nt_osc
+xosc VDD VSS X1P X1N OUTP OUTN VBN HOLD TUNE OSC nt_osc
 
 * C1 and C2, grounded
 * Sized on the node totals, with the 0.5 pF load and about 1.3 pF of input-pair gates and wiring in C2,

@@ -339,5 +339,157 @@ class Benches(unittest.TestCase):
                 measure.noiref(Path(folder))
 
 
+class TuneMode(unittest.TestCase):
+    VDD = 1.2
+    TUNE_ON, TUNE_OFF, END = 3e-6, 27e-6, 31e-6
+
+    @staticmethod
+    def uneven_grid(start, stop):
+        # steps of 1, 4 and 2 ns in turn, so that a plain mean of the samples is biased
+        steps = np.resize([1e-9, 4e-9, 2e-9], int((stop - start) / 2.2e-9))
+        return start + np.concatenate(([0.0], np.cumsum(steps)))
+
+    def record(self, frequency=0.98e6, swing=0.036, rise=3e-6, decay=0.3e-6, idd_decay=0.2e-6):
+        time = self.uneven_grid(0.0, self.END)
+        time = time[time <= self.END]
+        on = (time >= self.TUNE_ON) & (time < self.TUNE_OFF)
+        after = time >= self.TUNE_OFF
+        phase = 2 * math.pi * frequency * (time - self.TUNE_ON)
+        envelope = np.where(on, swing / 2 * (1 - 0.5 * np.exp(-(time - self.TUNE_ON) / rise)), 0.0)
+        envelope = np.where(after, swing / 2 * np.exp(-(time - self.TUNE_OFF) / decay), envelope)
+        envelope = np.where(time < self.TUNE_ON, 0.0, envelope)
+        vod = envelope * np.sin(phase)
+        # twice-frequency ripple on the supply averages out over whole periods only if time-weighted
+        idd = np.where(on, 57e-6 + 3e-6 * np.sin(2 * phase), 51.6e-6)
+        idd = np.where(after, 51.6e-6 * (1 + 0.1 * np.exp(-(time - self.TUNE_OFF) / idd_decay)), idd)
+        vocm = np.where(after, 0.77 + 0.02 * np.exp(-(time - self.TUNE_OFF) / 0.1e-6), 0.77)
+        return {"time": time, "idd": idd, "vod": vod, "vocm": vocm,
+                "tune": np.where(on, self.VDD, 0.0), "hold": np.where(time < 1e-6, self.VDD, 0.0),
+                "osc": np.where(on & (vod > 0), self.VDD, 0.0)}
+
+    @staticmethod
+    def butterworth(cutoff):
+        frequency = np.logspace(4, 7, 121)
+        response = 1 / (1 + 1j * math.sqrt(2) * frequency / cutoff - (frequency / cutoff) ** 2)
+        return {"frequency": frequency, "gdb": 20 * np.log10(np.abs(response)),
+                "gph": np.degrees(np.unwrap(np.angle(response)))}
+
+    def run_osc(self, columns, k_line="localparam int K_PPM = 1000000;\n", response=None):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "osc.txt", columns)
+            write_table(folder, "osc_ac.txt", response or self.butterworth(1.0e6))
+            k_file = Path(folder) / "nt_k.svh"
+            k_file.write_text("// calibration\n" + k_line)
+            saved = measure.K_FILE
+            measure.K_FILE = k_file
+            try:
+                return measure.osc(Path(folder))
+            finally:
+                measure.K_FILE = saved
+
+    def test_read_k(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "k.svh"
+            path.write_text("localparam int K_PPM = 1014600;\n")
+            self.assertAlmostEqual(measure.read_k(path), 1.0146)
+
+    def test_garbled_or_missing_k_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "k.svh"
+            for text in ("localparam real K = 1.01;\n", "localparam int K_PPM = 10146;\n",
+                         "localparam int K_PPM = 1000000;\nlocalparam int K_PPM = 1000000;\n"):
+                path.write_text(text)
+                with self.assertRaises(BadData):
+                    measure.read_k(path)
+            with self.assertRaises(BadData):
+                measure.read_k(Path(folder) / "none.svh")
+
+    def test_edge_frequency(self):
+        self.assertAlmostEqual(measure.edge_frequency([1e-6, 2e-6, 3e-6, 5e-6]), 0.75e6)
+        with self.assertRaises(BadData):
+            measure.edge_frequency([1e-6, 2e-6])
+
+    def test_time_average_of_uneven_samples(self):
+        time = self.uneven_grid(0.0, 10e-6)
+        values = 1.0 + np.sin(2 * math.pi * 1e6 * time)
+        self.assertAlmostEqual(measure.time_average(time, values, 2e-6, 7e-6), 1.0, places=4)
+        self.assertGreater(abs(np.mean(values) - 1.0), 1e-3)
+
+    def test_cycles_of_a_sine(self):
+        time = np.linspace(0, 5e-6, 50001)
+        periods = measure.cycles(time, 0.02 * np.sin(2 * math.pi * 1e6 * (time - 0.25e-6)))
+        self.assertEqual(len(periods), 4)
+        self.assertAlmostEqual(periods[0][0], 0.25e-6, delta=1e-10)
+        self.assertAlmostEqual(periods[0][2], 0.04, places=5)
+
+    def test_envelope_settle(self):
+        periods = [(t * 1e-6, (t + 1) * 1e-6, swing) for t, swing in enumerate([10, 50, 30, 38, 42, 40, 41])]
+        self.assertAlmostEqual(measure.envelope_settle(periods, 0.0, 40, 4), 3e-6)
+        self.assertAlmostEqual(measure.envelope_settle(periods[3:], 2e-6, 40, 4), 1e-6)
+        with self.assertRaises(BadData):
+            measure.envelope_settle(periods[:3], 0.0, 40, 4)
+
+    def test_osc_known_answers(self):
+        figures = self.run_osc(self.record())
+        # the square wave's edges fall between uneven samples, so f_osc holds to about 1e-4
+        self.assertAlmostEqual(figures["f_osc_mhz"], 0.98, delta=1e-4)
+        self.assertAlmostEqual(figures["fc_mhz"], (10 ** 0.3 - 1) ** 0.25, delta=2e-4)
+        self.assertAlmostEqual(figures["k_measured"], figures["fc_mhz"] / 0.98, delta=2e-4)
+        self.assertAlmostEqual(figures["osc_cal_err_pct"], 100 * (1 - 0.98 / figures["fc_mhz"]), delta=0.02)
+        # the envelope's mean over the count window, 8 to 24 us after TUNE rises
+        mean_envelope = 1 - 0.5 * 3 * (math.exp(-8 / 3) - math.exp(-8)) / 16
+        self.assertAlmostEqual(figures["osc_amp_mvpp"], 36.0 * mean_envelope, delta=0.05)
+        self.assertAlmostEqual(figures["idd_tune_ua"], 57.0, delta=0.05)
+        # 3 us * ln 5 to within 10%, give or take the period that straddles it
+        self.assertTrue(3.8 < figures["osc_start_us"] < 5.9, figures["osc_start_us"])
+        # the oscillation's decay (0.3 us * ln 20) is the slowest exit criterion
+        self.assertTrue(0.6 < figures["tune_exit_us"] < 0.95, figures["tune_exit_us"])
+        # a Butterworth section's natural frequency is its cutoff, and its Q is 1/sqrt(2)
+        self.assertAlmostEqual(figures["f_w0_mhz"], 1.0, delta=2e-4)
+        self.assertAlmostEqual(figures["q_filter"], 1 / math.sqrt(2), delta=1e-3)
+        self.assertAlmostEqual(figures["osc_w0"], 0.98, delta=2e-4)
+
+    def test_phase_crossing(self):
+        frequency = np.logspace(4, 7, 121)
+        phase = -np.degrees(np.arctan(frequency / 2e5))
+        self.assertAlmostEqual(measure.phase_crossing(frequency, phase, -45), 2e5, delta=200)
+        with self.assertRaises(BadData):
+            measure.phase_crossing(frequency, phase, -95)
+
+    def test_osc_exit_takes_the_slowest_criterion(self):
+        slow_supply = self.run_osc(self.record(idd_decay=0.7e-6))
+        self.assertAlmostEqual(slow_supply["tune_exit_us"], 0.7 * math.log(5), delta=0.03)
+        self.assertGreater(slow_supply["exit_idd_us"], slow_supply["exit_vod_us"])
+        slow_decay = self.run_osc(self.record(decay=0.6e-6))
+        self.assertGreater(slow_decay["exit_vod_us"], slow_decay["exit_idd_us"])
+        self.assertAlmostEqual(slow_decay["tune_exit_us"], slow_decay["exit_vod_us"])
+
+    def test_osc_calibration_error_against_k(self):
+        matched = round(1e6 * (10 ** 0.3 - 1) ** 0.25 / 0.98)
+        figures = self.run_osc(self.record(), f"localparam int K_PPM = {matched};\n")
+        self.assertLess(figures["osc_cal_err_pct"], 0.02)
+
+    def test_osc_unsettled_swing_fails(self):
+        with self.assertRaises(BadData):
+            self.run_osc(self.record(rise=10e-6))
+
+    def test_osc_without_oscillation_fails(self):
+        columns = self.record()
+        columns["vod"] = np.zeros_like(columns["time"])
+        columns["osc"] = np.zeros_like(columns["time"])
+        with self.assertRaises(BadData):
+            self.run_osc(columns)
+
+    def test_osc_missing_or_unfinished_record_fails(self):
+        columns = self.record()
+        columns["tune"] = np.where(columns["time"] >= self.TUNE_ON, self.VDD, 0.0)
+        with self.assertRaises(BadData):
+            self.run_osc(columns)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "osc.txt", self.record())
+            with self.assertRaises(BadData):
+                measure.osc(Path(folder))
+
+
 if __name__ == "__main__":
     unittest.main()
