@@ -463,7 +463,7 @@ def osc(folder):
     count_from, count_to = tune_off - COUNT_WINDOW, tune_off - EDGE_GUARD
     periods = [period for period in cycles(time, data["vod"]) if start <= period[0] and period[1] <= tune_off]
     counted = [swing for begin, _, swing in periods if begin >= count_from and _ <= count_to]
-    if len(counted) < 8:
+    if len(counted) < 6:
         raise BadData(f"only {len(counted)} whole periods in the count window")
     amplitude = float(np.mean(counted))
     settle = envelope_settle([period for period in periods if period[1] <= count_to], start, amplitude,

@@ -60,8 +60,8 @@ XKCN kdb OUTN cap_cmim w=3.45u l=3.45u
 * voltages, so S+ minus S- is (I1 - I2) tanh(G vd), even in the signal and with no standing part beyond the
 * mirrors' mismatch. Weighted by C2 and C1, the two squares add to the stored energy, which carries no
 * ripple at twice the frequency because X1 and OUT are in quadrature.
-XSY1 dy1 OUTP syt VSS sg13_lv_nmos w=2u l=1u
-XSY2 dy2 OUTN syt VSS sg13_lv_nmos w=2u l=1u
+XSY1 dy1 OUTP syt VSS sg13_lv_nmos w=0.5u l=4u $ moderate inversion, which keeps its source low enough for drain room with VCM at code 63
+XSY2 dy2 OUTN syt VSS sg13_lv_nmos w=0.5u l=4u
 XSYS syt run sy0 VSS sg13_lv_nmos w=1u l=0.13u
 XSY0 sy0 VBN sy1 VSS sg13_lv_nmos w=1u l=4u $ seven bias units in series, ITUNE/28
 XSYA sy1 VBN sy2 VSS sg13_lv_nmos w=1u l=4u
@@ -79,8 +79,8 @@ XGY2 vc dy2 ty1 VDD sg13_lv_pmos w=2u l=1u
 XGY3 vc dy1 ty2 VDD sg13_lv_pmos w=2u l=1u
 XGY4 splus dy2 ty2 VDD sg13_lv_pmos w=2u l=1u
 
-XSX1 dx1 X1P sxt VSS sg13_lv_nmos w=2u l=1u
-XSX2 dx2 X1N sxt VSS sg13_lv_nmos w=2u l=1u
+XSX1 dx1 X1P sxt VSS sg13_lv_nmos w=0.5u l=4u
+XSX2 dx2 X1N sxt VSS sg13_lv_nmos w=0.5u l=4u
 XSXS sxt run sx0 VSS sg13_lv_nmos w=1u l=0.13u
 XSX0 sx0 VBN sx1 VSS sg13_lv_nmos w=1u l=4u $ seven bias units in series, twice
 XSXA sx1 VBN sx2 VSS sg13_lv_nmos w=1u l=4u
@@ -108,7 +108,7 @@ XGX4 splus dx2 tx2 VDD sg13_lv_pmos w=4u l=1u
 * S- and the target current into the regulation node, S+ out of it
 XSPD splus splus VSS VSS sg13_lv_nmos w=0.8u l=25u $ gm/ID near 10 for matching, with room below VBN at fast
 XSPC vc splus VSS VSS sg13_lv_nmos w=0.8u l=25u
-XREF vc pb VDD VDD sg13_lv_pmos w=0.3u l=6.7u $ ITUNE/370 sets the amplitude
+XREF vc pb VDD VDD sg13_lv_pmos w=0.3u l=12u $ ITUNE/660 sets the amplitude
 
 * OSC comparator on the OUT squarer's load voltages, which keep its kickback away from the filter
 * Hysteresis of about 4 mV at the outputs from the 1.12 ratio of the cross-coupled loads.
@@ -138,8 +138,8 @@ XOP OSC osn VDD VDD sg13_lv_pmos w=2u l=0.13u
 * regulation node: integrator with a zero
 * Both ends of the resistor are preset to VBN, which sets the pair's starting current to 1.39 ITUNE, and no
 * DC current flows through it in tune mode, so the start carries no step from the preset into the trim units.
-XRZ vc vm VSS rhigh w=0.5u l=54u b=14 $ 2.4 MOhm, the zero near 0.28 Mrad/s
-XCI vm VSS cap_cmim w=31.6u l=31.6u
+XRZ vc vm VSS rhigh w=0.5u l=54u b=25 $ 4.3 MOhm, the zero near 0.28 Mrad/s
+XCI vm VSS cap_cmim w=23.5u l=23.5u
 XPVC vc preset VBN VSS sg13_lv_nmos w=0.5u l=0.13u
 XPVM vm preset VBN VSS sg13_lv_nmos w=0.5u l=0.13u
 
