@@ -4,7 +4,7 @@ BENCH ?= job
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists layout bench block job sweep crossings test signoff results plots gmid flow clean
+.PHONY: all netlists layout bench block job sweep crossings ktable test signoff results plots gmid flow clean
 
 all: test layout model signoff
 
@@ -41,6 +41,11 @@ sweep: netlists layout
 # on two cores; writes doc/crossings.md
 crossings: netlists layout
 	$(PYTHON) scripts/crossings.py -j 2
+
+# the tune mode's calibration K = fc/f_osc at codes 16, 32 and 63 at every corner and at -40, 27 and 85 C, and over
+# 10 mismatch samples at tt, in doc/k_table.md (outside CI, about 50 minutes on two cores)
+ktable: netlists layout
+	$(PYTHON) scripts/k_table.py --run
 
 test: netlists
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

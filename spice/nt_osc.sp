@@ -9,7 +9,7 @@ XAN2 an holdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XAP1 runb TUNE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XAP2 runb holdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRN run runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XRP run runb VDD VDD sg13_lv_pmos w=1u l=0.13u
+XRP run runb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * PMOS bias line, ITUNE/16
 XPB pb pb VDD VDD sg13_lv_pmos w=2u l=2u
@@ -24,7 +24,7 @@ XPB3 pb3 VBN VSS VSS sg13_lv_nmos w=1u l=4u
 * Same current density as gm4's pair, so its critical current follows gm4 over process, temperature and code.
 XC1 OUTP OUTN cs VSS sg13_lv_nmos w=2.6u l=2u
 XC2 OUTN OUTP cs VSS sg13_lv_nmos w=2.6u l=2u
-XCS cs run cst VSS sg13_lv_nmos w=4u l=0.13u
+XCS cs run cst VSS sg13_lv_nmos w=1u l=0.13u $ narrow, because in sleep the held outputs put VDD across it
 XF1 cst VBN VSS VSS sg13_lv_nmos w=1u l=4u $ bias unit, ITUNE/4
 XF2 cst VBN VSS VSS sg13_lv_nmos w=0.55u l=4u $ 0.55 of a unit, which starts the pair within 2% of its critical current
 * trim units on the regulation node, ITUNE while it sits at VBN
@@ -43,17 +43,13 @@ XSNS OUTN runb sn VDD sg13_lv_pmos w=2u l=0.13u
 * dummies on X1 for the pair and the source switches, as in filter mode
 XDC1 X1P X1N csx VSS sg13_lv_nmos w=2.6u l=2u
 XDC2 X1N X1P csx VSS sg13_lv_nmos w=2.6u l=2u
-XDCS csx VSS VSS VSS sg13_lv_nmos w=4u l=0.13u
+XDCS csx VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XDSP X1P VDD VDD VDD sg13_lv_pmos w=2u l=0.13u
 XDSN X1N VDD VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * kick, a differential step of about 20 mV on the outputs when run rises
-XKN1 kdb run VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XKP1 kdb run VDD VDD sg13_lv_pmos w=1u l=0.13u
-XKN2 kd kdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XKP2 kd kdb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XKCP kd OUTP cap_cmim w=3.45u l=3.45u
-XKCN kdb OUTN cap_cmim w=3.45u l=3.45u
+XKCP run OUTP cap_cmim w=3.45u l=3.45u
+XKCN runb OUTN cap_cmim w=3.45u l=3.45u
 
 * amplitude detector: a squarer on each node pair, OUT with weight 1 and X1 with weight 2
 * Each sense pair's branch currents are copied into two PMOS steering pairs driven by the pair's own load
@@ -62,7 +58,7 @@ XKCN kdb OUTN cap_cmim w=3.45u l=3.45u
 * ripple at twice the frequency because X1 and OUT are in quadrature.
 XSY1 dy1 OUTP syt VSS sg13_lv_nmos w=0.5u l=4u $ moderate inversion, which keeps its source low enough for drain room with VCM at code 63
 XSY2 dy2 OUTN syt VSS sg13_lv_nmos w=0.5u l=4u
-XSYS syt run sy0 VSS sg13_lv_nmos w=1u l=0.13u
+XSYS syt run sy0 VSS sg13_lv_nmos w=0.3u l=0.13u
 XSY0 sy0 VBN sy1 VSS sg13_lv_nmos w=1u l=4u $ seven bias units in series, ITUNE/28
 XSYA sy1 VBN sy2 VSS sg13_lv_nmos w=1u l=4u
 XSYB sy2 VBN sy3 VSS sg13_lv_nmos w=1u l=4u
@@ -70,7 +66,7 @@ XSYC sy3 VBN sy4 VSS sg13_lv_nmos w=1u l=4u
 XSYD sy4 VBN sy5 VSS sg13_lv_nmos w=1u l=4u
 XSYE sy5 VBN sy6 VSS sg13_lv_nmos w=1u l=4u
 XSYF sy6 VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XLY1 dy1 dy1 VDD VDD sg13_lv_pmos w=0.3u l=8u $ gm/ID near 10, a gain of about 2.8 with room for the pair at slow
+XLY1 dy1 dy1 VDD VDD sg13_lv_pmos w=0.3u l=8u $ gm/ID near 10, a gain of about 2 with room for the pair at slow
 XLY2 dy2 dy2 VDD VDD sg13_lv_pmos w=0.3u l=8u
 XTY1 ty1 dy1 VDD VDD sg13_lv_pmos w=0.3u l=8u
 XTY2 ty2 dy2 VDD VDD sg13_lv_pmos w=0.3u l=8u
@@ -81,7 +77,7 @@ XGY4 splus dy2 ty2 VDD sg13_lv_pmos w=2u l=1u
 
 XSX1 dx1 X1P sxt VSS sg13_lv_nmos w=0.5u l=4u
 XSX2 dx2 X1N sxt VSS sg13_lv_nmos w=0.5u l=4u
-XSXS sxt run sx0 VSS sg13_lv_nmos w=1u l=0.13u
+XSXS sxt run sx0 VSS sg13_lv_nmos w=0.3u l=0.13u
 XSX0 sx0 VBN sx1 VSS sg13_lv_nmos w=1u l=4u $ seven bias units in series, twice
 XSXA sx1 VBN sx2 VSS sg13_lv_nmos w=1u l=4u
 XSXB sx2 VBN sx3 VSS sg13_lv_nmos w=1u l=4u
@@ -111,7 +107,8 @@ XSPC vc splus VSS VSS sg13_lv_nmos w=0.8u l=25u
 XREF vc pb VDD VDD sg13_lv_pmos w=0.3u l=12u $ ITUNE/660 sets the amplitude
 
 * OSC comparator on the OUT squarer's load voltages, which keep its kickback away from the filter
-* Hysteresis of about 4 mV at the outputs from the 1.12 ratio of the cross-coupled loads.
+* The 1.12 ratio of the cross-coupled loads gives about 4 mV of hysteresis at the load voltages, near 1.5 mV at
+* the outputs, well below the regulated swing.
 XET qt pb VDD VDD sg13_lv_pmos w=1u l=2u $ ITUNE/32
 XEA q1 dy1 qt VDD sg13_lv_pmos w=2u l=1u
 XEB q2 dy2 qt VDD sg13_lv_pmos w=2u l=1u
@@ -132,16 +129,22 @@ XNA1 osn qi na VSS sg13_lv_nmos w=0.5u l=0.13u
 XNA2 na run VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNP1 osn qi VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XNP2 osn run VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XON OSC osn VSS VSS sg13_lv_nmos w=1u l=0.13u
-XOP OSC osn VDD VDD sg13_lv_pmos w=2u l=0.13u
+XON OSC osn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XOP OSC osn VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * regulation node: integrator with a zero
 * Both ends of the resistor are preset to VBN, which sets the pair's starting current to 1.39 ITUNE, and no
 * DC current flows through it in tune mode, so the start carries no step from the preset into the trim units.
 XRZ vc vm VSS rhigh w=0.5u l=54u b=25 $ 4.3 MOhm, the zero near 0.28 Mrad/s
 XCI vm VSS cap_cmim w=23.5u l=23.5u
-XPVC vc preset VBN VSS sg13_lv_nmos w=0.5u l=0.13u
-XPVM vm preset VBN VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* preset
+* Both ends sit at VSS while TUNE is low and join VBN only while TUNE is high, so the capacitor stays off VBN at
+* wake-up (it held HOLD's release back by 0.19 us at tt). The ITUNE diode refills VBN within the preset time.
+XPVC vc prv VBN VSS sg13_lv_nmos w=0.5u l=0.13u
+XPVM vm prv VBN VSS sg13_lv_nmos w=0.5u l=0.13u
+XPWC vc tuneb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPWM vm tuneb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * preset held for about 0.2 us after run rises, while the detector's mirrors come up
 XDL dl pb VDD VDD sg13_lv_pmos w=0.5u l=2u $ ITUNE/64
@@ -149,4 +152,12 @@ XDLR dl runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XDLC dl VSS cap_cmim w=3.5u l=3.5u
 XDLN preset dl VSS VSS sg13_lv_nmos w=0.3u l=1u $ long, to limit the crowbar current of the slow ramp
 XDLP preset dl VDD VDD sg13_lv_pmos w=0.3u l=1u
+XPRN1 prvb preset prn VSS sg13_lv_nmos w=0.3u l=0.13u
+XPRN2 prn TUNE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPRP1 prvb preset VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPRP2 prvb TUNE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XTBN tuneb TUNE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XTBP tuneb TUNE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPRI prv prvb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPRJ prv prvb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 .ends nt_osc

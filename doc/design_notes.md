@@ -239,8 +239,103 @@ clean route, so a zero could not be told from a report that was never written. `
 itself with `drt::check_drc` and reads the antenna count from `check_antennas`. In a fresh timing session
 `sta::max_fanout_violation_count` crashed OpenROAD until `report_check_types` had run first.
 
+## Sources of the cross-coupled pair clipped at one finger
+
+The cross-coupled pair's PMOS sources were first one finger of w=24u. The kit's model takes at most 10 um a finger,
+so each source gave 0.83 uA instead of about 2 uA, and the output CM loop had to find the other 3 uA. The outputs'
+common mode fell 50 mV below VCM, and to 0.63 V with TUNE high from the start (a tune-mode transient at tt, code
+33). Four fingers (ng=4) restore the sources.
+
+## Tune-mode rectifiers chopped by slow comparators
+
+The first amplitude detector rectified each node pair by chopping a sense pair's branch currents with a comparator
+on that pair. At about 0.3 uA the comparators took 205 to 255 ns (70 to 90 deg) to follow the swing, because their
+latches regenerate only by the small ratio that sets the hysteresis. The rectifier ran out of phase and the loop
+settled at 128 mVpp (tt, code 33). The detector became a squarer (the sense pair's copies steered by its own load
+voltages), which needs no comparator, and the OSC comparator moved onto the OUT cell's load voltages, so its
+kickback stays off the filter.
+
+## A regulation preset that stepped at the release
+
+The integrator's zero was first a diode stack at vq, preset to VBN outside tune mode. In tune mode the stack sat
+19 mV above VBN at tt, so the release stepped vc up through the capacitor and raised the pair's current by about
+17%. The swing overshot to 50 mVpp and took 12 us to settle. A single narrow device put vq 25 mV below VBN instead,
+and the oscillation nearly died, and a replica diode for the preset could not charge the capacitor in the time
+available. The zero is now a 4.3 MOhm `rhigh` in series with the capacitor. Both its ends are preset to VBN, and it
+carries no DC current, so the release is clean at every corner.
+
+## Trim devices that missed the preset
+
+Trim devices with a bias unit's W/L on a quarter of its gate (w=0.5u l=2u) carried about 15% less than bias units at
+VBN, so the pair started below its critical current. At slow the oscillation decayed to 1 mVpp before the
+integrator recovered (`osc`, slow). The trim devices are whole bias units again.
+
+## Tune-mode supply current from uneven samples
+
+A plain mean of the simulator's samples put the tune-mode supply current at 71 uA at tt, because the steps crowd at
+the OSC edges. `measure.py` weights the current by time, which gives 56.5 uA (`osc`, tt).
+
+## Amplitude detector without drain room at high codes
+
+With its sense pairs in weak inversion and MI PMOS loads, the detector lost its drain room where VCM is high. At
+slow and code 63 the OUT pair's drain sat at its source at -40 C, the loop saw too little signal and let the swing
+grow to 237 mVpp at 27 C and 379 mVpp at 85 C (`osc` at kcode 63, slow). A version with weak-inversion loads and
+NMOS steering pairs fixed the cold case, but at fast its steering pairs fell into triode under the output mirrors
+(72 mVpp at the 1 MHz code), and at slow its idle nodes stopped the operating point. The sense pairs now run in
+moderate inversion (w=0.5u l=4u), which lowers their sources by about 0.1 V, and the swing at slow, -40 C and code
+63 is 42 mVpp. At slow and 85 C, VDD - VCM is only 0.26 V at the high codes and the pairs still run out of room
+(87 and 127 mVpp at code 63, 119 mVpp at the 1 MHz code 55). See the open items.
+
+## Oscillation start held back by the preset and VBN
+
+When run rises, the tune-mode stacks connect at once and VBN moves by up to 5 mV for about 0.3 us (fast). The
+preset of the regulation node follows VBN, so a short hold took that error into the pair's starting current, and
+a longer hold let the swing grow unregulated instead. The start also depends on the kick against the final swing,
+which runs from 25 mVpp at slow to 49 mVpp at fast because the squarer's gain falls with temperature. With a 0.2 us
+hold, a 4.3 MOhm zero and kick capacitors of 3.45 um the start is 0, 3.9 and 5.02 us at slow, tt and fast (`osc`),
+the last just over the 5 us of the plan.
+
+## Integrator preset that loaded VBN at wake-up
+
+The regulation node and its capacitor were first preset to VBN whenever tune mode was off, so every wake-up
+charged about 1 pF more on VBN. HOLD fell 0.19 us later and the wake-up took 1.39 us instead of 1.19 us (`wake`, tt,
+against the same bench on the commit before the tune mode). A copy of VBN behind a resistor for the preset fed
+charge into VBN for microseconds and made it 2.07 us. The node now sits at VSS while TUNE is low and joins VBN
+only while TUNE is high, where the ITUNE diode refills VBN within the preset time. The wake-up is 1.26 us at tt
+and 1.20 us at fast, against 1.19 and 1.14 us before, and the rest of the difference is the stacks' gates on VBN.
+
+## Sleep current of the tune-mode parts
+
+In sleep the held outputs and X1 sit at VDD, so the cross-coupled pair, its dummy and the sense pairs are fully on
+and their tail switches carry the whole supply. With 4 um switches and 1 to 2 um logic drivers the power-down
+current at fast and 85 C rose from 305 nA to 399 nA (`wake`, fast). Narrower switches and drivers, and the kick
+capacitors on run itself, bring it to 371 nA. The rest is the added logic that sits off with VDD across it.
+
+## Detector offset over mismatch
+
+The sense pairs in moderate inversion lowered the squarer's gain, so the target current fell to ITUNE/660, about
+5 nA at tt. Over 10 mismatch samples at tt the products of the sense and steering pairs' offsets and the S+
+mirror's mismatch (about 1% of 180 nA) reach that size. Three samples lost the oscillation, two settled too late
+for the count, and one regulated at 19.2 mVpp (`osc`, tt, 10 samples). See the open items.
+
 ## Open items
 
+- The tune mode's detector runs out of drain room where VDD - VCM is small: at slow and 85 C it regulates at
+  119 mVpp at the 1 MHz code (55), and at 87 and 127 mVpp at code 63 at 27 and 85 C (`osc`, see "Amplitude
+  detector without drain room at high codes"). Current-source loads with their own CM loop, as in the OTAs,
+  would give the sense pairs their room.
+- Over 10 mismatch samples at tt, five tune-mode runs fail and one regulates at 19.2 mVpp (see "Detector offset
+  over mismatch"). Larger sense and steering pairs and S+ mirror, and a larger target with more detector current,
+  are the next step.
+- `osc_start_us` is 5.02 us at fast against the plan's 5 us.
+- K = fc/f_osc runs from 0.967 to 1.069 over the corners, temperatures and codes 16, 32 and 63 (the calibration of
+  the tune mode). The filter's fc/w0 makes most of it, and the tune mode's own f_osc/w0 stays within 0.989 to
+  1.015 where the swing is regulated, but it rises by about 1% from code 16 to code 63, so one K will not serve
+  even with Q held. `rtl/nt_k.svh` holds K_PPM = 1015700, the value at tt's 1 MHz code.
+- The tune-mode parts load the filter in filter mode too. The cutoff at tt is 0.3% lower at code 33 (0.99593
+  against 0.99923 MHz on the commit before), the wake-up 0.06 us longer at tt and fast, and the power-down current
+  at fast and 85 C 66 nA higher (see "Sleep current of the tune-mode parts"). Noise and HD3 at tt are unchanged
+  within 0.1 uV and 0.1 dB. The kick capacitors (2 x 18 fF MIM on OUT) have no counterpart on X1.
 - The code step (`itune_dip_pct`) stays above 5%, with three attempts recorded under "ITUNE glitch on a code
   step". A 32 to 31 step dips ITUNE by 28% at tt, 24% at slow and 38% at fast (`codestep` in the sign-off run),
   more than a 31 to 32 step. ITUNE is back within 1% after at most 0.28 us.
