@@ -26,7 +26,7 @@ xhold VDD VSS X1P X1N OUTP OUTN VCM HOLD nt_hold
 xgate VDD VSS X1P X1N VBN nt_gatecap
 
 * tune mode
-xosc VDD VSS OUTP OUTN VBN HOLD TUNE OSC nt_osc
+xosc VDD VSS X1P X1N OUTP OUTN VBN HOLD TUNE OSC nt_osc
 
 * C1 and C2, grounded
 * Both nodes carry the same share of MIM (about half), so that the +-10% MIM corner leaves C2/C1 and Q alone.
