@@ -14,6 +14,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 CODES = 64
 CURVE_HEADER = "code,w0_hz,fc_hz,fosc_hz"
+GM_SHIFT_PCT = 1.0
 
 # An operating point that fails falls back on a transient one, which the AC runs must not use.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -58,6 +59,21 @@ def ratios(path):
         raise BadData(f"{path}: code 0 carries {ratio[0]:.3g} of IREF, more than a tenth of code 1")
     ratio[0] = 0.0
     return ratio
+
+
+def lowest_running(path, vdd):
+    """The lowest code at which nt_bias runs in the divider run. Below its ITUNE detector's threshold it holds VCM
+    at VDD as in sleep, and it must run at every code above the lowest running one."""
+    table = by_code(read_table(path, ["code", "vcm"]), range(CODES))
+    running = ~waiting(table["vcm"], vdd)
+    if running[0] or running.sum() < CODES // 2 or not np.all(running[np.argmax(running):]):
+        raise BadData(f"{path}: nt_bias does not run at exactly the codes from its lowest running one to 63")
+    return int(np.argmax(running))
+
+
+def waiting(vcm, vdd):
+    """Where nt_bias waits for ITUNE, from the VCM that it holds at VDD meanwhile."""
+    return np.asarray(vcm) >= vdd - 0.15
 
 
 # Transconductor
@@ -165,9 +181,8 @@ def node_admittances(frequency, from_x, from_y):
     return np.linalg.inv(impedance)
 
 
-def capacitances(path_x, path_y, codes):
-    """{code: (C1, C2, Cdg)} from the node admittances: the nodes' whole capacitance each side and the pairs'
-    drain-gate transcapacitance, at the sweep's middle frequency."""
+def node_matrices(path_x, path_y, codes):
+    """{code: (omega, admittance matrix)} of the node runs, at the sweep's middle frequency."""
     columns = ["frequency", "code", "xr", "xi", "yr", "yi"]
     table_x, table_y = read_table(path_x, columns), read_table(path_y, columns)
     result = {}
@@ -181,8 +196,15 @@ def capacitances(path_x, path_y, codes):
         from_x = (table_x["xr"][pick_x] + 1j * table_x["xi"][pick_x], table_x["yr"][pick_x] + 1j * table_x["yi"][pick_x])
         from_y = (table_y["xr"][pick_y] + 1j * table_y["xi"][pick_y], table_y["yr"][pick_y] + 1j * table_y["yi"][pick_y])
         middle = len(frequency) // 2
-        admittance = node_admittances(frequency, from_x, from_y)[middle]
-        omega = 2 * math.pi * frequency[middle]
+        result[code] = (2 * math.pi * frequency[middle], node_admittances(frequency, from_x, from_y)[middle])
+    return result
+
+
+def capacitances(matrices):
+    """{code: (C1, C2, Cdg)} from the node admittances: the nodes' whole capacitance each side and the pairs'
+    drain-gate transcapacitance."""
+    result = {}
+    for code, (omega, admittance) in matrices.items():
         c1, c2 = admittance[0, 0].imag / omega, admittance[1, 1].imag / omega
         # gm2 gives Y12 = gm - jw Cdg and gm3 gives Y21 = -(gm - jw Cdg)
         cdg = (-admittance[0, 1].imag + admittance[1, 0].imag) / (2 * omega)
@@ -192,12 +214,14 @@ def capacitances(path_x, path_y, codes):
     return result
 
 
+def gm_shift_pct(filter_mode, tune_mode):
+    """Largest move of gm2 or gm3 (the real parts of Y12 and Y21) from filter to tune mode, in %."""
+    moves = [abs(tune_mode[code][1][i, j].real / filter_mode[code][1][i, j].real - 1)
+             for code in filter_mode for i, j in ((0, 1), (1, 0))]
+    return 100 * max(moves)
+
+
 # Model card
-
-def running_codes(ota, vdd):
-    """Codes at which nt_bias runs. Below its ITUNE detector's threshold it holds VCM at VDD as in sleep."""
-    return ota["vcmout"] < vdd - 0.15
-
 
 def worst_pct(fitted, measured):
     fitted, measured = np.asarray(fitted, dtype=float), np.asarray(measured, dtype=float)
@@ -205,23 +229,27 @@ def worst_pct(fitted, measured):
 
 
 def fit_all(folder, ratio, celsius, vdd, node_codes):
-    """The model's parameters from the block runs' tables in folder, and the worst misfit of each law in %."""
+    """The model's parameters from the block runs' tables in folder, and the worst misfit of each law in %. The
+    transconductor run holds the running codes alone."""
     folder = Path(folder)
     ut = thermal_voltage(celsius)
-    ota = by_code(read_table(folder / "ota.txt", ["code", "itune", "tail", "gm", "go", "vcmout"]), range(1, CODES))
-    running = running_codes(ota, vdd)
-    if running.sum() < CODES // 2 or not np.all(running[np.argmax(running):]):
-        raise BadData("nt_bias does not run at every code above its lowest running one")
-    waiting = ota["itune"][~running]
-    itune_min = math.sqrt(waiting.max() * ota["itune"][running].min()) if len(waiting) else 0.0
-    ota = {name: values[running] for name, values in ota.items()}
+    lowest = lowest_running(folder / "itune.txt", vdd)
+    ota = read_table(folder / "ota.txt", ["code", "itune", "tail", "gm", "go", "vcmout"])
+    if len(ota["code"]) != CODES - lowest:
+        raise BadData(f"the transconductor run does not hold exactly the running codes {lowest} to {CODES - 1}")
+    ota = by_code(ota, range(lowest, CODES))
+    if np.any(waiting(ota["vcmout"], vdd)):
+        raise BadData("nt_bias waits in the transconductor run at a code where it runs in the divider run")
+    # halfway in log between the highest waiting code and the lowest running one
+    itune_min = ota["itune"][0] * math.sqrt(ratio[lowest - 1] / ratio[lowest])
 
     mirror, mirror_slope = fit_power(ota["itune"] / 1e-6, ota["tail"] / ota["itune"])
     drain = ota["tail"] / 2
     n, ispec = fit_gm(drain, ota["gm"], ut)
     go_ratio = fit_go_ratio(drain / ispec, ota["go"] / ota["gm"])
 
-    nodes = capacitances(folder / "nodes_x.txt", folder / "nodes_y.txt", node_codes)
+    filter_mode = node_matrices(folder / "nodes_x.txt", folder / "nodes_y.txt", node_codes)
+    nodes = capacitances(filter_mode)
     codes = list(ota["code"].astype(int))
     if any(code not in codes for code in node_codes):
         raise BadData("a node run's code has no running transconductor in the block run")
@@ -230,8 +258,14 @@ def fit_all(folder, ratio, celsius, vdd, node_codes):
     c2, c2_gate = fit_linear(gate_share(charge), [nodes[code][1] for code in node_codes])
     cdg = fit_proportional(drain_share(charge), [nodes[code][2] for code in node_codes])
 
-    # what the tune-mode parts add to the nodes
-    tuned = capacitances(folder / "tune_x.txt", folder / "tune_y.txt", node_codes)
+    # What the tune-mode parts add to the nodes. The difference means something only if gm2 and gm3 kept their
+    # filter-mode operating point, which the amplitude control's wind-up at DC would otherwise spoil.
+    tune_mode = node_matrices(folder / "tune_x.txt", folder / "tune_y.txt", node_codes)
+    shift = gm_shift_pct(filter_mode, tune_mode)
+    if shift > GM_SHIFT_PCT:
+        raise BadData(f"gm2 or gm3 moves by {shift:.3g}% in the tune-mode node runs, so they are not at the "
+                      f"filter's operating point")
+    tuned = capacitances(tune_mode)
     c1_tune = float(np.mean([tuned[code][0] - nodes[code][0] for code in node_codes]))
     c2_tune = float(np.mean([tuned[code][1] - nodes[code][1] for code in node_codes]))
 
@@ -242,7 +276,8 @@ def fit_all(folder, ratio, celsius, vdd, node_codes):
         "c_fit_pct": max(worst_pct(c1 + c1_gate * gate_share(charge), [nodes[code][0] for code in node_codes]),
                          worst_pct(c2 + c2_gate * gate_share(charge), [nodes[code][1] for code in node_codes])),
         "cdg_fit_pct": worst_pct(cdg * drain_share(charge), [nodes[code][2] for code in node_codes]),
-        "codes_off": float(CODES - 1 - running.sum()),
+        "codes_off": float(lowest - 1),
+        "tune_gm_shift_pct": shift,
     }
 
     parameters = {"n": n, "ispec": ispec, "go_ratio": go_ratio[0], "go_ratio_slope": go_ratio[1],

@@ -16,11 +16,15 @@ module nt_search (
 
     // 64 periods of a 1 MHz oscillation are 2048 crystal cycles, so one count is 0.05%, far inside the 3% window
     localparam int PERIODS = 64;
+    localparam int CLOCK_MHZ = 32;
 
-    // The tune mode oscillates at w0, and the model's typical curve (tt, 27 C) has fc = 0.968 w0 at its 1 MHz code,
-    // so 1 MHz is 32 MHz / 1 MHz * 64 * 0.968 counts. This one calibration serves every curve, because the count
-    // cannot see the corner's own fc/w0 (0.941 at slow and 85 C to 0.986 at fast).
-    localparam int TARGET = 1982;
+    // Calibration K = fc / f_osc at the 1 MHz code, in parts per million. The bench scripts read K from this line.
+    localparam int K_PPM = 1000000;
+
+    // Target count of PERIODS periods of f_osc = 1 MHz / K, rounded. The product is taken in 64 bits, because it
+    // leaves the range of an int above K = 1.048.
+    localparam longint TARGET_SCALED = longint'(PERIODS) * CLOCK_MHZ * K_PPM;
+    localparam int TARGET = int'((TARGET_SCALED + 64'd500000) / 64'd1000000);
 
     // 3% window on frequency, as counts
     localparam int WINDOW_LOW = (TARGET * 100 + 102) / 103;

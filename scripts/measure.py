@@ -423,21 +423,22 @@ def codestep(folder):
 # Tune mode
 
 ROOT = Path(__file__).resolve().parent.parent
-K_FILE = ROOT / "rtl" / "nt_k.svh"
+SEARCH_RTL = ROOT / "rtl" / "nt_search.sv"
 
 # the osc bench counts over the last 16 us before TUNE falls
 COUNT_WINDOW = 16e-6
 
 
 def read_k(path=None):
-    """The design's calibration K = fc / f_osc from the line `localparam int K_PPM = N;`."""
-    path = Path(path or K_FILE)
+    """The design's calibration K = fc / f_osc from the search logic's line `localparam int K_PPM = N;`."""
+    path = Path(path or SEARCH_RTL)
     if not path.is_file():
         raise BadData(f"{path} is missing")
-    found = re.findall(r"^\s*localparam\s+int\s+K_PPM\s*=\s*(\d+)\s*;", path.read_text(), re.M)
-    if len(found) != 1:
+    text = path.read_text()
+    found = re.findall(r"^\s*localparam\s+int\s+K_PPM\s*=\s*(\d[\d_]*)\s*;", text, re.M)
+    if len(found) != 1 or len(re.findall(r"\bK_PPM\s*=", text)) != 1:
         raise BadData(f"{path} must hold exactly one line `localparam int K_PPM = N;`")
-    k = int(found[0]) / 1e6
+    k = int(found[0].replace("_", "")) / 1e6
     if not 0.5 < k < 2:
         raise BadData(f"K = {k} from {path} is not a plausible calibration")
     return k

@@ -14,6 +14,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from measure import BadData, read_k
+
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc/results.md"
 DATASHEET = ROOT / "doc/datasheet.md"
@@ -137,16 +139,23 @@ def table(rows, values, about, view):
     return lines
 
 
-def embed(text, lines, label):
-    """text with everything between the results markers replaced by the table of lines."""
+def calibration(k):
+    """The sentence that gives the search's calibration, as the RTL holds it."""
+    return (f"The start-up search counts against K = fc / f_osc = {k:.6f} (`K_PPM = {round(k * 1e6)}` in "
+            f"`rtl/nt_search.sv`).")
+
+
+def embed(text, lines, label, k):
+    """text with everything between the results markers replaced by the table of lines and the calibration K."""
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         raise BadRun("the datasheet lacks one pair of results markers in order")
     head, rest = text.split(BEGIN)
     tail = rest.split(END)[1]
-    return head + BEGIN + f"\n\nFrom `{label}`.\n\n" + "\n".join(lines) + "\n\n" + END + tail
+    return (head + BEGIN + f"\n\nFrom `{label}`.\n\n" + "\n".join(lines) + f"\n\n{calibration(k)}\n\n" + END +
+            tail)
 
 
-def document(rows, values, about, view, label):
+def document(rows, values, about, view, label, k):
     lines = [
         "# Results",
         "",
@@ -161,6 +170,7 @@ def document(rows, values, about, view, label):
         "",
     ]
     lines += table(rows, values, about, view)
+    lines += ["", calibration(k)]
     return "\n".join(lines) + "\n"
 
 
@@ -173,9 +183,10 @@ def main(argv):
         values = read_values(run / "spec/values.csv")
         config = [ROOT / "signoff/numbat.limits.toml", ROOT / "signoff/numbat.toml"]
         about, view = names(config), views(config)
-        DOC.write_text(document(rows, values, about, view, argv[2]))
-        DATASHEET.write_text(embed(DATASHEET.read_text(), table(rows, values, about, view), argv[2]))
-    except BadRun as error:
+        k = read_k()
+        DOC.write_text(document(rows, values, about, view, argv[2], k))
+        DATASHEET.write_text(embed(DATASHEET.read_text(), table(rows, values, about, view), argv[2], k))
+    except (BadRun, BadData) as error:
         sys.exit(f"results.py: {error}")
     print(f"wrote {DOC.relative_to(ROOT)} and the results of {DATASHEET.relative_to(ROOT)}")
 

@@ -461,31 +461,44 @@ class TuneMode(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_table(folder, "osc.txt", columns)
             write_table(folder, "osc_ac.txt", response or self.butterworth(1.0e6))
-            k_file = Path(folder) / "nt_k.svh"
-            k_file.write_text("// calibration\n" + k_line)
-            saved = measure.K_FILE
-            measure.K_FILE = k_file
+            rtl = Path(folder) / "nt_search.sv"
+            rtl.write_text(self.search_rtl(k_line))
+            saved = measure.SEARCH_RTL
+            measure.SEARCH_RTL = rtl
             try:
                 return measure.osc(Path(folder))
             finally:
-                measure.K_FILE = saved
+                measure.SEARCH_RTL = saved
+
+    @staticmethod
+    def search_rtl(k_line):
+        return ("module nt_search (input logic clk);\n    localparam int PERIODS = 64;\n    " + k_line +
+                "    localparam int TARGET = 2048;\nendmodule\n")
 
     def test_read_k(self):
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "k.svh"
-            path.write_text("localparam int K_PPM = 1014600;\n")
-            self.assertAlmostEqual(measure.read_k(path), 1.0146)
+            path = Path(folder) / "nt_search.sv"
+            for line, k in (("localparam int K_PPM = 1014600;\n", 1.0146),
+                            ("localparam int K_PPM = 987_600;  // at tt\n", 0.9876)):
+                path.write_text(self.search_rtl(line))
+                self.assertAlmostEqual(measure.read_k(path), k, places=9)
+
+    def test_k_of_the_search_logic(self):
+        k = measure.read_k()
+        self.assertTrue(0.9 < k < 1.1, k)
 
     def test_garbled_or_missing_k_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "k.svh"
-            for text in ("localparam real K = 1.01;\n", "localparam int K_PPM = 10146;\n",
-                         "localparam int K_PPM = 1000000;\nlocalparam int K_PPM = 1000000;\n"):
-                path.write_text(text)
-                with self.assertRaises(BadData):
+            path = Path(folder) / "nt_search.sv"
+            for line in ("localparam real K = 1.01;\n", "localparam int K_PPM = 10146;\n",
+                         "localparam int K_PPM = 1000000\n", "localparam int K_PPM = 1.0146e6;\n",
+                         "// localparam int K_PPM = 1000000;\n",
+                         "localparam int K_PPM = 1000000;\n    localparam int K_PPM = 1000000;\n"):
+                path.write_text(self.search_rtl(line))
+                with self.subTest(line=line), self.assertRaises(BadData):
                     measure.read_k(path)
             with self.assertRaises(BadData):
-                measure.read_k(Path(folder) / "none.svh")
+                measure.read_k(Path(folder) / "none.sv")
 
     def test_edge_frequency(self):
         self.assertAlmostEqual(measure.edge_frequency([1e-6, 2e-6, 3e-6, 5e-6]), 0.75e6)

@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
 import fit  # noqa: E402
 from fit import BadData  # noqa: E402
 
@@ -63,22 +64,27 @@ def half_admittance(frequency, gm, go, c1, c2, cdg):
     return matrix
 
 
-def write_block_runs(folder, ratio=None, waiting=(), gm_scale=1.0):
-    """ota.txt and the node runs in filter and tune mode as the bench writes them, from the made-up parameters."""
+def write_block_runs(folder, ratio=None, waiting=(), gm_scale=1.0, tune_gm_scale=1.0):
+    """itune.txt, ota.txt and the node runs in filter and tune mode as the bench writes them, from the made-up
+    parameters. The transconductor run holds the codes from the lowest running one up."""
     ratio = ladder() if ratio is None else ratio
-    codes = np.arange(1, 64)
+    codes = np.arange(64)
+    asleep = np.isin(codes, (0,) + tuple(waiting))
+    write_table(Path(folder) / "itune.txt", {"code": codes, "itune": ratio * IREF, "iref": np.full(64, IREF),
+                                             "vcm": np.where(asleep, 1.2, 0.7)})
+    codes = codes[np.argmin(asleep):]
     itune = ratio[codes] * IREF
     tail = tail_of(itune)
     gm, go, *_ = law(tail / 2)
     vcm = np.where(np.isin(codes, waiting), 1.2, 0.7)
-    write_table(Path(folder) / "ota.txt", {"frequency": np.full(len(codes), 1e3), "code": codes, "itune": itune,
-                                           "tail": tail, "gm": gm * gm_scale, "go": go, "vcmout": vcm})
+    write_table(Path(folder) / "ota.txt", {"v-sweep": codes, "code": codes, "itune": itune, "tail": tail,
+                                           "gm": gm * gm_scale, "go": go, "vcmout": vcm})
     frequency = np.array([1e5, 1e6, 1e7])
-    for name, added in (("nodes", (0, 0)), ("tune", (TRUE["c1_tune"], TRUE["c2_tune"]))):
+    for name, added, scale in (("nodes", (0, 0), 1.0), ("tune", (TRUE["c1_tune"], TRUE["c2_tune"]), tune_gm_scale)):
         tables = {"x": [], "y": []}
         for code in NODE_CODES:
             gm, go, c1, c2, cdg = law(tail_of(ratio[code] * IREF) / 2)
-            impedance = np.linalg.inv(half_admittance(frequency, gm, go, c1 + added[0], c2 + added[1], cdg))
+            impedance = np.linalg.inv(half_admittance(frequency, gm * scale, go, c1 + added[0], c2 + added[1], cdg))
             for column, node in enumerate(("x", "y")):
                 # differential voltages are twice the half circuit's
                 tables[node].append([frequency, np.full(3, code), 2 * impedance[:, 0, column].real,
@@ -144,6 +150,28 @@ class Laws(unittest.TestCase):
         self.assertAlmostEqual(fit.fit_proportional(x, 1.3 * x), 1.3, places=12)
 
 
+class BlockLogs(unittest.TestCase):
+    def test_fallbacks_are_kept_to_their_step(self):
+        text = "\n".join(["Note: Starting dynamic gmin stepping", f"{bench.STEP_MARK}0", "Note: Transient op started",
+                          "Note: Transient op finished successfully", f"{bench.STEP_MARK}1",
+                          f"{bench.STEP_MARK}2", "Note: Transient op started"])
+        bad, fallbacks = bench.read_log(text)
+        self.assertEqual(bad, [])
+        self.assertEqual(sorted(fallbacks), [0, 2])
+
+    def test_fallback_outside_a_step_or_other_errors_fail(self):
+        bad, fallbacks = bench.read_log("Note: Transient op started\n")
+        self.assertEqual((len(bad), fallbacks), (1, {}))
+        bad, _ = bench.read_log(f"{bench.STEP_MARK}3\nError: Transient op failed, timestep too small\n")
+        self.assertEqual(len(bad), 1)
+
+    def test_fallback_only_where_the_bias_waits(self):
+        bench.check_fallbacks("itune", {0: [], 2: []}, 3)
+        for fallbacks in ({3: []}, {1: [], 40: []}):
+            with self.subTest(fallbacks=fallbacks), self.assertRaises(BadData):
+                bench.check_fallbacks("itune", fallbacks, 3)
+
+
 class NodeAdmittances(unittest.TestCase):
     def tables(self, folder, swap=False):
         write_block_runs(folder)
@@ -153,10 +181,14 @@ class NodeAdmittances(unittest.TestCase):
             x.write_text(y.read_text())
             y.write_text(text)
 
+    def capacitances(self, folder, name):
+        return fit.capacitances(fit.node_matrices(Path(folder) / f"{name}_x.txt", Path(folder) / f"{name}_y.txt",
+                                                  NODE_CODES))
+
     def test_capacitances_recovered(self):
         with tempfile.TemporaryDirectory() as folder:
             self.tables(folder)
-            found = fit.capacitances(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES)
+            found = self.capacitances(folder, "nodes")
         for code in NODE_CODES:
             _, _, c1, c2, cdg = law(tail_of(ladder()[code] * IREF) / 2)
             self.assertAlmostEqual(found[code][0] / c1, 1, delta=1e-9)
@@ -175,19 +207,19 @@ class NodeAdmittances(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.tables(folder, swap=True)
             with self.assertRaises(BadData):
-                fit.capacitances(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES)
+                self.capacitances(folder, "nodes")
 
     def test_missing_code_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.tables(folder)
             with self.assertRaises(BadData):
-                fit.capacitances(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES + (33,))
+                fit.node_matrices(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES + (33,))
 
     def test_tune_mode_adds_its_own_capacitance(self):
         with tempfile.TemporaryDirectory() as folder:
             self.tables(folder)
-            filter_mode = fit.capacitances(Path(folder) / "nodes_x.txt", Path(folder) / "nodes_y.txt", NODE_CODES)
-            tune_mode = fit.capacitances(Path(folder) / "tune_x.txt", Path(folder) / "tune_y.txt", NODE_CODES)
+            filter_mode = self.capacitances(folder, "nodes")
+            tune_mode = self.capacitances(folder, "tune")
         for code in NODE_CODES:
             self.assertAlmostEqual((tune_mode[code][0] - filter_mode[code][0]) / TRUE["c1_tune"], 1, delta=1e-6)
             self.assertAlmostEqual((tune_mode[code][1] - filter_mode[code][1]) / TRUE["c2_tune"], 1, delta=1e-6)
@@ -243,12 +275,46 @@ class WholeFit(unittest.TestCase):
             with self.assertRaises(BadData):
                 fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
 
+    def test_lowest_running_code(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_block_runs(folder, waiting=(1, 2))
+            self.assertEqual(fit.lowest_running(Path(folder) / "itune.txt", 1.2), 3)
+            write_block_runs(folder)
+            self.assertEqual(fit.lowest_running(Path(folder) / "itune.txt", 1.2), 1)
+
+    def test_bias_running_at_code_0_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_block_runs(folder)
+            path = Path(folder) / "itune.txt"
+            lines = path.read_text().splitlines()
+            path.write_text("\n".join(lines[:1] + [lines[1].replace("1.2000", "0.7000")] + lines[2:]) + "\n")
+            with self.assertRaises(BadData):
+                fit.lowest_running(path, 1.2)
+
+    def test_transconductor_run_off_the_running_codes_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_block_runs(folder, waiting=(1, 2))
+            path = Path(folder) / "ota.txt"
+            lines = path.read_text().splitlines()
+            # a waiting code's row added, then the lowest running code's row taken away
+            for changed in (lines[:2] + [lines[1].replace("3.000000000000e+00", "2.000000000000e+00", 2)] + lines[2:],
+                            lines[:1] + lines[2:]):
+                path.write_text("\n".join(changed) + "\n")
+                with self.assertRaises(BadData):
+                    fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
+
     def test_missing_tune_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             write_block_runs(folder)
             (Path(folder) / "tune_y.txt").unlink()
             with self.assertRaises(BadData):
                 fit.fit_all(folder, ladder(), 27, 1.2, NODE_CODES)
+
+    def test_tune_run_off_the_filter_operating_point_fails(self):
+        for scale in (0.7, 1.3):
+            with self.subTest(scale=scale), self.assertRaises(BadData):
+                self.fitted(tune_gm_scale=scale)
+        self.assertAlmostEqual(self.fitted(tune_gm_scale=1.005)["c2_tune"] / TRUE["c2_tune"], 1, delta=0.05)
 
     def test_card_names_only_parameters_of_the_model(self):
         declared = set(re.findall(r"^parameter real (\w+)", (ROOT / "model/numbat.va").read_text(), re.M))

@@ -64,9 +64,10 @@ class Document(unittest.TestCase):
             found = results.read_values(run / "spec/values.csv")
             about = {WAKE: "wake_us", GAIN: "job_gain_db"}
             view = {"wake_us": "transistors", "job_gain_db": "model"}
-            text = results.document(rows, found, about, view, "a run")
+            text = results.document(rows, found, about, view, "a run", 1.0157)
         self.assertIn("| `wake_us` | at most 2 | us | 1.2 | 1.5 | 1.1 | transistors | met |", text)
         self.assertIn("| `job_gain_db` | at least -1, at most 1 | dB | -0.5 |  | -0.9 | model | met |", text)
+        self.assertIn("K = fc / f_osc = 1.015700 (`K_PPM = 1015700`", text)
 
     def test_project_rows_are_named(self):
         about = results.names([results.ROOT / "signoff/numbat.limits.toml", results.ROOT / "signoff/numbat.toml"])
@@ -75,11 +76,11 @@ class Document(unittest.TestCase):
 
     def test_unknown_row_fails(self):
         with self.assertRaises(BadRun):
-            results.document([("no such row", "at most 1", "us", "met")], {}, {}, {}, "a run")
+            results.document([("no such row", "at most 1", "us", "met")], {}, {}, {}, "a run", 1.0)
 
     def test_row_without_view_fails(self):
         with self.assertRaises(BadRun):
-            results.document([(WAKE, "at most 2", "us", "met")], {}, {WAKE: "wake_us"}, {}, "a run")
+            results.document([(WAKE, "at most 2", "us", "met")], {}, {WAKE: "wake_us"}, {}, "a run", 1.0)
 
     def test_views_follow_the_bench(self):
         config = [results.ROOT / "signoff/numbat.limits.toml", results.ROOT / "signoff/numbat.toml"]
@@ -92,17 +93,23 @@ class Document(unittest.TestCase):
 class Embed(unittest.TestCase):
     def test_table_replaces_only_the_marked_part(self):
         text = f"# Sheet\n\nbefore\n{results.BEGIN}\nold table\n{results.END}\nafter\n"
-        new = results.embed(text, ["| a |", "| b |"], "a run")
+        new = results.embed(text, ["| a |", "| b |"], "a run", 0.9876)
         self.assertTrue(new.startswith("# Sheet\n\nbefore\n" + results.BEGIN))
-        self.assertIn("From `a run`.\n\n| a |\n| b |\n\n" + results.END + "\nafter\n", new)
+        self.assertIn("From `a run`.\n\n| a |\n| b |\n\n" + results.calibration(0.9876) + "\n\n" + results.END +
+                      "\nafter\n", new)
         self.assertNotIn("old table", new)
-        self.assertEqual(results.embed(new, ["| a |", "| b |"], "a run"), new)
+        self.assertEqual(results.embed(new, ["| a |", "| b |"], "a run", 0.9876), new)
+
+    def test_calibration_is_the_search_logic_own(self):
+        k = results.read_k()
+        self.assertIn(f"`K_PPM = {round(k * 1e6)}`", results.calibration(k))
+        self.assertIn("K = fc / f_osc = 0.987600 ", results.calibration(0.9876))
 
     def test_missing_or_misordered_markers_fail(self):
         for text in ("no markers", f"{results.BEGIN} only", f"{results.END} {results.BEGIN}",
                      f"{results.BEGIN}{results.BEGIN}{results.END}"):
             with self.assertRaises(BadRun, msg=text):
-                results.embed(text, ["| a |"], "a run")
+                results.embed(text, ["| a |"], "a run", 1.0)
 
 
 class BadInput(unittest.TestCase):

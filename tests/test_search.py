@@ -1,6 +1,9 @@
 """Known-answer tests of the search bench's tables, perturbed curves and judge."""
 
 import importlib.util
+import re
+import shutil
+import subprocess
 import tempfile
 import unittest
 from pathlib import Path
@@ -147,17 +150,20 @@ class Perturbations(unittest.TestCase):
         self.assertEqual(search.at_code(w0, 0), 0.0)
 
     def test_copies(self):
-        curve = power_law()
-        copies = dict(search.perturbations(curve))
+        # fc and f_osc of unequal size, so that a swap shows
+        fosc, fc = power_law(ratio=1.02)[::-1]
+        copies = dict(search.perturbations((fc, fosc)))
         self.assertEqual(set(copies), {"", "_dnl_up_32", "_dnl_down_32", "_gain_high", "_gain_low", "_top_short"})
-        w0 = curve[0]
-        self.assertEqual(copies["_dnl_up_32"][0][31], w0[31])
+        self.assertEqual(copies[""], (fc, fosc))
+        self.assertEqual(copies["_dnl_up_32"][0][31], fc[31])
         self.assertAlmostEqual(copies["_dnl_up_32"][0][32], 1.0e6 * (32.5 / 33) ** 0.6, delta=0.01)
-        self.assertAlmostEqual(copies["_dnl_down_32"][0][40], 1.0e6 * (39.5 / 33) ** 0.6, delta=0.01)
-        self.assertAlmostEqual(copies["_gain_high"][1][30], 1.0e6 * (33 / 33) ** 0.6, delta=0.01)
-        self.assertAlmostEqual(copies["_gain_low"][1][50], 1.0e6 * (45 / 33) ** 0.6, delta=0.01)
-        self.assertAlmostEqual(copies["_top_short"][1][63], 0.94e6, delta=0.01)
-        self.assertTrue(all(value < 0.94e6 + 1 for value in copies["_top_short"][1]))
+        self.assertAlmostEqual(copies["_dnl_up_32"][1][32], 1.02e6 * (32.5 / 33) ** 0.6, delta=0.01)
+        self.assertAlmostEqual(copies["_dnl_down_32"][1][40], 1.02e6 * (39.5 / 33) ** 0.6, delta=0.01)
+        self.assertAlmostEqual(copies["_gain_high"][0][30], 1.0e6 * (33 / 33) ** 0.6, delta=0.01)
+        self.assertAlmostEqual(copies["_gain_low"][1][50], 1.02e6 * (45 / 33) ** 0.6, delta=0.01)
+        self.assertAlmostEqual(copies["_top_short"][0][63], 0.94e6, delta=0.01)
+        self.assertAlmostEqual(copies["_top_short"][1][63], 0.94e6 * 1.02, delta=0.01)
+        self.assertTrue(all(value < 0.94e6 + 1 for value in copies["_top_short"][0]))
 
     def test_carry_nearest_the_1mhz_code(self):
         for code, carry in ((33, 32), (22, 24), (56, 56), (5, 8)):
@@ -174,6 +180,17 @@ class Perturbations(unittest.TestCase):
         self.assertEqual(len(cases), 54)
         self.assertEqual(cases[0][0], "tt_m40")
         self.assertEqual(cases[-1][0], "fast_85_top_short")
+        # each case carries the cutoff and the tune-mode frequency, not w0
+        self.assertAlmostEqual(cases[0][1][0][33], 1.0e6, delta=1)
+        self.assertAlmostEqual(cases[0][1][1][33], 0.97e6, delta=1)
+
+    def test_stimulus_holds_f_osc(self):
+        fc, fosc = power_law(ratio=0.97)
+        with tempfile.TemporaryDirectory() as folder:
+            search.write_stimulus(Path(folder), [("a", (fc, fosc))], (5e-9, [1.0, 1.0]))
+            lines = (Path(folder) / "cases.txt").read_text().splitlines()
+        self.assertEqual(lines[0], "1")
+        self.assertAlmostEqual(float(lines[1].split()[33]), 0.97e6, delta=1)
 
 
 class Judge(unittest.TestCase):
@@ -215,10 +232,43 @@ class Judge(unittest.TestCase):
         self.assertTrue(search.judge(fc, 22, False)["wrong_found"])
 
     def test_calibration_count(self):
-        w0, fc = power_law(ratio=1.01)
-        self.assertEqual(search.calibration_count((w0, fc), 64), 2068)
-        w0, fc = power_law(ratio=0.99)
-        self.assertEqual(search.calibration_count((w0, fc), 64), 2028)
+        self.assertEqual(search.calibration_count(1.0, 64), 2048)
+        self.assertEqual(search.calibration_count(1.01, 64), 2068)
+        self.assertEqual(search.calibration_count(0.99, 64), 2028)
+        self.assertEqual(search.calibration_count(1.0, 16), 512)
+        # 32.5 counts round up, as in the RTL
+        self.assertEqual(search.calibration_count(1.015625, 1), 33)
+
+    def test_k_of_a_curve(self):
+        fosc, fc = power_law(ratio=1.02)
+        ratio, code = search.curve_k((fc, fosc))
+        self.assertAlmostEqual(ratio, 1.02, places=12)
+        self.assertEqual(code, 32)
+        ratio, code = search.curve_k((fosc, fc))
+        self.assertAlmostEqual(ratio, 1 / 1.02, places=12)
+        self.assertEqual(code, 33)
+
+    def test_target_of_the_rtl_follows_k(self):
+        for tool in ("iverilog", "vvp"):
+            self.assertIsNotNone(shutil.which(tool), f"{tool} is not installed")
+        probe = """module probe;
+    nt_search dut (.clk(1'b0), .rst_n(1'b0), .start(1'b0), .osc(1'b0), .code(), .done(), .found());
+    initial $display("target %0d periods %0d", dut.TARGET, dut.PERIODS);
+endmodule
+"""
+        rtl = (ROOT / "rtl" / "nt_search.sv").read_text()
+        for k_ppm in (968000, 1015700, 1062500):
+            with self.subTest(k_ppm=k_ppm), tempfile.TemporaryDirectory() as folder:
+                source = Path(folder) / "nt_search.sv"
+                source.write_text(re.sub(r"K_PPM = \d+;", f"K_PPM = {k_ppm};", rtl))
+                (Path(folder) / "probe.sv").write_text(probe)
+                subprocess.run(["iverilog", "-g2012", "-o", "probe.vvp", "nt_search.sv", "probe.sv"], cwd=folder,
+                               check=True, capture_output=True)
+                ran = subprocess.run(["vvp", "-n", "probe.vvp"], cwd=folder, check=True, capture_output=True,
+                                     text=True)
+                target, periods = map(int, re.search(r"target (\d+) periods (\d+)", ran.stdout).groups())
+                self.assertEqual(search.read_k(source), k_ppm / 1e6)
+                self.assertEqual(target, search.calibration_count(k_ppm / 1e6, periods))
 
     def test_output_bits_of_the_rtl(self):
         self.assertEqual(search.output_bits(ROOT / "rtl" / "nt_search.sv"), 8)

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Self-checking bench of the start-up search in Icarus, over the model's tuning curves and perturbed copies.
 
+The oscillation runs at the model's tune-mode frequency of each code, and each search is judged on the cutoff
+of the code that it holds.
+
 usage: run.py [--curves FOLDER] [--work FOLDER]
 """
 
@@ -15,6 +18,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+from measure import BadData, read_k  # noqa: E402
+
 RTL = ROOT / "rtl" / "nt_search.sv"
 SEARCH_BENCH = ROOT / "benches" / "search" / "tb_search.sv"
 RESET_BENCH = ROOT / "benches" / "search" / "tb_reset.sv"
@@ -28,10 +34,10 @@ TARGET_HZ = 1.0e6
 CLOCK_HZ = 32.0e6
 WINDOW = 0.03
 
-# w0 follows ITUNE as ITUNE^a, with a near 0.6 for input pairs at gm/ID of 10 to 14
+# The oscillation follows ITUNE as ITUNE^a, with a near 0.6 for input pairs at gm/ID of 10 to 14
 EXPONENT = 0.6
 
-# The top code of the short curve lies 6% below 1 MHz, beyond the 3% window and the 1.8% spread of fc/w0.
+# The top code of the short curve lies 6% below 1 MHz, beyond the 3% window and the spread of fc/f_osc.
 TOP_SHORT = 0.94
 
 GAIN_ERROR = 0.10
@@ -137,9 +143,8 @@ def at_code(values, code):
 
 def remapped(curve, effective):
     """The curve with each code's divider output moved to an effective code."""
-    w0, fc = curve
     codes = [effective(code) for code in range(CODES)]
-    return [at_code(w0, code) for code in codes], [at_code(fc, code) for code in codes]
+    return tuple([at_code(values, code) for code in codes] for values in curve)
 
 
 def nearest_code(fc):
@@ -153,17 +158,18 @@ def major_carry(fc):
 
 
 def perturbations(curve):
-    """Named copies of one curve: as it is, a DNL step either way, a gain error either way, a short top."""
-    w0, fc = curve
+    """Named copies of one curve (fc, f_osc): as it is, a DNL step either way, a gain error either way, a short
+    top."""
+    fc, _ = curve
     carry = major_carry(fc)
     scale = TOP_SHORT * TARGET_HZ / fc[63]
     return [
-        ("", (list(w0), list(fc))),
+        ("", tuple(list(values) for values in curve)),
         (f"_dnl_up_{carry}", remapped(curve, lambda code: code + DNL_STEP if code >= carry else code)),
         (f"_dnl_down_{carry}", remapped(curve, lambda code: code - DNL_STEP if code >= carry else code)),
         ("_gain_high", remapped(curve, lambda code: code * (1 + GAIN_ERROR))),
         ("_gain_low", remapped(curve, lambda code: code * (1 - GAIN_ERROR))),
-        ("_top_short", ([value * scale for value in w0], [value * scale for value in fc])),
+        ("_top_short", tuple([value * scale for value in values] for values in curve)),
     ]
 
 
@@ -171,8 +177,8 @@ def build_cases(folder):
     cases = []
     for corner in CORNERS:
         for temperature in TEMPERATURES:
-            w0, fc, _ = read_curve(Path(folder) / f"{corner}_{temperature}.csv")
-            for suffix, perturbed in perturbations((w0, fc)):
+            _, fc, fosc = read_curve(Path(folder) / f"{corner}_{temperature}.csv")
+            for suffix, perturbed in perturbations((fc, fosc)):
                 cases.append((f"{corner}_{temperature}{suffix}", perturbed))
     return cases
 
@@ -192,11 +198,17 @@ def judge(fc, code, found):
     }
 
 
-def calibration_count(curve, periods):
-    """Crystal cycles over the search's periods of w0 at the typical curve's 1 MHz code, scaled by its fc/w0."""
-    w0, fc = curve
+def calibration_count(k, periods):
+    """Crystal cycles over the search's periods of f_osc = 1 MHz / K, rounded half up as the RTL does."""
+    k_ppm = round(k * 1e6)
+    return (round(CLOCK_HZ / TARGET_HZ) * periods * k_ppm + 500000) // 1000000
+
+
+def curve_k(curve):
+    """fc / f_osc at the curve's 1 MHz code, and that code."""
+    fc, fosc = curve
     code = nearest_code(fc)
-    return round(CLOCK_HZ * periods / TARGET_HZ * fc[code] / w0[code])
+    return fc[code] / fosc[code], code
 
 
 def output_bits(path):
@@ -236,14 +248,14 @@ def write_stimulus(work, cases, transient):
     lines = [f"{len(ratios)} {step * 1e9:.6f} {EXPONENT}"] + [f"{ratio:.6f}" for ratio in ratios]
     (work / "transient.txt").write_text("\n".join(lines) + "\n")
     lines = [str(len(cases))]
-    for name, (w0, fc) in cases:
-        lines.append(" ".join(f"{value:.9e}" for value in w0))
+    for name, (_, fosc) in cases:
+        lines.append(" ".join(f"{value:.9e}" for value in fosc))
     (work / "cases.txt").write_text("\n".join(lines) + "\n")
 
 
 def run(curves, work):
     cases = build_cases(curves)
-    typical = read_curve(Path(curves) / "tt_27.csv")[:2]
+    k = read_k(RTL)
     transient = read_transient(TRANSIENT)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -261,13 +273,15 @@ def run(curves, work):
         raise RuntimeError(f"tb_search reported {len(results)} of {len(cases)} searches")
     selfcheck = figure(output, "selfcheck_errors")
     target = figure(output, "target_count")
-    calibration = calibration_count(typical, figure(output, "count_periods"))
-    if abs(target - calibration) > 1:
+    calibration = calibration_count(k, figure(output, "count_periods"))
+    if target != calibration:
         selfcheck += 1
-        w0, fc = typical
-        code = nearest_code(fc)
-        print(f"calibration: nt_search counts to {target}, and the typical curve asks for {calibration} "
-              f"(fc/w0 = {fc[code] / w0[code]:.4f} at code {code})")
+        print(f"calibration: nt_search counts to {target}, and K = {k:.6f} asks for {calibration}")
+    plain = {f"{corner}_{temperature}" for corner in CORNERS for temperature in TEMPERATURES}
+    for name, curve in cases:
+        if name in plain:
+            ratio, code = curve_k(curve)
+            print(f"{name}: fc/f_osc = {ratio:.5f} at code {code}")
     failing = []
     for line in output.splitlines():
         if line.startswith("selfcheck "):
@@ -287,7 +301,7 @@ def run(curves, work):
 
     # judge each search on the cutoff of its code
     misses = wrong_found = not_nearest = 0
-    for index, (name, (w0, fc)) in enumerate(cases):
+    for index, (name, (fc, _)) in enumerate(cases):
         code_text, found_text, done_text = results[index]
         if not (code_text.isdigit() and found_text in ("0", "1") and done_text == "1"):
             misses += 1
@@ -309,6 +323,7 @@ def run(curves, work):
 
     failing = sorted(set(failing), key=failing.index)
     print(f"failing cases: {', '.join(failing) if failing else 'none'}")
+    print(f"k_ppm = {round(k * 1e6)}")
     print(f"calibration_count = {calibration}")
     print(f"target_count = {target}")
     print(f"misses = {misses}")
@@ -333,7 +348,7 @@ def main(argv):
         else:
             with tempfile.TemporaryDirectory() as folder:
                 run(Path(options.curves), Path(folder))
-    except (BadTable, RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+    except (BadTable, BadData, RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"search: {error}")
 
 

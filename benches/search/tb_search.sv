@@ -21,7 +21,7 @@ module tb_search;
     localparam real HOLD_NS = 5000.0;
 
     // curve and transient from the runner
-    real w0 [0:63];
+    real fosc [0:63];
     real transient [0:4095];
     integer transient_points;
     real transient_step_ns;
@@ -44,7 +44,7 @@ module tb_search;
         end
     end
 
-    // oscillation frequency: w0 of the code times the ITUNE transient since its change, to the power a
+    // oscillation frequency: f_osc of the code times the ITUNE transient since its change, to the power a
     function automatic real frequency_now();
         real age, position, ratio;
         integer index;
@@ -57,7 +57,7 @@ module tb_search;
         end
         if ($isunknown(code))
             return 0.0;
-        return w0[code] * (ratio ** exponent);
+        return fosc[code] * (ratio ** exponent);
     endfunction
 
     // The phase advances edge to edge, in transient steps while ITUNE settles, and anew at each code change.
@@ -87,7 +87,7 @@ module tb_search;
         end
     end
 
-    // each count window: opened late enough, and the model at w0 over it
+    // each count window: opened late enough, and the model at f_osc over it
     real first_edge, last_edge;
     integer edges;
     always @(posedge dut.counting) begin
@@ -111,12 +111,12 @@ module tb_search;
 
     always @(negedge dut.counting) begin
         real measured;
-        if (edges > 2 && w0[code] > 0.0) begin
+        if (edges > 2 && fosc[code] > 0.0) begin
             measured = (edges - 1) / ((last_edge - first_edge) * 1.0e-9);
-            if (measured / w0[code] > 1.001 || measured / w0[code] < 0.999) begin
+            if (measured / fosc[code] > 1.001 || measured / fosc[code] < 0.999) begin
                 errors = errors + 1;
-                $display("selfcheck %0d: osc ran at %0.1f Hz in a window at code %0d, w0 is %0.1f Hz", search,
-                         measured, code, w0[code]);
+                $display("selfcheck %0d: osc ran at %0.1f Hz in a window at code %0d, f_osc is %0.1f Hz", search,
+                         measured, code, fosc[code]);
             end
         end
     end
@@ -163,7 +163,7 @@ module tb_search;
 
         for (search = 0; search < searches; search = search + 1) begin
             for (index = 0; index < 64; index = index + 1) begin
-                if ($fscanf(cases_file, "%f", w0[index]) != 1) begin
+                if ($fscanf(cases_file, "%f", fosc[index]) != 1) begin
                     $display("error: case %0d of %s ends early", search, cases_path);
                     $finish;
                 end

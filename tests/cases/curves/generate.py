@@ -33,8 +33,9 @@ def read_curve(path):
 def generate(corner, temperature):
     name = f"{corner}_{'m' if temperature < 0 else ''}{abs(temperature)}"
     out = ROOT / "build/curves" / name
+    # The curves need only the model, so the bench leaves out its transistor tune-mode check.
     command = ["signoff", "sim", "signoff/numbat.toml", "model", "--corner", corner, "--at", f"temp={temperature}",
-               "--out", str(out)]
+               "--at", "osc_check=0", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout.strip())
     found = sorted(out.glob("spec/model/*/curve.csv"))

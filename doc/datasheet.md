@@ -96,14 +96,18 @@ are plotted by `scripts/plots.py`.
 
 ## Start-up search
 
-`nt_search` finds the code whose cutoff is nearest 1 MHz. It needs a tune mode that makes the biquad oscillate at
-its natural frequency w0, which is a later part of the filter, so today the search runs only in its testbench.
-The search sets the six bits by successive approximation, then measures the result and the codes on either side
-and keeps the one nearest the target. Each measurement counts crystal cycles over 64 periods of `osc`, after a
-wait of 3 us (96 cycles) for ITUNE to settle from the code change. The target is 1982 cycles, which is 1 MHz of
-cutoff where fc = 0.968·w0, the ratio of the model's typical curve. `found` is high when the kept code's count
-lies within 3% of the target. A search takes 9 measurements. Counted from the design (not measured), that is about 0.6 ms near
-1 MHz, and at most about 72,000 clock cycles (2.3 ms) if `osc` stops, because each count ends at 3963 cycles.
+`nt_search` finds the code whose cutoff is nearest 1 MHz by counting the tune mode's oscillation. The tune mode
+runs on transistors (`osc` bench), but the search is not yet connected to it, so today it runs only in its
+testbench. The search sets the six bits by successive approximation, then measures the result and the codes on
+either side and keeps the one nearest the target. Each measurement counts crystal cycles over 64 periods of `osc`,
+after a wait of 3 us (96 cycles) for ITUNE to settle from the code change.
+
+The target comes from one calibration, K = fc / f_osc at the 1 MHz code, which the RTL holds in parts per million
+as `K_PPM`. The target is 64 periods of f_osc = 1 MHz / K at 32 MHz, rounded, so K = 1.0157 gives 2080 cycles. The
+scripts that need K (the `search` and `osc` benches and the results block below) read it from that line of
+`rtl/nt_search.sv`. `found` is high when the kept code's count lies within 3% of the target. A search takes 9
+measurements. Counted from the design (not measured), that is about 0.6 ms near 1 MHz, and at most about 72,000
+clock cycles (2.3 ms) if `osc` stops, because each count ends at twice the target.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -114,17 +118,14 @@ lies within 3% of the target. A search takes 9 measurements. Counted from the de
 | code[5:0] | output | the tuning code, held after the search, 32 after reset |
 | done, found | output | the search has ended; the kept code's count lies within 3% of the target |
 
-The ratio fc/w0 follows Q. The model's curves (`make curves`) were fitted when C1 was about 92% MIM and C2, which
-also carries the 0.5 pF load and two pair gates, only about 60%, so Q moved with the MIM corner. They give 0.941
-at slow and 85 C and 0.986 at fast, so the search, which sees only w0, aims 2.8% below 1 MHz at slow and 85 C.
-Both nodes are now about half MIM and C1 carries gate capacitance that follows the input pairs (see Design), and
-the `ratio` block bench puts fc/w0 between 1.026 and 1.034 at every corner and temperature. The curves and the
-calibration have not been fitted again since. The search's testbench (`search`) runs 54 searches on the model's curves at every corner and temperature and on perturbed
-copies (a DNL step of 0.5 LSB at a major carry, the divider gain 10% off either way, a top code below 1 MHz),
-judges each kept code on its cutoff, and follows every code change with the worst ITUNE transient of
-`codestep`. One case misses: with the divider gain 10% high at slow and 85 C the search keeps code 47 at
-969.2 kHz (3.08% off) and reports found. The row `search_failures` is therefore not met. The design notes
-record the three calibrations that were tried.
+K follows Q, which C1 and C2 now hold by construction (see Design). The search's testbench (`search`) runs 54
+searches on the model's curves at every corner and temperature and on perturbed copies (a DNL step of 0.5 LSB at
+a major carry, the divider gain 10% off either way, a top code below 1 MHz). Its `osc` runs at each code's
+tune-mode frequency from the curves (`fosc_hz`), follows every code change with the worst ITUNE transient of
+`codestep`, and each kept code is judged on its cutoff. On the curves of this design the model's own K at the 1 MHz
+code lies between 0.9953 (slow, 85 C) and 1.0057 (fast, −40 C). Every search passes for each K tried from 0.995
+to 1.0157 (steps of 0.005), and two fail at 0.990 and at 1.020 (`search` bench, K set by hand in copies of the
+RTL). The RTL holds K = 1.000000 until K is set from the transistors' tune mode.
 
 In the `flow` bench of the sign-off run the logic goes through the kit's stock OpenROAD flow (`flow/run.sh`)
 with 747 cells on a 29,500 um² core at 39% utilisation. It routes with no DRC or antenna violation, and with a 5% derate it keeps 0.28 ns of slack at
@@ -246,7 +247,7 @@ present code with the load `cload` (0.5 pF) on each output:
 | Variable | Unit | Meaning |
 |---|---|---|
 | `w0_hz` | Hz | natural frequency of the biquad in filter mode |
-| `fosc_hz` | Hz | frequency in tune mode, about 3% below w0 |
+| `fosc_hz` | Hz | frequency in tune mode, about 4% below w0 |
 | `itune`, `tail` | A | tuning current and tail current of each transconductor |
 | `gm`, `go` | S | gm of one input transistor, output conductance of one transconductor each side |
 
@@ -259,11 +260,21 @@ present code with the load `cload` (0.5 pF) on each output:
 | `cload` | 0.5 pF | load on each output that `w0_hz`, `fosc_hz` and the amplitude control assume |
 
 The `model` bench fits the parameters at each corner from block runs of the cells (the 64 ratios of `nt_itune`
-at DC, gm and output conductance of one `nt_ota` on `nt_bias` with its CMFB over the tail currents of codes 1 to
-63, and the node admittances of `numbat` without its load, with TUNE low and high). It then compares the model
-with the transistors: the cutoff at codes 16, 32 and 63, the gain at 3 MHz at code 32, and f_osc at code 32 from
-a transient of `numbat` in tune mode after a wake-up. In the sign-off run the worst cutoff difference was 1.18%
-(fast, code 63), against 3%.
+at DC, gm and output conductance of one `nt_ota` on `nt_bias` with its CMFB over the tail currents of the codes
+at which the bias runs, and the node admittances of `numbat` without its load, with TUNE low and high). In the
+tune-mode runs the amplitude control's regulation node is held at its preset, because at DC it would run to a
+rail. The bench then compares the model with the transistors: the cutoff at codes 16, 32 and 63, the gain at 3 MHz
+at code 32, and f_osc at code 32 from a transient of `numbat` in tune mode after a wake-up. In the sign-off run the
+worst cutoff difference was 1.18% (fast, code 63), against 3%. With the tune mode on transistors the `model` bench
+gave these differences (the gain and f_osc at code 32):
+
+| Corner | Cutoff, worst of 16, 32, 63 | Gain at 3 MHz | f_osc, model | f_osc, transistors | Difference |
+|---|---|---|---|---|---|
+| tt | 0.53% | 0.08 dB | 0.9729 MHz | 0.9688 MHz | 0.42% |
+| slow | 0.99% | 0.13 dB | 1.0890 MHz | 1.0841 MHz | 0.44% |
+| fast | 0.24% | 0.04 dB | 0.8944 MHz | 0.8918 MHz | 0.30% |
+| slow, 85 C | 1.32% | 0.17 dB | 0.7607 MHz | 0.7528 MHz | 1.05% |
+| fast, −40 C | 0.13% | 0.03 dB | 1.2980 MHz | 1.2970 MHz | 0.08% |
 
 ## Layout of the divider core
 
@@ -307,5 +318,5 @@ transistors) are recorded in `crossings.md`, generated by `make crossings`.
 The tune mode is not built. It must make the biquad oscillate at w0 with one fixed ratio to the cutoff at every
 corner and temperature. Reversing a part of gm4 while the rest still damps does not oscillate, and letting the
 pairs compress sets the frequency by the output conductance and the supply, so the tune mode must switch off the
-rest of gm4 and keep the pairs linear with an amplitude control. Until then the search is tested on the model's
-w0 with one calibration, as described above.
+rest of gm4 and keep the pairs linear with an amplitude control. The search is tested on the model's tune-mode
+frequency with one calibration K, as described above.

@@ -394,16 +394,14 @@ the swing between OUTP and OUTN at `osc_vpp` (35 mVpp). The model, like the netl
 point, so a kick of 20 fC into X1 (`osc_kick`) starts it as tune mode begins. OSC follows the sign of OUTP − OUTN
 at CMOS level.
 
-`fosc_hz` is the tune-mode frequency of each code. It lies below w0, by 3.1% at the 1 MHz code at tt and by 4.1% at
-slow and 85 C, because the sustained oscillation keeps almost no damping at the outputs, so the product of that
+`fosc_hz` is the tune-mode frequency of each code. It lies below w0, by 4.0% at code 32 at tt (0.9729 against
+1.0138 MHz), because the sustained oscillation keeps almost no damping at the outputs, so the product of that
 damping and go at X1 drops out of the frequency. gm2 and gm3 also compress a little at the set swing. The
 capacitance that the tune-mode parts add to the nodes (`c1_tune`, `c2_tune`) is the difference between the node
-runs with TUNE high and low, taken at the operating point, where the amplitude control of `nt_osc` sees no swing.
-Against the present stub of `nt_osc` it is zero (below 1e-9 pF). A transient of the fitted model at code 32 gives
-f_osc within 0.13% of `fosc_hz` at tt, slow, fast and slow at 85 C, and 0.21% low at fast and −40 C.
-
-With these curves K = fc/f_osc at the 1 MHz code runs from 0.981 at slow and 85 C to 1.029 at fast, much as fc/w0
-does (see "One calibration of the search"), so one K still needs Q held by construction.
+runs with TUNE high and low. In the tune-mode runs the regulation node of `nt_osc` is held at VBN, its preset (see
+"Tune-mode node runs wound up at DC"). At tt that gives 0.008 pF on each side of X1 and 0.053 pF on each output,
+mostly the cross-coupled pair's gates, and a transient of the fitted model at code 32 oscillates within 0.18% of
+`fosc_hz` at every corner run (`model` bench).
 
 ## Sources of the cross-coupled pair clipped at one finger
 
@@ -484,6 +482,59 @@ The sense pairs in moderate inversion lowered the squarer's gain, so the target 
 mirror's mismatch (about 1% of 180 nA) reach that size. Three samples lost the oscillation, two settled too late
 for the count, and one regulated at 19.2 mVpp (`osc`, tt, 10 samples). See the open items.
 
+## Tune-mode node runs wound up at DC
+
+Once `nt_osc` regulated its swing, the model's tune-mode frequency at code 32 came out 3.3% below the
+transistors' (0.9372 against 0.9690 MHz, `model` bench, tt). The node runs in tune mode had given `c1_tune` =
+0.22 pF and `c2_tune` = 0.18 pF. At DC there is no swing, so the amplitude control's integrator ran up to 0.56 V
+against 0.33 V on VBN, the cross-coupled pair took far more than its critical current, and the outputs' common
+mode fell from 0.78 to 0.50 V at code 32. gm3 dropped by 14 to 53% over the node codes in those runs, and the
+capacitances were those of a different operating point. The tune-mode node runs now hold the regulation node at
+VBN, its preset, which sets the pair near its critical current, as at the start of an oscillation. gm2 and gm3 then move by less than 0.06% between
+the two modes, which the fit checks (at most 1%), and the capacitances fell to 0.008 and 0.053 pF. The roots of
+the measured node admittances with the load added put the tune-mode frequency at code 32 at 0.968 MHz, within 0.1%
+of the transient, and `osc32_err_pct` fell to 0.42% at tt.
+
+The bench names the node (`xdut.xosc.vc`). If `nt_osc` renames it, the hold lands on a new, unconnected node and
+the check on gm2 and gm3 fails the bench.
+
+## Block runs stalled where the bias waits
+
+After the arrayed tails and the VBN pre-charge, the `model` bench stopped in its block runs at slow and fast. The
+divider's operating point fell back on ngspice's transient method at code 1 at slow, and so did the
+transconductor run at codes 2 and 3 at fast, where `nt_bias` waits for ITUNE and holds its nodes on leakage alone.
+At slow the transconductor run also fell back at codes 6 and 7, where the bias runs, and the transient method then
+failed with "timestep too small". Three changes followed.
+
+1. Each code of the divider run is a step marked in the log, and a fallback is taken only at a code where the bias
+   waits, below every running code, because the fit reads nothing there but the waiting itself. ngspice writes its
+   notes to stderr and `echo` to stdout, so stdout is line-buffered to keep the marks in order.
+2. The transconductor run covers only the running codes, which the divider run names, in three DC sweeps from code
+   63 down, each point starting from the last. gm and go come from steps of ±0.5 mV either side of zero and agree
+   with the 1 kHz AC run within 1e-5 at fast. The run takes 2 s instead of 86 s at tt.
+3. The whole filter's operating point at slow and −40 C failed at every code from 5 to 12 ("trouble with node
+   en", about 80 s each) and converged at 14. The node runs now use codes 16, 24, 40 and 60 instead of 6, 20, 40
+   and 60.
+
+The `model` bench at tt now takes 1.7 CPU-minutes in all, against 4.1 before.
+
+## The search on the tune-mode frequency
+
+The search bench's `osc` now runs at each code's tune-mode frequency from the model's curves (`fosc_hz`) instead
+of w0, and the target follows from one K = fc / f_osc, held as `K_PPM` in `rtl/nt_search.sv`. The RTL rounds 64
+periods of 1 MHz / K at 32 MHz in 64-bit arithmetic, and the bench checks the count against the K that it reads from
+the same line. On the curves that `make curves` wrote for this design, with C1 and C2 of equal make-up, the model's
+K at the 1 MHz code is 1.0017 at tt, 0.9953 at slow and 85 C and 1.0057 at fast and −40 C. With K = 1.000000 all 54
+searches pass (`search` bench), where the old calibration from w0 failed two. Copies of the RTL with other values
+gave these failures:
+
+| K | 0.975 | 0.980 | 0.985 | 0.990 | 0.995 to 1.0157 | 1.020 | 1.025 | 1.030 |
+|---|---|---|---|---|---|---|---|---|
+| failures | 34 | 20 | 10 | 2 | 0 | 2 | 14 | 36 |
+
+The planted faults still show. With `sar_wrong_side` the bench counts 45 failures, and with `found_not_reset` 2
+outputs unknown after reset.
+
 ## Open items
 
 - The tune mode's detector runs out of drain room where VDD - VCM is small: at slow and 85 C it regulates at
@@ -497,7 +548,8 @@ for the count, and one regulated at 19.2 mVpp (`osc`, tt, 10 samples). See the o
 - K = fc/f_osc runs from 0.967 to 1.069 over the corners, temperatures and codes 16, 32 and 63 (the calibration of
   the tune mode). The filter's fc/w0 makes most of it, and the tune mode's own f_osc/w0 stays within 0.989 to
   1.015 where the swing is regulated, but it rises by about 1% from code 16 to code 63, so one K will not serve
-  even with Q held. `rtl/nt_k.svh` holds K_PPM = 1015700, the value at tt's 1 MHz code.
+  even with Q held. The search logic holds K as `K_PPM` in `rtl/nt_search.sv`, at 1000000 until it is set from
+  these runs (see "The search on the tune-mode frequency").
 - The tune-mode parts load the filter in filter mode too. The cutoff at tt is 0.3% lower at code 33 (0.99593
   against 0.99923 MHz on the commit before), the wake-up 0.06 us longer at tt and fast, and the power-down current
   at fast and 85 C 66 nA higher (see "Sleep current of the tune-mode parts"). Noise and HD3 at tt are unchanged
@@ -512,10 +564,9 @@ for the count, and one regulated at 19.2 mVpp (`osc`, tt, 10 samples). See the o
   mode 0.1 V high (`ota` block bench). The pair is not part of `ota_sat_margin_v`.
 - The lowest codes (1 to 4 at fast and −40 C, 1 and 2 at tt) leave the filter asleep (see "Codes whose bias
   stays asleep"). The corners' 1 MHz codes are 21 and above.
-- One search case misses (see "One calibration of the search"), with three calibrations recorded. The search
-  bench's tuning curves and its calibration (fc = 0.968 w0) come from the model fitted to the earlier C1 and C2,
-  so `make curves` and the calibration have to be run again on this design, and K then taken from the tune mode
-  rather than from the `ratio` bench's -90 deg proxy.
+- On the model's curves every search passes for K from 0.995 to 1.0157, but the model's K at the 1 MHz code
+  (0.9953 to 1.0057) is narrower than the transistors' (above), so the search still has to be closed on
+  transistors with the `loop` bench.
 - The proxy ratio's sigma over 20 samples at tt is 0.35%, above the 0.3% aimed at (see "Tail mismatch against the
   calibration").
 - The largest common mode move after HOLD falls is 34.6 mV at fast against 50 mV (see "VBN too slow for the
@@ -526,9 +577,12 @@ for the count, and one regulated at 19.2 mVpp (`osc`, tt, 10 samples). See the o
 - The operating point of the sleeping filter (EN and IREF low) at slow falls back on ngspice's transient method
   at some codes (code 32 with TUNE high, code 35 with TUNE low), so the `model` bench's tune-mode runs start
   awake and raise TUNE at 0.2 us.
-- The `model` bench ends with `numbat` in tune mode at code 32 and fails there while `nt_osc` does not
-  oscillate ("no oscillation" at every corner run). `make curves` therefore cannot run yet, and the committed
-  curves and cards still carry the old header and the old go law. The search bench reads only the new header.
+- The whole filter's operating point at slow and −40 C fails at codes 5 to 12, and the transient method that
+  ngspice then tries fails too ("trouble with node en"). The `model` bench's node runs start at code 16 for that
+  reason (see "Block runs stalled where the bias waits").
+- The model holds its tune-mode swing at 35 mVpp, while the transistors regulate at 26 to 50 mVpp at code 32 over
+  the corners. The f_osc difference is 1.05% at slow and 85 C and at most 0.44% elsewhere (`model` bench).
+- The `model` bench holds `nt_osc`'s regulation node by its name, `vc`, in its tune-mode node runs.
 - Margins that are thin: `vg_settle_us` is 0.47 us against 0.5 us at fast and 1.08 V (`make crossings`).
   `job_gain_cold_low_db` was −0.93 dB against −1 dB and is −0.80 dB with C1's gate capacitance (`job`, fast).
 
