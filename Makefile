@@ -88,8 +88,9 @@ model:
 	mkdir -p build/model
 	openvaf model/numbat.va -o build/model/numbat.osdi
 
-# the model's tuning curves at every corner and temperature, for the start-up search bench (outside CI)
-curves: model
+# the model's tuning curves and cards at every corner and temperature, for the start-up search bench (outside CI,
+# about 10 CPU-minutes); the drawn core comes first, because every bench simulates it extracted
+curves: netlists kit layout model
 	$(PYTHON) tests/cases/curves/generate.py
 
 # doc/results.md from the last sign-off run of the filter
