@@ -420,12 +420,18 @@ def main():
     print(f"osc{OSC_CODE}_model_mvpp = {swing_model * 1e3:.4g}")
     sys.stdout.flush()
 
-    # The transistors' tune mode runs last, so that the figures above are printed even when it fails.
+    # The transistors' tune mode runs last. When it fails, its three figures are missing, so their rows fail,
+    # while the figures above still stand.
     if not setup.osc_check:
         return
-    fosc_transistors, swing_transistors = oscillation(
-        setup, "transistors_osc",
-        oscillation_deck("numbat on transistors in tune mode", setup.numbat(), "transistors_osc.txt", fosc_model))
+    try:
+        fosc_transistors, swing_transistors = oscillation(
+            setup, "transistors_osc",
+            oscillation_deck("numbat on transistors in tune mode", setup.numbat(), "transistors_osc.txt",
+                             fosc_model))
+    except BadData as error:
+        print(f"model bench: no figure of the transistors' tune mode: {error}", file=sys.stderr)
+        return
     print(f"fosc{OSC_CODE}_transistors_mhz = {fosc_transistors / 1e6:.6g}")
     print(f"osc{OSC_CODE}_transistors_mvpp = {swing_transistors * 1e3:.4g}")
     print(f"osc{OSC_CODE}_err_pct = {fit.error_pct(fosc_model, fosc_transistors):.4g}")

@@ -143,6 +143,14 @@ binary digits of one code voltage, an equivalent bench, `wake` at fast with IREF
 node `en` at 36.0 us, 1 us after the second enable (`.ci/run` on a clean clone at commit 9e146ff). The bench
 change was reverted; the transient's sensitivity at EN stays an open item.
 
+The enabled operating point fails too, now and then. With the tune mode and the new capacitors, `job` at slow
+(code 28) and at slow with the input common mode 0.1 V low lost its transient's operating point ("Transient op
+failed, timestep too small", every node at NaN), although the search before it had solved the same code by
+continuation from the codes before (`signoff run signoff/numbat.toml --only spec` on commit 4cb19fd). `job` now
+starts its transient from zero supply: the supply ramps up in 0.5 us, the filter sleeps until EN rises at 1 us as
+before, and the search's AC runs keep the enabled operating point. At slow the gain is then −0.68 dB and the
+rejection 18.8 dB (`signoff sim signoff/numbat.toml job --corner slow`).
+
 ## Sleep-entry spike from strong clamps
 
 The first sleep clamps in `nt_bias` drew 0.3 to 0.7 mA for a few nanoseconds at sleep entry. Weaker clamps and
