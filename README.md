@@ -17,8 +17,9 @@ D5..D0 ──┘ (nt_div: drawn M-2M ladder and mirror;   ▲ EN
 INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
    │          ▲ gm2 (−OUT into X1)      ▲ gm4 (−OUT into OUT, damping)
    │        nt_cmfb on X1             nt_cmfb on OUT          nt_hold ties X1 and OUT to VCM in sleep
+   │        nt_gatecap on X1          nt_osc on OUT (TUNE ──► negative conductance, amplitude loop, kick ──► OSC)
    │
-nt_search (logic, 32 MHz crystal) ── code[5:0] ── held by the radio's controller through sleep
+nt_search (logic, 32 MHz crystal) ◄── OSC;  code[5:0] ──► held by the radio's controller through sleep
 ```
 
 | View | File | Judged by |

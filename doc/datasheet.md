@@ -4,8 +4,10 @@ Numbat-Tune is a fully differential second-order gm-C low-pass filter for the re
 IHP SG13G2. Its 1 MHz cutoff is set by a 6-bit tuning code that the radio's controller holds through sleep, so
 the filter needs no relock after enable and is filtering within 2 us. Four equal transconductors form a
 Tow-Thomas biquad on grounded MIM capacitors, and their bias comes from an M-2M current divider built from one
-MOSFET unit, whose input looks the same at every code. A start-up search in logic finds the 1 MHz code once
-against the radio's 32 MHz crystal, and a Verilog-A model carries the whole tuning curve for system simulation.
+MOSFET unit, whose input looks the same at every code. In tune mode the biquad oscillates at its natural
+frequency with a regulated swing, and a start-up search in logic counts that oscillation against the radio's
+32 MHz crystal to find the 1 MHz code once. A Verilog-A model carries the whole tuning curve, in both modes, for
+system simulation.
 
 ```
 IREF ──► nt_itune ── ITUNE = k·IREF·code/64 ──► nt_bias ──► VBN, VBC, VCM, HOLD
@@ -15,8 +17,9 @@ D5..D0 ──┘ (nt_div: drawn M-2M ladder and mirror;   ▲ EN
 INP/INN ──► gm1 ──► X1 (C1) ──► gm3 ──► OUTP/OUTN (C2)
    │          ▲ gm2 (−OUT into X1)      ▲ gm4 (−OUT into OUT, damping)
    │        nt_cmfb on X1             nt_cmfb on OUT          nt_hold ties X1 and OUT to VCM in sleep
+   │        nt_gatecap on X1          nt_osc on OUT (TUNE ──► negative conductance, amplitude loop, kick ──► OSC)
    │
-nt_search (logic, 32 MHz crystal) ── code[5:0] ── held by the radio's controller through sleep
+nt_search (logic, 32 MHz crystal) ◄── OSC;  code[5:0] ──► held by the radio's controller through sleep
 ```
 
 ## Pins
@@ -30,8 +33,10 @@ nt_search (logic, 32 MHz crystal) ── code[5:0] ── held by the radio's co
 | INP, INN | input | 2 kOhm source per side, common mode VCM ± 0.1 V | 50 mVpp differential nominal |
 | OUTP, OUTN | output | 0.5 pF per side, no DC load | filtered output, common mode at VCM |
 | VCM | output | gate loads only; at VDD in sleep | common-mode reference for the stage in front |
+| TUNE | input | CMOS level, acts only while EN is high | 1 turns the biquad into an oscillator at its natural frequency (tune mode) |
+| OSC | output | CMOS level, 0.1 pF load | the tune-mode oscillation as a logic level for the search; low outside tune mode |
 
-The top cell is `.subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM` in `spice/numbat.sp`,
+The top cell is `.subckt numbat VDD VSS EN IREF D5 D4 D3 D2 D1 D0 INP INN OUTP OUTN VCM TUNE OSC` in `spice/numbat.sp`,
 and the model `model/numbat.va` has the same pins. The radio sources IREF into the pin, for example from a PMOS
 mirror.
 
@@ -42,6 +47,7 @@ mirror.
 | 0 | sleep | IREF is off, VG and every bias gate sit at VSS, the OTAs and CMFB draw no current, and HOLD ties X1 and OUT to VCM, which is switched to VDD |
 | 0 to 1 | wake-up | the VG buffer slews the ladder gates as soon as IREF arrives, a PMOS follower at 2·ITUNE pulls VCM and the held nodes down to a target that follows the transconductors' headroom, and HOLD falls once ITUNE/8 has run a timer down |
 | 1 | filter | HOLD is low and the two CM loops hold the outputs at VCM |
+| 1, TUNE 1 | tune | once HOLD is low, a kick starts the oscillation, a negative conductance on the outputs regulated by an amplitude loop holds it, and OSC toggles at f_osc; TUNE falling returns to the filter state |
 | 1 to 0 | sleep entry | the bias gates go to the rails and HOLD rises |
 
 The filter times its wake-up from the arrival of IREF, so a reference that comes up to 0.4 us late costs at most
