@@ -46,14 +46,14 @@ foreach code 16 63
       end
     end
     foreach amp xcm1 xcm2
-      foreach unit xta1 xta2 xta3 xtb1 xtb2 xtb3
+      foreach unit xta1 xta2 xtb1 xtb2
         let margin = @n.xdut.{$amp}.{$unit}.nsg13_lv_nmos[vds] - @n.xdut.{$amp}.{$unit}.nsg13_lv_nmos[vdss]
         if margin < here
           let here = margin
           set worst = "$amp $unit"
         end
       end
-      foreach unit xp1 xp2 xp3 xp4 xp5 xp6
+      foreach unit xp1 xp2 xp3 xp4
         let margin = @n.xdut.{$amp}.{$unit}.nsg13_lv_pmos[vds] - @n.xdut.{$amp}.{$unit}.nsg13_lv_pmos[vdss]
         if margin < here
           let here = margin

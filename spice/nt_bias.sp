@@ -59,18 +59,17 @@ XMC3 cd vdio VSS VSS sg13_lv_nmos w=1u l=4u
 XMC4 cd vdio VSS VSS sg13_lv_nmos w=1u l=4u
 XMCOFF cd enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * PMOS mirror units at gm/ID about 8, so VSG stays under 0.67 V at slow
+* A copy of ITUNE/2 would do for the currents, but pg then lagged ITUNE at wake-up, the VCM target dipped
+* by 90 mV and the held nodes were released 96 mV low (wake, fast).
 XMP1 pg pg VDD VDD sg13_lv_pmos w=2u l=4u
 XMP2 pg pg VDD VDD sg13_lv_pmos w=2u l=4u
 * weak pull-up until ITUNE is present, to avoid a supply spike at sleep entry
 XMPGOFF pg run VDD VDD sg13_lv_pmos w=0.15u l=1u
 
-* VBC diode
+* VBC diode at ITUNE/2
 XMP3 VBC pg VDD VDD sg13_lv_pmos w=2u l=4u
-XMP4 VBC pg VDD VDD sg13_lv_pmos w=2u l=4u
 XMB1 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMB2 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
-XMB3 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
-XMB4 VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 XMVBCOFF VBC runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ITUNE detector
@@ -144,11 +143,30 @@ XMVK3 vts VBC VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode, in triode
 * settles after pg, so the target never dips below its final level and VCM never undershoots. The level
 * shift's sinks stay on the diode's line, because pg copies it more closely than VBC, and the diode's current
 * is what is left of XMVR after the level shift (VBC sinks there cost 25 mV of tail headroom at fast and 1.08 V).
-XMVL vg vg vt VDD sg13_lv_pmos w=5u l=1u $ level shift at ITUNE/2, one finger of XMVF
+XMVL vg vg vt VDD sg13_lv_pmos w=5u l=1u $ level shift at ITUNE/2, one finger of the follower
 XMVL1 vg vdio VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
 XMVL2 vg vdio VSS VSS sg13_lv_nmos w=1u l=4u $ unit of the bias diode
-XMVF VSS vg VCM VDD sg13_lv_pmos w=20u l=1u ng=4 $ four level-shift fingers at 2 ITUNE
-XMVS VCM pg VDD VDD sg13_lv_pmos w=8u l=4u $ four pg units, 2 ITUNE, for a 0.1 us settling tail on the held nodes
+XMVF VSS vg VCM VDD sg13_lv_pmos w=5u l=1u $ one level-shift finger at ITUNE/2
+XMVS VCM pg VDD VDD sg13_lv_pmos w=2u l=4u $ pg unit, ITUNE/2
+
+* wake-up strength of the follower
+* Until HOLD falls the follower carries 2 ITUNE in four fingers, for a 0.1 us settling tail on the held
+* nodes. After that VCM drives only gates, so three fingers and three source units are switched off
+* together, which keeps the current density and so VCM where it was.
+* The three source units have their own gate line, pgw, which a transmission gate joins to pg and a pull-up
+* turns off. Switches at their sources or drains kicked pg by 30 to 57 mV at the release and moved VCM by
+* as much (wake, fast).
+XMVFW fw vg VCM VDD sg13_lv_pmos w=15u l=1u ng=3 $ three level-shift fingers at 1.5 ITUNE
+XMVFS fw wake VSS VSS sg13_lv_nmos w=2u l=0.13u $ passes the tens of microamps of the pull-down with little drop
+XMVS1 VCM pgw VDD VDD sg13_lv_pmos w=2u l=4u $ pg unit, ITUNE/2
+XMVS2 VCM pgw VDD VDD sg13_lv_pmos w=2u l=4u $ pg unit, ITUNE/2
+XMVS3 VCM pgw VDD VDD sg13_lv_pmos w=2u l=4u $ pg unit, ITUNE/2
+XMGN pgw wake pg VSS sg13_lv_nmos w=0.3u l=0.13u
+XMGP pgw joined pg VDD sg13_lv_pmos w=0.3u l=0.13u
+XMGUP pgw wake VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMWN wake joined VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMWP wake joined VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
 XCV VCM VSS cap_cmim w=32u l=32u
 
 * sleep state, and waiting for IREF

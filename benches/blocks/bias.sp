@@ -48,10 +48,6 @@ xc05 vload vbc 0 0 sg13_lv_nmos w=1u l=4u
 xc06 vload vbc 0 0 sg13_lv_nmos w=1u l=4u
 xc07 vload vbc 0 0 sg13_lv_nmos w=1u l=4u
 xc08 vload vbc 0 0 sg13_lv_nmos w=1u l=4u
-xc09 vload vbc 0 0 sg13_lv_nmos w=1u l=4u
-xc10 vload vbc 0 0 sg13_lv_nmos w=1u l=4u
-xc11 vload vbc 0 0 sg13_lv_nmos w=1u l=4u
-xc12 vload vbc 0 0 sg13_lv_nmos w=1u l=4u
 
 .control
 save v(vdd) v(pdelay) v(vbn) v(vbc) v(vcm) v(hold) v(x1p) v(x1n) v(x2p) v(x2n) v(en) i(vdd) v(xbias.timer)
