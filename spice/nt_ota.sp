@@ -55,7 +55,7 @@ XT15A TAIL VBN T15B VSS sg13_lv_nmos w=1u l=4u
 XT15B T15B VBN T15C VSS sg13_lv_nmos w=1u l=4u
 XT15C T15C VBN VSS VSS sg13_lv_nmos w=1u l=4u
 
-* loads, 5 units a side against the 6-unit master in nt_cmfb
+* loads, 5 units a side against the 4-unit master in nt_cmfb
 XLP1 OUTP VCMFB VDD VDD sg13_lv_pmos w=1u l=3u $ CMFB master unit, L=3u for gds with the VCMFB pole kept high
 XLP2 OUTP VCMFB VDD VDD sg13_lv_pmos w=1u l=3u $ CMFB master unit
 XLP3 OUTP VCMFB VDD VDD sg13_lv_pmos w=1u l=3u $ CMFB master unit
