@@ -158,8 +158,8 @@ XMVS VCM pg VDD VDD sg13_lv_pmos w=2u l=4u $ pg unit, ITUNE/2
 * as much (wake, fast).
 XMVFW fw vg VCM VDD sg13_lv_pmos w=15u l=1u ng=3 $ three level-shift fingers at 1.5 ITUNE
 XMVFS fw wake VSS VSS sg13_lv_nmos w=2u l=0.13u $ passes the tens of microamps of the pull-down with little drop
-* fw follows VCM while the fingers are off, because it floated between two off devices in sleep and the
-* operating point at slow failed there (job, slow).
+* fw is tied to VCM while the fingers are off. Left to the fingers alone it had no path of its own, and the
+* transient stalled shortly after the release (noiref, tt).
 XMVFC fw wake VCM VDD sg13_lv_pmos w=0.3u l=0.13u
 XMVS1 VCM pgw VDD VDD sg13_lv_pmos w=2u l=4u $ pg unit, ITUNE/2
 XMVS2 VCM pgw VDD VDD sg13_lv_pmos w=2u l=4u $ pg unit, ITUNE/2
