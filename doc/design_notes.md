@@ -484,6 +484,70 @@ The sense pairs in moderate inversion lowered the squarer's gain, so the target 
 mirror's mismatch (about 1% of 180 nA) reach that size. Three samples lost the oscillation, two settled too late
 for the count, and one regulated at 19.2 mVpp (`osc`, tt, 10 samples). See the open items.
 
+## Enabled current at the fast corner
+
+In tune mode the supply current at fast (1.32 V, 85 C, code 39) must stay within 60 uA, and the filter alone drew
+62.3 uA there (`wake`, fast, on commit 2c65ff2). Most of it scales with ITUNE, so we took 3 ITUNE out of the parts
+that did not need it. The change adds eleven devices to `nt_bias` and removes fifteen from `nt_bias` and the two
+CMFB amplifiers.
+
+- The VCM follower needs its 2 ITUNE only while it pulls VCM and the held nodes down at wake-up. Once HOLD falls,
+  VCM drives gates alone, so three of its four fingers and three of its four source units are switched off
+  together. The current density stays the same, and so does VCM. The source units are turned off by their own
+  gate line, because switches at their sources or drains kicked pg at the release.
+- Each CMFB pair runs on two tail units instead of three, with a master of four units instead of six, so every
+  OTA load still carries exactly half of its tail at balance. The loop gain stays about where it was, because
+  the master's mirror ratio to the loads grows as its current falls. The phase margins went from 78.9 and 74.2
+  deg to 72.9 and 66.6 deg at tt (`cmstab`).
+- The VBC line carries ITUNE/2 on two diode units, which is all that the CMFB tails and the timer need.
+
+The drain node of the switched fingers first had no path of its own once they were off, and the transient at
+the release stalled with "timestep too small" (`noiref`, tt). A small PMOS now ties it to VCM while the fingers
+are off.
+
+The `current` block bench splits the enabled supply current by the devices that carry each group, at the
+corner's 1 MHz code, 4 us after enable. The table gives it before (commit 2c65ff2) and after, in uA.
+
+| Group | slow, before | slow, after | tt, before | tt, after | fast, before | fast, after |
+|---|---|---|---|---|---|---|
+| ITUNE diode | 2.20 | 2.20 | 2.72 | 2.72 | 3.16 | 3.16 |
+| Four transconductor tails | 10.36 | 10.37 | 13.46 | 13.47 | 16.09 | 16.10 |
+| Two CMFB amplifiers | 6.60 | 4.43 | 9.07 | 6.08 | 11.20 | 7.51 |
+| VCM follower | 4.09 | 1.10 | 5.37 | 1.45 | 6.45 | 1.75 |
+| VCM target | 2.10 | 2.10 | 2.77 | 2.77 | 3.33 | 3.33 |
+| ITUNE copy into pg | 2.23 | 2.23 | 2.92 | 2.92 | 3.51 | 3.51 |
+| VBC line | 2.23 | 1.12 | 2.93 | 1.47 | 3.54 | 1.77 |
+| `nt_gatecap` replica | 0.55 | 0.55 | 0.71 | 0.71 | 0.84 | 0.84 |
+| VG buffer | 6.11 | 6.11 | 7.66 | 7.66 | 8.92 | 8.92 |
+| The rest (divider, drivers, tune-mode parts, leakage) | 5.00 | 5.00 | 5.08 | 5.08 | 5.29 | 5.29 |
+| Total | 41.47 | 35.20 | 52.69 | 44.33 | 62.33 | 52.18 |
+
+The `wake` bench gives the same enabled current after the change (35.2, 44.3 and 52.2 uA). Its other figures
+barely moved, as the next table shows (this branch, one run a corner).
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| `wake_us` | 1.44 us | 1.15 us | 1.08 us |
+| `wake_iref_late_us` | 1.83 us | 1.56 us | 1.51 us |
+| `cm_excursion_mv` | 6.2 mV | 9.2 mV | 21.9 mV |
+| `vg_settle_us` | 0.38 us | 0.38 us | 0.40 us |
+| `idd_off_na` | 2.5 nA | 14.3 nA | 324 nA |
+| `noiref_wake_us` | 1.44 us | 1.15 us | 1.08 us |
+
+Before the change the wake-up at fast was 1.08 us, the common mode moved by 31.5 mV after HOLD fell and the
+power-down current was 340 nA (`wake`, fast, commit 2c65ff2). In tune mode the supply current is now 58.7 uA at
+fast and 49.2 uA at tt (`osc`), with the tune-mode parts as they stand on this branch.
+
+## Larger tail arrays against the calibration
+
+We tried 4 x 4 arrays for the tail units (twenty stacks of four 1u/4u devices a transconductor, 80 devices
+instead of 45). The proxy ratio's sigma over 20 samples at tt fell to 0.22% (`ratio` block bench), against
+0.42% with the 3 x 3 arrays in the same bench on this branch. We did not keep them. The 140 extra devices
+make every whole-filter run about a fifth larger, and at slow the operating points of the search's AC runs
+failed from the second code on. ngspice then fell back on its transient method, which left the filter asleep
+with a gain of -158 dB, so `wake` at slow could not find a code. A sample of the `ratio` bench took 58 s
+against 43 s with the 3 x 3 arrays, both beside one other run on the machine.
+
 ## Open items
 
 - The tune mode's detector runs out of drain room where VDD - VCM is small: at slow and 85 C it regulates at
