@@ -541,8 +541,10 @@ fast and 49.2 uA at tt (`osc`), with the tune-mode parts as they stand on this b
 ## Larger tail arrays against the calibration
 
 We tried 4 x 4 arrays for the tail units (twenty stacks of four 1u/4u devices a transconductor, 80 devices
-instead of 45). The proxy ratio's sigma over 20 samples at tt fell to 0.22% (`ratio` block bench), against
-0.42% with the 3 x 3 arrays in the same bench on this branch. We did not keep them. The 140 extra devices
+instead of 45). The proxy ratio's sigma over 20 samples at tt fell to 0.22% (`ratio` block bench). With the 3 x 3
+arrays the same bench gives 0.38% over 40 samples on this branch and 0.35% over 40 samples on commit 2c65ff2,
+which is the same within what 40 samples can tell (a sigma from 40 samples carries about 11% of its own). We did
+not keep the larger arrays. The 140 extra devices
 make every whole-filter run about a fifth larger, and at slow the operating points of the search's AC runs
 failed from the second code on. ngspice then fell back on its transient method, which left the filter asleep
 with a gain of -158 dB, so `wake` at slow could not find a code. A sample of the `ratio` bench took 58 s
@@ -580,10 +582,10 @@ against 43 s with the 3 x 3 arrays, both beside one other run on the machine.
   bench's tuning curves and its calibration (fc = 0.968 w0) come from the model fitted to the earlier C1 and C2,
   so `make curves` and the calibration have to be run again on this design, and K then taken from the tune mode
   rather than from the `ratio` bench's -90 deg proxy.
-- The proxy ratio's sigma over 20 samples at tt is 0.35%, above the 0.3% aimed at (see "Tail mismatch against the
-  calibration").
-- The largest common mode move after HOLD falls is 34.6 mV at fast against 50 mV (see "VBN too slow for the
-  wake-up").
+- The proxy ratio's sigma at tt is 0.38% over 40 samples, above the 0.3% aimed at. 4 x 4 tail arrays give 0.22%
+  but stop the operating points at slow and add 140 devices (see "Larger tail arrays against the calibration").
+- The largest common mode move after HOLD falls is 21.9 mV at fast against 50 mV (see "VBN too slow for the
+  wake-up" and "Enabled current at the fast corner").
 - The flow times both Liberty corners on its one SPEF, not on the slowest and fastest RC.
 - A whole-filter transient can still stall at node `en` when the bench around it changes numerically (see
   "Transients that stalled on EN").
