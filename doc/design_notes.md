@@ -544,11 +544,11 @@ We tried 4 x 4 arrays for the tail units (twenty stacks of four 1u/4u devices a 
 instead of 45). The proxy ratio's sigma over 20 samples at tt fell to 0.22% (`ratio` block bench). With the 3 x 3
 arrays the same bench gives 0.38% over 40 samples on this branch and 0.35% over 40 samples on commit 2c65ff2,
 which is the same within what 40 samples can tell (a sigma from 40 samples carries about 11% of its own). We did
-not keep the larger arrays. The 140 extra devices
-make every whole-filter run about a fifth larger, and at slow the operating points of the search's AC runs
-failed from the second code on. ngspice then fell back on its transient method, which left the filter asleep
-with a gain of -158 dB, so `wake` at slow could not find a code. A sample of the `ratio` bench took 58 s
-against 43 s with the 3 x 3 arrays, both beside one other run on the machine.
+not keep the larger arrays. The 140 extra devices make every whole-filter run about a fifth larger, and at slow
+the operating points of the search's AC runs failed from the second code on. ngspice then fell back on its
+transient method, which left the filter asleep with a gain of -158 dB, so `wake` at slow could not find a code.
+A sample of the `ratio` bench took 58 s against 43 s with the 3 x 3 arrays, both beside one other run on the
+machine.
 
 ## Open items
 
