@@ -1,6 +1,7 @@
 * Numbat-Tune test fixture: the radio around the filter
 * The deck defines vvdd, ven (EN ahead of its kit buffer), venir (the radio's reference enable) and the filter.
-* TUNE is low unless a deck sets tune=1 (high throughout) or moves tune_start and tune_stop into its run.
+* TUNE is low unless a deck sets tune=1 (high throughout) or moves tune_start, tune_stop and tune_again
+* (the second rise) into its run.
 
 .param code=35 acsig=1 vicm=0 amp=50m ftone=200k blocker=0 fblock=3meg
 .param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
@@ -18,8 +19,9 @@ xendrive en enbar vbench 0 sg13g2_inv_1
 xirdrive iren irenbar vbench 0 sg13g2_inv_1
 
 * tune-mode driver
-.param tune=0 tune_start=1 tune_stop=2
-vtune tunein 0 pwl(0 {tune*vdd} {tune_start} {tune*vdd} {tune_start+1n} {vdd} {tune_stop} {vdd} {tune_stop+1n} {tune*vdd})
+.param tune=0 tune_start=1 tune_stop=2 tune_again=3
+vtune tunein 0 pwl(0 {tune*vdd} {tune_start} {tune*vdd} {tune_start+1n} {vdd} {tune_stop} {vdd} {tune_stop+1n} {tune*vdd}
++ {tune_again} {tune*vdd} {tune_again+1n} {vdd})
 etunebar tunebar 0 vbench tunein 1
 xtunedrive tune tunebar vbench 0 sg13g2_inv_1
 

@@ -1,18 +1,20 @@
-Numbat-Tune tune mode at the corner's 1 MHz code, then that code's cutoff
+Numbat-Tune tune mode at the corner's 1 MHz code: start with EN, count, exit, start again, then the cutoff
 .include ../spice/numbat.sp
 .include harness.inc
 xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 
-vvdd vdd 0 {vdd}
-ven enin 0 {vdd}
-venir irenin 0 {vdd}
+* The supply ramps with EN low, because the sleeping operating point fails at slow and -40 C. TUNE is
+* already high when EN rises, as the search leaves it, so the first start comes with HOLD's release.
+.param en_rise=1.5u tune_start=1.1u tune_stop=11.5u tune_again={tune_stop+2.5u} tend={tune_again+5.5u}
+vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+ven enin 0 dc {vdd} pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})
+venir irenin 0 dc {vdd} pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})
 
-* TUNE rises after the wake-up and falls 24 us later, and the record ends 4 us after that. kcode >= 0
-* replaces the searched code, for the calibration table at fixed codes. The input stays quiet, as it must
-* while the search counts.
-.param kcode=-1 tune_start=3u tune_stop=27u amp=0
+* The input stays quiet, because a tone disturbs the oscillation. kcode >= 0 replaces the searched code
+* for the calibration table.
+.param kcode=-1 amp=0
 .csparam kcode={kcode}
-.csparam tend={tune_stop+4u}
+.csparam tend={tend}
 
 .include search.inc
 
@@ -37,8 +39,8 @@ alter eb1 gain = $&bit1
 alter eb0 gain = $&bit0
 echo "osc_code = $&code"
 
-* 5 ns steps keep each interpolated OSC edge within a few picoseconds
-tran 2n $&tend 0 5n
+save outp outn inp inn tune osc xdut.hold vvdd#branch
+tran 2n $&tend 0 10n
 let idd = -i(vvdd)
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2

@@ -425,8 +425,14 @@ def codestep(folder):
 ROOT = Path(__file__).resolve().parent.parent
 K_FILE = ROOT / "rtl" / "nt_k.svh"
 
-# the osc bench counts over the last 16 us before TUNE falls
-COUNT_WINDOW = 16e-6
+# A tune stretch settles against the mean swing of its last whole periods. The start ends within 10% of
+# that swing, and the count begins once the swing stays within 3%, because the frequency still moves with it.
+FINAL_PERIODS = 3
+START_BAND = 0.10
+COUNT_BAND = 0.03
+MIN_COUNT = 4
+# filter-mode values after TUNE falls are taken over this span before TUNE rises again
+EXIT_FINAL = 0.4e-6
 
 
 def read_k(path=None):
@@ -495,66 +501,112 @@ def phase_fall(frequency, phase_deg, level):
     return math.exp(math.log(frequency[i - 1]) + share * (math.log(frequency[i]) - math.log(frequency[i - 1])))
 
 
+def tune_stretches(time, tune, hold, supply):
+    """Each stretch in which TUNE is high and HOLD low, as (start, stop); a stretch that lasts to the end of the
+    record stops at its last sample."""
+    running = (tune > supply / 2) & (hold < supply / 2)
+    tune_rises, tune_falls = edges(time, tune, supply / 2, True), edges(time, tune, supply / 2, False)
+    hold_rises, hold_falls = edges(time, hold, supply / 2, True), edges(time, hold, supply / 2, False)
+    stretches = []
+    start = time[0] if running[0] else None
+    for i in np.nonzero(running[:-1] != running[1:])[0]:
+        if running[i + 1]:
+            start = max([edge for edge in tune_rises + hold_falls if edge <= time[i + 1]], default=time[i + 1])
+        else:
+            stretches.append((start, min([edge for edge in tune_falls + hold_rises if edge >= time[i]],
+                                         default=time[i])))
+            start = None
+    if start is not None:
+        stretches.append((start, time[-1]))
+    return stretches
+
+
+def count_stretch(time, data, start, stop, supply):
+    """One tune stretch: the time from its start until the swing stays within 10% of its final value, the
+    frequency over the whole OSC periods once it stays within 3%, and the mean swing of the periods counted."""
+    periods = [period for period in cycles(time, data["vod"]) if start <= period[0] and period[1] <= stop]
+    if len(periods) < FINAL_PERIODS:
+        raise BadData(f"only {len(periods)} whole periods of the oscillation between {start:g} and {stop:g} s")
+    final = float(np.mean([swing for _, _, swing in periods[-FINAL_PERIODS:]]))
+    settle = envelope_settle(periods, start, final, START_BAND * final)
+    count_from, count_to = start + envelope_settle(periods, start, final, COUNT_BAND * final), stop - EDGE_GUARD
+    osc_edges = [edge for edge in edges(time, data["osc"], supply / 2, rising=True) if count_from <= edge <= count_to]
+    if len(osc_edges) < MIN_COUNT + 1:
+        raise BadData(f"only {max(len(osc_edges) - 1, 0)} whole OSC periods after the swing settles")
+    counted = [swing for begin, end, swing in periods if osc_edges[0] <= end and begin <= osc_edges[-1]]
+    return settle, edge_frequency(osc_edges), float(np.mean(counted)), osc_edges
+
+
+def calibration(response, f_osc):
+    """Cutoff from the AC run, and K = fc / f_osc against the design's K."""
+    fc = cutoff(response["frequency"], response["gdb"])
+    k = read_k()
+    return {"f_osc_mhz": f_osc / 1e6, "fc_mhz": fc / 1e6, "k_measured": fc / f_osc,
+            "osc_cal_err_pct": 100 * abs(k * f_osc - fc) / fc}
+
+
 def osc(folder):
     data = read_table(folder / "osc.txt", ["time", "idd", "vod", "vocm", "tune", "hold", "osc"])
     response = read_table(folder / "osc_ac.txt", ["frequency", "gdb", "gph"])
     time, supply = data["time"], float(np.max(data["tune"]))
-    rises = edges(time, data["tune"], supply / 2, rising=True)
-    falls = edges(time, data["tune"], supply / 2, rising=False)
-    if len(falls) != 1 or len(rises) > 1:
-        raise BadData(f"osc.txt holds {len(rises)} TUNE rises and {len(falls)} falls, not one tune stretch")
-    tune_on = rises[0] if rises else time[0]
-    tune_off = falls[0]
-    releases = [edge for edge in edges(time, data["hold"], supply / 2, rising=False) if edge < tune_off]
-    if not releases and data["hold"][0] > supply / 2:
-        raise BadData("HOLD never falls before TUNE does")
-    # the oscillation may start only once TUNE is high and HOLD low
-    start = max([tune_on] + releases[-1:])
+    stretches = tune_stretches(time, data["tune"], data["hold"], supply)
+    if len(stretches) != 2 or stretches[1][1] < time[-1]:
+        raise BadData(f"osc.txt holds {len(stretches)} tune stretches, not one that TUNE ends and one that lasts "
+                      "to the end of the record")
+    (first, tune_off), (again, end) = stretches
 
-    count_from, count_to = tune_off - COUNT_WINDOW, tune_off - EDGE_GUARD
-    periods = [period for period in cycles(time, data["vod"]) if start <= period[0] and period[1] <= tune_off]
-    counted = [swing for begin, _, swing in periods if begin >= count_from and _ <= count_to]
-    if len(counted) < 6:
-        raise BadData(f"only {len(counted)} whole periods in the count window")
-    amplitude = float(np.mean(counted))
-    settle = envelope_settle([period for period in periods if period[1] <= count_to], start, amplitude,
-                             0.1 * amplitude)
-    if start + settle > count_from:
-        raise BadData(f"the swing settles {settle * 1e6:.2f} us after the start, inside the count window")
-
-    osc_edges = [edge for edge in edges(time, data["osc"], supply / 2, rising=True) if count_from <= edge <= count_to]
-    f_osc = edge_frequency(osc_edges)
+    settle, f_osc, amplitude, osc_edges = count_stretch(time, data, first, tune_off, supply)
     idd_tune = time_average(time, data["idd"], osc_edges[0], osc_edges[-1])
 
-    fc = cutoff(response["frequency"], response["gdb"])
-    k = read_k()
+    # TUNE falling back to filtering: supply current, output common mode and the decay of the oscillation
+    if again - tune_off < EXIT_FINAL + 2e-6:
+        raise BadData(f"TUNE is low for only {(again - tune_off) * 1e6:.2f} us")
+    final_from, final_to = again - EXIT_FINAL, again - EDGE_GUARD
+    idd_filter = time_average(time, data["idd"], final_from, final_to)
+    cm_final = time_average(time, data["vocm"], final_from, final_to)
+    stretch = lambda name: window(time, data[name], tune_off, final_to)
+    t_idd = settle_time(*stretch("idd"), tune_off, idd_filter, 0.02 * abs(idd_filter))
+    t_cm = settle_time(*stretch("vocm"), tune_off, cm_final, 0.010)
+    t_vod = settle_time(*stretch("vod"), tune_off, 0.0, 0.05 * amplitude / 2)
+
+    # the second start, with HOLD already low, against the swing of the first stretch
+    periods = [period for period in cycles(time, data["vod"]) if again <= period[0]]
+    settle_again = envelope_settle(periods, again, amplitude, START_BAND * amplitude)
+
     # The biquad's phase passes -90 deg at its natural frequency, where the gain over DC is Q.
     # only a whole turn or a sign is taken off the phase, never its low-frequency lag
     w0 = phase_fall(response["frequency"], response["gph"] - 180 * round(response["gph"][0] / 180), -90)
     q = 10 ** ((np.interp(math.log(w0), np.log(response["frequency"]), response["gdb"]) - response["gdb"][0]) / 20)
 
-    # TUNE falling back to filtering: supply current, output common mode and the decay of the oscillation
-    end = time[-1]
-    if end - tune_off < 2.5e-6:
-        raise BadData("the record ends less than 2.5 us after TUNE falls")
-    tail = end - 0.5e-6
-    idd_final = time_average(time, data["idd"], tail, end)
-    cm_final = time_average(time, data["vocm"], tail, end)
-    stretch = lambda name: window(time, data[name], tune_off, end)
-    t_idd = settle_time(*stretch("idd"), tune_off, idd_final, 0.02 * abs(idd_final))
-    t_cm = settle_time(*stretch("vocm"), tune_off, cm_final, 0.010)
-    t_vod = settle_time(*stretch("vod"), tune_off, 0.0, 0.05 * amplitude / 2)
+    figures = calibration(response, f_osc)
+    figures.update({
+        "osc_start_us": max(settle, settle_again) * 1e6, "start_first_us": settle * 1e6,
+        "start_again_us": settle_again * 1e6, "osc_amp_mvpp": amplitude * 1e3, "idd_tune_ua": idd_tune * 1e6,
+        "idd_tune_parts_ua": (idd_tune - idd_filter) * 1e6, "tune_exit_us": max(t_idd, t_cm, t_vod) * 1e6,
+        "exit_idd_us": t_idd * 1e6, "exit_cm_us": t_cm * 1e6, "exit_vod_us": t_vod * 1e6,
+        "periods_counted": len(osc_edges) - 1, "f_w0_mhz": w0 / 1e6, "q_filter": q,
+        "fc_w0": figures["fc_mhz"] * 1e6 / w0, "osc_w0": f_osc / w0})
+    return figures
 
-    return {"f_osc_mhz": f_osc / 1e6, "fc_mhz": fc / 1e6, "k_measured": fc / f_osc,
-            "osc_cal_err_pct": 100 * abs(k * f_osc - fc) / fc, "osc_start_us": settle * 1e6,
-            "osc_amp_mvpp": amplitude * 1e3, "idd_tune_ua": idd_tune * 1e6,
-            "tune_exit_us": max(t_idd, t_cm, t_vod) * 1e6, "exit_idd_us": t_idd * 1e6,
-            "exit_cm_us": t_cm * 1e6, "exit_vod_us": t_vod * 1e6, "periods_counted": len(osc_edges) - 1,
-            "f_w0_mhz": w0 / 1e6, "q_filter": q, "fc_w0": fc / w0, "osc_w0": f_osc / w0}
+
+def osc_mc(folder):
+    """The osc bench's first start and count alone, for mismatch samples."""
+    data = read_table(folder / "osc_mc.txt", ["time", "vod", "tune", "hold", "osc"])
+    response = read_table(folder / "osc_mc_ac.txt", ["frequency", "gdb"])
+    time, supply = data["time"], float(np.max(data["tune"]))
+    stretches = tune_stretches(time, data["tune"], data["hold"], supply)
+    if len(stretches) != 1 or stretches[0][1] < time[-1]:
+        raise BadData(f"osc_mc.txt holds {len(stretches)} tune stretches, not one that lasts to the end of the record")
+    start, end = stretches[0]
+    settle, f_osc, amplitude, _ = count_stretch(time, data, start, end, supply)
+    figures = calibration(response, f_osc)
+    figures.update({"osc_amp_mvpp": amplitude * 1e3, "osc_start_us": settle * 1e6})
+    return figures
 
 
 BENCHES = {"wake": wake, "noiref": noiref, "job": job, "hd3": hd3, "dnl": dnl_bench, "cmstab": cmstab, "tune": tune,
-           "codestep": codestep, "vgbuf": vgbuf, "ratio": ratio, "osc": osc}
+           "codestep": codestep, "vgbuf": vgbuf, "ratio": ratio, "osc": osc,
+           "osc_mc": osc_mc}
 
 
 def main(argv):

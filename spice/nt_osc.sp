@@ -8,156 +8,104 @@ XAN1 runb TUNE an VSS sg13_lv_nmos w=0.5u l=0.13u
 XAN2 an holdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XAP1 runb TUNE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XAP2 runb holdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRN run runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XRP run runb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRN run runb VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XRP run runb VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
-* PMOS bias line, ITUNE/16
-XPB pb pb VDD VDD sg13_lv_pmos w=2u l=2u
-XPBOFF pb run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XPBS pb run pb0 VSS sg13_lv_nmos w=1u l=0.13u
-XPB0 pb0 VBN pb1 VSS sg13_lv_nmos w=1u l=4u $ four bias units in series carry a quarter of one
-XPB1 pb1 VBN pb2 VSS sg13_lv_nmos w=1u l=4u
-XPB2 pb2 VBN pb3 VSS sg13_lv_nmos w=1u l=4u
-XPB3 pb3 VBN VSS VSS sg13_lv_nmos w=1u l=4u
+* VBN while running
+XVP vbt run VBN VSS sg13_lv_nmos w=0.5u l=0.13u
+XVN vbt runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * cross-coupled pair
-* Same current density as gm4's pair, so its critical current follows gm4 over process, temperature and code.
-XC1 OUTP OUTN cs VSS sg13_lv_nmos w=2.6u l=2u
-XC2 OUTN OUTP cs VSS sg13_lv_nmos w=2.6u l=2u
-XCS cs run cst VSS sg13_lv_nmos w=1u l=0.13u $ narrow, because in sleep the held outputs put VDD across it
-XF1 cst VBN VSS VSS sg13_lv_nmos w=1u l=4u $ bias unit, ITUNE/4
-XF2 cst VBN VSS VSS sg13_lv_nmos w=0.55u l=4u $ 0.55 of a unit, which starts the pair within 2% of its critical current
-* trim units on the regulation node, ITUNE while it sits at VBN
-* Whole bias units, because the preset relies on their current at VBN (half-size ones carried 15% less).
-XT1 cst vc VSS VSS sg13_lv_nmos w=1u l=4u
-XT2 cst vc VSS VSS sg13_lv_nmos w=1u l=4u
-XT3 cst vc VSS VSS sg13_lv_nmos w=1u l=4u
-XT4 cst vc VSS VSS sg13_lv_nmos w=1u l=4u
+* At vc = VBN the tail carries 1.25 ITUNE like gm4's, and the pair's higher gm/ID leaves a margin to start.
+* The limiter in series with the trimmed part bounds the tail at about 2.4 ITUNE, where vc winds up at DC.
+XC1 OUTP OUTN cs VSS sg13_lv_nmos w=4u l=2u
+XC2 OUTN OUTP cs VSS sg13_lv_nmos w=4u l=2u
+XCF cs vbt VSS VSS sg13_lv_nmos w=2.4u l=4u $ fixed part, 0.6 ITUNE
+XCT cs vc ct VSS sg13_lv_nmos w=2.6u l=4u
+XCL ct vbt VSS VSS sg13_lv_nmos w=2.5u l=1u
 
-* its sources, 0.75 ITUNE a side
-XSP sp pb VDD VDD sg13_lv_pmos w=24u l=2u ng=4
-XSPS OUTP runb sp VDD sg13_lv_pmos w=2u l=0.13u
-XSN sn pb VDD VDD sg13_lv_pmos w=24u l=2u ng=4
-XSNS OUTN runb sn VDD sg13_lv_pmos w=2u l=0.13u
+* its sources, each half a replica of the tail
+* The replica follows vc, so the sources give the pair exactly its own current and the output CM loop sees
+* none of the regulation, also at the DC limit.
+XQF pb vbt VSS VSS sg13_lv_nmos w=0.6u l=8u $ an eighth of the tail
+XQT pb vc qt VSS sg13_lv_nmos w=0.65u l=8u
+XQL qt vbt VSS VSS sg13_lv_nmos w=0.625u l=2u
+XPB pb pb VDD VDD sg13_lv_pmos w=2u l=1u
+XPBOFF pb run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSP OUTP pb VDD VDD sg13_lv_pmos w=7.2u l=1u
+XSN OUTN pb VDD VDD sg13_lv_pmos w=7.2u l=1u
 
-* dummies on X1 for the pair and the source switches, as in filter mode
-XDC1 X1P X1N csx VSS sg13_lv_nmos w=2.6u l=2u
-XDC2 X1N X1P csx VSS sg13_lv_nmos w=2.6u l=2u
-XDCS csx VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDSP X1P VDD VDD VDD sg13_lv_pmos w=2u l=0.13u
-XDSN X1N VDD VDD VDD sg13_lv_pmos w=2u l=0.13u
+* dummies on X1, twice the pair and sources for C1 against C2
+XDC1 X1P X1N csx VSS sg13_lv_nmos w=4u l=2u m=2
+XDC2 X1N X1P csx VSS sg13_lv_nmos w=4u l=2u m=2
+XDSP X1P VDD VDD VDD sg13_lv_pmos w=7.2u l=1u m=2
+XDSN X1N VDD VDD VDD sg13_lv_pmos w=7.2u l=1u m=2
 
-* kick, a differential step of about 20 mV on the outputs when run rises
-XKCP run OUTP cap_cmim w=3.45u l=3.45u
-XKCN runb OUTN cap_cmim w=3.45u l=3.45u
+* kick when run rises, twice the plate on X1
+XKOP run OUTP cap_cmim w=3.45u l=3.45u
+XKON VSS OUTN cap_cmim w=3.45u l=3.45u
+XKXP run X1P cap_cmim w=4.88u l=4.88u
+XKXN VSS X1N cap_cmim w=4.88u l=4.88u
 
-* amplitude detector: a squarer on each node pair, OUT with weight 1 and X1 with weight 2
-* Each sense pair's branch currents are copied into two PMOS steering pairs driven by the pair's own load
-* voltages, so S+ minus S- is (I1 - I2) tanh(G vd), even in the signal and with no standing part beyond the
-* mirrors' mismatch. Weighted by C2 and C1, the two squares add to the stored energy, which carries no
-* ripple at twice the frequency because X1 and OUT are in quadrature.
-XSY1 dy1 OUTP syt VSS sg13_lv_nmos w=0.5u l=4u $ moderate inversion, which keeps its source low enough for drain room with VCM at code 63
-XSY2 dy2 OUTN syt VSS sg13_lv_nmos w=0.5u l=4u
-XSYS syt run sy0 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSY0 sy0 VBN sy1 VSS sg13_lv_nmos w=1u l=4u $ seven bias units in series, ITUNE/28
-XSYA sy1 VBN sy2 VSS sg13_lv_nmos w=1u l=4u
-XSYB sy2 VBN sy3 VSS sg13_lv_nmos w=1u l=4u
-XSYC sy3 VBN sy4 VSS sg13_lv_nmos w=1u l=4u
-XSYD sy4 VBN sy5 VSS sg13_lv_nmos w=1u l=4u
-XSYE sy5 VBN sy6 VSS sg13_lv_nmos w=1u l=4u
-XSYF sy6 VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XLY1 dy1 dy1 VDD VDD sg13_lv_pmos w=0.3u l=8u $ gm/ID near 10, a gain of about 2 with room for the pair at slow
-XLY2 dy2 dy2 VDD VDD sg13_lv_pmos w=0.3u l=8u
-XTY1 ty1 dy1 VDD VDD sg13_lv_pmos w=0.3u l=8u
-XTY2 ty2 dy2 VDD VDD sg13_lv_pmos w=0.3u l=8u
-XGY1 splus dy1 ty1 VDD sg13_lv_pmos w=2u l=1u
-XGY2 vc dy2 ty1 VDD sg13_lv_pmos w=2u l=1u
-XGY3 vc dy1 ty2 VDD sg13_lv_pmos w=2u l=1u
-XGY4 splus dy2 ty2 VDD sg13_lv_pmos w=2u l=1u
+* detector on OUT
+* Each sense pair's branch currents are copied into two steering pairs driven by the pair's own load voltages,
+* so S+ minus S- follows the square of the swing. X1 has twice the weight, near C1/C2, so the sum follows the
+* stored energy and carries little ripple.
+XSA da OUTP sa VSS sg13_lv_nmos w=1u l=4u
+XSB db OUTN sa VSS sg13_lv_nmos w=1u l=4u
+XSAT sa vbt VSS VSS sg13_lv_nmos w=0.5u l=8u $ ITUNE/16
+XLA da da VDD VDD sg13_lv_pmos w=1u l=4u
+XLB db db VDD VDD sg13_lv_pmos w=1u l=4u
+XXA da db VDD VDD sg13_lv_pmos w=0.5u l=4u $ half the diode, which doubles the gain
+XXB db da VDD VDD sg13_lv_pmos w=0.5u l=4u
+XTA ta da VDD VDD sg13_lv_pmos w=1u l=4u
+XTB tb db VDD VDD sg13_lv_pmos w=1u l=4u
+XWA1 shi da ta VDD sg13_lv_pmos w=6u l=0.4u
+XWA2 vc db ta VDD sg13_lv_pmos w=6u l=0.4u
+XWB1 vc da tb VDD sg13_lv_pmos w=6u l=0.4u
+XWB2 shi db tb VDD sg13_lv_pmos w=6u l=0.4u
 
-XSX1 dx1 X1P sxt VSS sg13_lv_nmos w=0.5u l=4u
-XSX2 dx2 X1N sxt VSS sg13_lv_nmos w=0.5u l=4u
-XSXS sxt run sx0 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSX0 sx0 VBN sx1 VSS sg13_lv_nmos w=1u l=4u $ seven bias units in series, twice
-XSXA sx1 VBN sx2 VSS sg13_lv_nmos w=1u l=4u
-XSXB sx2 VBN sx3 VSS sg13_lv_nmos w=1u l=4u
-XSXC sx3 VBN sx4 VSS sg13_lv_nmos w=1u l=4u
-XSXD sx4 VBN sx5 VSS sg13_lv_nmos w=1u l=4u
-XSXE sx5 VBN sx6 VSS sg13_lv_nmos w=1u l=4u
-XSXF sx6 VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XSX0B sx0 VBN sx1b VSS sg13_lv_nmos w=1u l=4u
-XSXAB sx1b VBN sx2b VSS sg13_lv_nmos w=1u l=4u
-XSXBB sx2b VBN sx3b VSS sg13_lv_nmos w=1u l=4u
-XSXCB sx3b VBN sx4b VSS sg13_lv_nmos w=1u l=4u
-XSXDB sx4b VBN sx5b VSS sg13_lv_nmos w=1u l=4u
-XSXEB sx5b VBN sx6b VSS sg13_lv_nmos w=1u l=4u
-XSXFB sx6b VBN VSS VSS sg13_lv_nmos w=1u l=4u
-XLX1 dx1 dx1 VDD VDD sg13_lv_pmos w=0.6u l=8u
-XLX2 dx2 dx2 VDD VDD sg13_lv_pmos w=0.6u l=8u
-XTX1 tx1 dx1 VDD VDD sg13_lv_pmos w=0.6u l=8u
-XTX2 tx2 dx2 VDD VDD sg13_lv_pmos w=0.6u l=8u
-XGX1 splus dx1 tx1 VDD sg13_lv_pmos w=4u l=1u
-XGX2 vc dx2 tx1 VDD sg13_lv_pmos w=4u l=1u
-XGX3 vc dx1 tx2 VDD sg13_lv_pmos w=4u l=1u
-XGX4 splus dx2 tx2 VDD sg13_lv_pmos w=4u l=1u
+* detector on X1
+XSC dc X1P sc VSS sg13_lv_nmos w=2u l=4u
+XSD dd X1N sc VSS sg13_lv_nmos w=2u l=4u
+XSCT sc vbt VSS VSS sg13_lv_nmos w=1u l=8u
+XLC dc dc VDD VDD sg13_lv_pmos w=2u l=4u
+XLD dd dd VDD VDD sg13_lv_pmos w=2u l=4u
+XXC dc dd VDD VDD sg13_lv_pmos w=1u l=4u
+XXD dd dc VDD VDD sg13_lv_pmos w=1u l=4u
+XTC tc dc VDD VDD sg13_lv_pmos w=2u l=4u
+XTD td dd VDD VDD sg13_lv_pmos w=2u l=4u
+XWC1 shi dc tc VDD sg13_lv_pmos w=12u l=0.4u ng=2
+XWC2 vc dd tc VDD sg13_lv_pmos w=12u l=0.4u ng=2
+XWD1 vc dc td VDD sg13_lv_pmos w=12u l=0.4u ng=2
+XWD2 shi dd td VDD sg13_lv_pmos w=12u l=0.4u ng=2
 
-* S- and the target current into the regulation node, S+ out of it
-XSPD splus splus VSS VSS sg13_lv_nmos w=0.8u l=25u $ gm/ID near 10 for matching, with room below VBN at fast
-XSPC vc splus VSS VSS sg13_lv_nmos w=0.8u l=25u
-XREF vc pb VDD VDD sg13_lv_pmos w=0.3u l=12u $ ITUNE/660 sets the amplitude
+* S+ mirror and target, into the regulation node
+XMD shi shi VSS VSS sg13_lv_nmos w=0.3u l=20u
+XMC vc shi VSS VSS sg13_lv_nmos w=0.3u l=20u
+XTG shi vbt VSS VSS sg13_lv_nmos w=0.3u l=35u $ sets the swing
 
-* OSC comparator on the OUT squarer's load voltages, which keep its kickback away from the filter
-* The 1.12 ratio of the cross-coupled loads gives about 4 mV of hysteresis at the load voltages, near 1.5 mV at
-* the outputs, well below the regulated swing.
-XET qt pb VDD VDD sg13_lv_pmos w=1u l=2u $ ITUNE/32
-XEA q1 dy1 qt VDD sg13_lv_pmos w=2u l=1u
-XEB q2 dy2 qt VDD sg13_lv_pmos w=2u l=1u
-XEL1 q1 q1 VSS VSS sg13_lv_nmos w=1u l=1u
-XEL2 q2 q2 VSS VSS sg13_lv_nmos w=1u l=1u
-XEX1 q1 q2 VSS VSS sg13_lv_nmos w=1.12u l=1u
-XEX2 q2 q1 VSS VSS sg13_lv_nmos w=1.12u l=1u
-XEO1 qo q1 VSS VSS sg13_lv_nmos w=2u l=1u
-XEO2 qp q2 VSS VSS sg13_lv_nmos w=2u l=1u
-XEP qp qp VDD VDD sg13_lv_pmos w=2u l=1u
-XEPC qo qp VDD VDD sg13_lv_pmos w=2u l=1u
-XEOFF qo run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XEIN qi qo VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XEIP qi qo VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* integrator with a zero, on vbt
+* Its plate rides on vbt, so vc starts at VBN when run rises and the preset needs no settling time.
+XRZ vc vm VSS rhigh w=0.5u l=19u b=25 $ 1.5 MOhm
+XCI vm vbt cap_cmim w=25.8u l=25.8u
+XPS vm runb vbt VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* OSC = run and the comparator
-XNA1 osn qi na VSS sg13_lv_nmos w=0.5u l=0.13u
-XNA2 na run VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNP1 osn qi VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XNP2 osn run VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XON OSC osn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XOP OSC osn VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-
-* regulation node: integrator with a zero
-* Both ends of the resistor are preset to VBN, which sets the pair's starting current to 1.39 ITUNE, and no
-* DC current flows through it in tune mode, so the start carries no step from the preset into the trim units.
-XRZ vc vm VSS rhigh w=0.5u l=54u b=25 $ 4.3 MOhm, the zero near 0.28 Mrad/s
-XCI vm VSS cap_cmim w=23.5u l=23.5u
-
-* preset
-* Both ends sit at VSS while TUNE is low and join VBN only while TUNE is high, so the capacitor stays off VBN at
-* wake-up (it held HOLD's release back by 0.19 us at tt). The ITUNE diode refills VBN within the preset time.
-XPVC vc prv VBN VSS sg13_lv_nmos w=0.5u l=0.13u
-XPVM vm prv VBN VSS sg13_lv_nmos w=0.5u l=0.13u
-XPWC vc tuneb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPWM vm tuneb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* preset held for about 0.2 us after run rises, while the detector's mirrors come up
-XDL dl pb VDD VDD sg13_lv_pmos w=0.5u l=2u $ ITUNE/64
-XDLR dl runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDLC dl VSS cap_cmim w=3.5u l=3.5u
-XDLN preset dl VSS VSS sg13_lv_nmos w=0.3u l=1u $ long, to limit the crowbar current of the slow ramp
-XDLP preset dl VDD VDD sg13_lv_pmos w=0.3u l=1u
-XPRN1 prvb preset prn VSS sg13_lv_nmos w=0.3u l=0.13u
-XPRN2 prn TUNE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPRP1 prvb preset VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XPRP2 prvb TUNE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XTBN tuneb TUNE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XTBP tuneb TUNE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XPRI prv prvb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPRJ prv prvb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* OSC comparator on the OUT detector's load voltages
+XET qt2 pb VDD VDD sg13_lv_pmos w=0.5u l=2u
+XEA q1 da qt2 VDD sg13_lv_pmos w=4u l=0.5u
+XEB q2 db qt2 VDD sg13_lv_pmos w=4u l=0.5u
+XEL1 q1 q1 VSS VSS sg13_lv_nmos w=0.5u l=2u
+XEL2 q2 q2 VSS VSS sg13_lv_nmos w=0.5u l=2u
+XEX1 q1 q2 VSS VSS sg13_lv_nmos w=0.56u l=2u
+XEX2 q2 q1 VSS VSS sg13_lv_nmos w=0.56u l=2u
+XEO1 o1 q1 VSS VSS sg13_lv_nmos w=2u l=2u
+XEO2 o2 q2 VSS VSS sg13_lv_nmos w=2u l=2u
+XEP o1 o1 VDD VDD sg13_lv_pmos w=1u l=1u
+XEPC o2 o1 VDD VDD sg13_lv_pmos w=1u l=1u
+XEC o2 run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XEQ1 q1 runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XEQ2 q2 runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XON OSC o2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XOP OSC o2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends nt_osc

@@ -424,7 +424,8 @@ class Benches(unittest.TestCase):
 
 class TuneMode(unittest.TestCase):
     VDD = 1.2
-    TUNE_ON, TUNE_OFF, END = 3e-6, 27e-6, 31e-6
+    # TUNE is high from the start, HOLD falls, TUNE falls and rises again, as in the osc bench
+    RELEASE, TUNE_OFF, TUNE_AGAIN, END = 1.5e-6, 11.5e-6, 14e-6, 19.5e-6
 
     @staticmethod
     def uneven_grid(start, stop):
@@ -432,23 +433,28 @@ class TuneMode(unittest.TestCase):
         steps = np.resize([1e-9, 4e-9, 2e-9], int((stop - start) / 2.2e-9))
         return start + np.concatenate(([0.0], np.cumsum(steps)))
 
-    def record(self, frequency=0.98e6, swing=0.036, rise=3e-6, decay=0.3e-6, idd_decay=0.2e-6):
-        time = self.uneven_grid(0.0, self.END)
-        time = time[time <= self.END]
-        on = (time >= self.TUNE_ON) & (time < self.TUNE_OFF)
-        after = time >= self.TUNE_OFF
-        phase = 2 * math.pi * frequency * (time - self.TUNE_ON)
-        envelope = np.where(on, swing / 2 * (1 - 0.5 * np.exp(-(time - self.TUNE_ON) / rise)), 0.0)
-        envelope = np.where(after, swing / 2 * np.exp(-(time - self.TUNE_OFF) / decay), envelope)
-        envelope = np.where(time < self.TUNE_ON, 0.0, envelope)
-        vod = envelope * np.sin(phase)
+    def record(self, frequency=0.98e6, swing=0.036, rise=0.6e-6, rise_again=None, decay=0.3e-6,
+               idd_decay=0.2e-6, end=None):
+        end = end or self.END
+        time = self.uneven_grid(0.0, end)
+        time = time[time <= end]
+        first = (time >= self.RELEASE) & (time < self.TUNE_OFF)
+        again = time >= self.TUNE_AGAIN
+        off = (time >= self.TUNE_OFF) & ~again
+        envelope = np.zeros_like(time)
+        for running, start, constant in ((first, self.RELEASE, rise), (again, self.TUNE_AGAIN, rise_again or rise)):
+            envelope = np.where(running, swing / 2 * (1 - 0.5 * np.exp(-(time - start) / constant)), envelope)
+        envelope = np.where(off, swing / 2 * np.exp(-(time - self.TUNE_OFF) / decay), envelope)
+        start = np.where(time >= self.TUNE_AGAIN, self.TUNE_AGAIN, self.RELEASE)
+        vod = envelope * np.sin(2 * math.pi * frequency * (time - start))
+        running = first | again
         # twice-frequency ripple on the supply averages out over whole periods only if time-weighted
-        idd = np.where(on, 57e-6 + 3e-6 * np.sin(2 * phase), 51.6e-6)
-        idd = np.where(after, 51.6e-6 * (1 + 0.1 * np.exp(-(time - self.TUNE_OFF) / idd_decay)), idd)
-        vocm = np.where(after, 0.77 + 0.02 * np.exp(-(time - self.TUNE_OFF) / 0.1e-6), 0.77)
+        idd = np.where(running, 57e-6 + 3e-6 * np.sin(4 * math.pi * frequency * (time - start)), 51.6e-6)
+        idd = np.where(off, 51.6e-6 * (1 + 0.1 * np.exp(-(time - self.TUNE_OFF) / idd_decay)), idd)
+        vocm = np.where(off, 0.77 + 0.02 * np.exp(-(time - self.TUNE_OFF) / 0.1e-6), 0.77)
         return {"time": time, "idd": idd, "vod": vod, "vocm": vocm,
-                "tune": np.where(on, self.VDD, 0.0), "hold": np.where(time < 1e-6, self.VDD, 0.0),
-                "osc": np.where(on & (vod > 0), self.VDD, 0.0)}
+                "tune": np.where(off, 0.0, self.VDD), "hold": np.where(time < self.RELEASE, self.VDD, 0.0),
+                "osc": np.where(running & (vod > 0), self.VDD, 0.0)}
 
     @staticmethod
     def butterworth(cutoff):
@@ -457,18 +463,26 @@ class TuneMode(unittest.TestCase):
         return {"frequency": frequency, "gdb": 20 * np.log10(np.abs(response)),
                 "gph": np.degrees(np.unwrap(np.angle(response)))}
 
-    def run_osc(self, columns, k_line="localparam int K_PPM = 1000000;\n", response=None):
+    def run_bench(self, bench, columns, k_line="localparam int K_PPM = 1000000;\n", response=None):
         with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "osc.txt", columns)
-            write_table(folder, "osc_ac.txt", response or self.butterworth(1.0e6))
+            write_table(folder, f"{bench}.txt", columns)
+            write_table(folder, f"{bench}_ac.txt", response or self.butterworth(1.0e6))
             k_file = Path(folder) / "nt_k.svh"
             k_file.write_text("// calibration\n" + k_line)
             saved = measure.K_FILE
             measure.K_FILE = k_file
             try:
-                return measure.osc(Path(folder))
+                return measure.BENCHES[bench](Path(folder))
             finally:
                 measure.K_FILE = saved
+
+    def run_osc(self, columns, k_line="localparam int K_PPM = 1000000;\n"):
+        return self.run_bench("osc", columns, k_line)
+
+    def first_stretch(self, **options):
+        """The osc_mc record: the first start alone, TUNE high to the end."""
+        columns = self.record(end=self.TUNE_OFF - 0.2e-6, **options)
+        return {name: columns[name] for name in ("time", "vod", "tune", "hold", "osc")}
 
     def test_read_k(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -512,25 +526,45 @@ class TuneMode(unittest.TestCase):
         with self.assertRaises(BadData):
             measure.envelope_settle(periods[:3], 0.0, 40, 4)
 
+    def test_tune_stretches(self):
+        columns = self.record()
+        stretches = measure.tune_stretches(columns["time"], columns["tune"], columns["hold"], self.VDD)
+        self.assertEqual(len(stretches), 2)
+        # the first starts at HOLD's fall, though TUNE was high long before
+        self.assertAlmostEqual(stretches[0][0], self.RELEASE, delta=5e-9)
+        self.assertAlmostEqual(stretches[0][1], self.TUNE_OFF, delta=5e-9)
+        self.assertAlmostEqual(stretches[1][0], self.TUNE_AGAIN, delta=5e-9)
+        self.assertEqual(stretches[1][1], columns["time"][-1])
+
     def test_osc_known_answers(self):
         figures = self.run_osc(self.record())
-        # the square wave's edges fall between uneven samples, so f_osc holds to about 1e-4
-        self.assertAlmostEqual(figures["f_osc_mhz"], 0.98, delta=1e-4)
+        # the square wave's edges fall between uneven samples, and a few us of them give f_osc to about 3e-4
+        self.assertAlmostEqual(figures["f_osc_mhz"], 0.98, delta=5e-4)
         self.assertAlmostEqual(figures["fc_mhz"], (10 ** 0.3 - 1) ** 0.25, delta=2e-4)
-        self.assertAlmostEqual(figures["k_measured"], figures["fc_mhz"] / 0.98, delta=2e-4)
-        self.assertAlmostEqual(figures["osc_cal_err_pct"], 100 * (1 - 0.98 / figures["fc_mhz"]), delta=0.02)
-        # the envelope's mean over the count window, 8 to 24 us after TUNE rises
-        mean_envelope = 1 - 0.5 * 3 * (math.exp(-8 / 3) - math.exp(-8)) / 16
-        self.assertAlmostEqual(figures["osc_amp_mvpp"], 36.0 * mean_envelope, delta=0.05)
+        self.assertAlmostEqual(figures["k_measured"], figures["fc_mhz"] / 0.98, delta=6e-4)
+        self.assertAlmostEqual(figures["osc_cal_err_pct"], 100 * (1 - 0.98 / figures["fc_mhz"]), delta=0.06)
+        # the count starts within 3% of the final swing, 0.6 us * ln(50/3) after HOLD falls
+        self.assertAlmostEqual(figures["osc_amp_mvpp"], 36.0, delta=0.3)
         self.assertAlmostEqual(figures["idd_tune_ua"], 57.0, delta=0.05)
-        # 3 us * ln 5 to within 10%, give or take the period that straddles it
-        self.assertTrue(3.8 < figures["osc_start_us"] < 5.9, figures["osc_start_us"])
+        self.assertAlmostEqual(figures["idd_tune_parts_ua"], 57.0 - 51.6, delta=0.05)
+        # 0.6 us * ln 5 to within 10%, up to the start of the first period wholly inside
+        self.assertTrue(0.96 < figures["osc_start_us"] < 1.99, figures["osc_start_us"])
         # the oscillation's decay (0.3 us * ln 20) is the slowest exit criterion
         self.assertTrue(0.6 < figures["tune_exit_us"] < 0.95, figures["tune_exit_us"])
         # a Butterworth section's natural frequency is its cutoff, and its Q is 1/sqrt(2)
         self.assertAlmostEqual(figures["f_w0_mhz"], 1.0, delta=2e-4)
         self.assertAlmostEqual(figures["q_filter"], 1 / math.sqrt(2), delta=1e-3)
-        self.assertAlmostEqual(figures["osc_w0"], 0.98, delta=2e-4)
+        self.assertAlmostEqual(figures["osc_w0"], 0.98, delta=6e-4)
+
+    def test_osc_start_is_the_worse_of_both(self):
+        slow_again = self.run_osc(self.record(rise_again=1.2e-6))
+        self.assertGreater(slow_again["start_again_us"], slow_again["start_first_us"] + 0.5)
+        self.assertEqual(slow_again["osc_start_us"], slow_again["start_again_us"])
+        slow_first = self.run_osc(self.record(rise=1.2e-6, rise_again=0.6e-6))
+        self.assertGreater(slow_first["start_first_us"], slow_first["start_again_us"] + 0.5)
+        self.assertEqual(slow_first["osc_start_us"], slow_first["start_first_us"])
+        # 1.2 us * ln 5 to within 10%
+        self.assertTrue(1.93 < slow_first["osc_start_us"] < 2.96, slow_first["osc_start_us"])
 
     def test_phase_crossing(self):
         frequency = np.logspace(4, 7, 121)
@@ -540,8 +574,9 @@ class TuneMode(unittest.TestCase):
             measure.phase_fall(frequency, phase, -95)
 
     def test_osc_exit_takes_the_slowest_criterion(self):
-        slow_supply = self.run_osc(self.record(idd_decay=0.7e-6))
-        self.assertAlmostEqual(slow_supply["tune_exit_us"], 0.7 * math.log(5), delta=0.03)
+        # the final current is taken 2.1 us after TUNE falls, 1.5% off for a decay of 0.5 us
+        slow_supply = self.run_osc(self.record(idd_decay=0.5e-6, decay=0.15e-6))
+        self.assertAlmostEqual(slow_supply["tune_exit_us"], 0.5 * math.log(5), delta=0.06)
         self.assertGreater(slow_supply["exit_idd_us"], slow_supply["exit_vod_us"])
         slow_decay = self.run_osc(self.record(decay=0.6e-6))
         self.assertGreater(slow_decay["exit_vod_us"], slow_decay["exit_idd_us"])
@@ -551,10 +586,12 @@ class TuneMode(unittest.TestCase):
         matched = round(1e6 * (10 ** 0.3 - 1) ** 0.25 / 0.98)
         figures = self.run_osc(self.record(), f"localparam int K_PPM = {matched};\n")
         self.assertLess(figures["osc_cal_err_pct"], 0.02)
+        high = self.run_osc(self.record(), f"localparam int K_PPM = {matched + 10000};\n")
+        self.assertAlmostEqual(high["osc_cal_err_pct"], 100 * 0.01 * 0.98 / high["fc_mhz"], delta=0.02)
 
     def test_osc_unsettled_swing_fails(self):
         with self.assertRaises(BadData):
-            self.run_osc(self.record(rise=10e-6))
+            self.run_osc(self.record(rise=6e-6))
 
     def test_osc_without_oscillation_fails(self):
         columns = self.record()
@@ -564,14 +601,44 @@ class TuneMode(unittest.TestCase):
             self.run_osc(columns)
 
     def test_osc_missing_or_unfinished_record_fails(self):
+        # TUNE never rises again
         columns = self.record()
-        columns["tune"] = np.where(columns["time"] >= self.TUNE_ON, self.VDD, 0.0)
+        columns["tune"] = np.where(columns["time"] >= self.TUNE_OFF, 0.0, self.VDD)
+        with self.assertRaises(BadData):
+            self.run_osc(columns)
+        # HOLD never falls
+        columns = self.record()
+        columns["hold"] = np.full_like(columns["time"], self.VDD)
         with self.assertRaises(BadData):
             self.run_osc(columns)
         with tempfile.TemporaryDirectory() as folder:
             write_table(folder, "osc.txt", self.record())
             with self.assertRaises(BadData):
                 measure.osc(Path(folder))
+
+    def test_osc_mc_known_answers(self):
+        figures = self.run_bench("osc_mc", self.first_stretch(frequency=1.01e6))
+        self.assertAlmostEqual(figures["f_osc_mhz"], 1.01, delta=5e-4)
+        self.assertAlmostEqual(figures["k_measured"], figures["fc_mhz"] / 1.01, delta=6e-4)
+        self.assertAlmostEqual(figures["osc_amp_mvpp"], 36.0, delta=0.3)
+        self.assertTrue(0.96 < figures["osc_start_us"] < 1.99, figures["osc_start_us"])
+        # f_osc above fc, so the error has the other sign inside the absolute value
+        self.assertAlmostEqual(figures["osc_cal_err_pct"], 100 * (1.01 / figures["fc_mhz"] - 1), delta=0.06)
+
+    def test_osc_mc_needs_one_open_stretch(self):
+        # a record that holds the exit too
+        columns = self.record()
+        with self.assertRaises(BadData):
+            self.run_bench("osc_mc", {name: columns[name] for name in ("time", "vod", "tune", "hold", "osc")})
+        # an oscillation that stops, so too few OSC periods follow the settling
+        columns = self.first_stretch()
+        columns["osc"] = np.where(columns["time"] > 4e-6, 0.0, columns["osc"])
+        with self.assertRaises(BadData):
+            self.run_bench("osc_mc", columns)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "osc_mc.txt", self.first_stretch())
+            with self.assertRaises(BadData):
+                measure.osc_mc(Path(folder))
 
 
 if __name__ == "__main__":

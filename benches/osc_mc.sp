@@ -1,0 +1,33 @@
+Numbat-Tune tune mode for mismatch samples: the osc bench's start with EN and its count, then the cutoff
+.include ../spice/numbat.sp
+.include harness.inc
+xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
+
+* as in the osc bench, but the record ends once enough settled periods have been counted
+.param en_rise=1.5u tune_start=1.1u tune_stop=1 tend=12.5u
+vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+ven enin 0 dc {vdd} pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})
+venir irenin 0 dc {vdd} pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})
+.param amp=0
+.csparam tend={tend}
+
+.include search.inc
+
+.control
+set wr_vecnames
+set wr_singlescale
+echo "osc_code = $&best"
+
+save outp outn inp inn tune osc xdut.hold
+tran 2n $&tend 0 10n
+let vod = v(outp) - v(outn)
+let tune = v(tune)
+let hold = v(xdut.hold)
+let osc = v(osc)
+wrdata osc_mc.txt vod tune hold osc
+
+ac dec 40 10k 10meg
+let gdb = real(db((v(outp) - v(outn)) / (v(inp) - v(inn))))
+wrdata osc_mc_ac.txt gdb
+.endc
+.end
