@@ -16,23 +16,23 @@ XVP vbt run VBN VSS sg13_lv_nmos w=0.5u l=0.13u
 XVN vbt runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * cross-coupled pair
-* At vc = VBN the tail carries 1.25 ITUNE like gm4's, and the pair's higher gm/ID leaves a margin to start.
-* The limiter in series with the trimmed part bounds the tail at about 2.4 ITUNE, where vc winds up at DC.
+* At vc = VBN the tail carries about 1.05 ITUNE, and the pair's higher gm/ID than gm4's leaves a margin to
+* start. The limiter in series with the trimmed part bounds the tail near 2 ITUNE, where vc winds up at DC.
 XC1 OUTP OUTN cs VSS sg13_lv_nmos w=4u l=2u
 XC2 OUTN OUTP cs VSS sg13_lv_nmos w=4u l=2u
 XCF cs vbt VSS VSS sg13_lv_nmos w=2.4u l=4u $ fixed part, 0.6 ITUNE
 XCT cs vc ct VSS sg13_lv_nmos w=2.6u l=4u
 XCL ct vbt VSS VSS sg13_lv_nmos w=2.5u l=1u
 
-* its sources, each half a replica of the tail
-* The replica follows vc, so the sources give the pair exactly its own current and the output CM loop sees
-* none of the regulation, also at the DC limit.
-XQF pb vbt VSS VSS sg13_lv_nmos w=0.6u l=8u $ an eighth of the tail
-XQT pb vc qt VSS sg13_lv_nmos w=0.65u l=8u
-XQL qt vbt VSS VSS sg13_lv_nmos w=0.625u l=2u
-XPB pb pb VDD VDD sg13_lv_pmos w=2u l=1u
+* its sources, from a replica of the tail
+* The replica follows vc, so the sources give the pair its own current and the output CM loop sees little of
+* the regulation, also at the DC limit. Devices 0.3u wide tracked the tail only within 20% over the corners.
+XQF pb vbt VSS VSS sg13_lv_nmos w=0.6u l=16u $ the tail's devices at a sixteenth of W/L
+XQT pb vc qt VSS sg13_lv_nmos w=0.65u l=16u
+XQL qt vbt VSS VSS sg13_lv_nmos w=0.625u l=4u
+XPB pb pb VDD VDD sg13_lv_pmos w=1u l=1u
 XPBOFF pb run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XSP OUTP pb VDD VDD sg13_lv_pmos w=7.2u l=1u
+XSP OUTP pb VDD VDD sg13_lv_pmos w=7.2u l=1u $ set for sources within 5% of the tail at vc = VBN
 XSN OUTN pb VDD VDD sg13_lv_pmos w=7.2u l=1u
 
 * dummies on X1, twice the pair and sources for C1 against C2
@@ -41,16 +41,16 @@ XDC2 X1N X1P csx VSS sg13_lv_nmos w=4u l=2u m=2
 XDSP X1P VDD VDD VDD sg13_lv_pmos w=7.2u l=1u m=2
 XDSN X1N VDD VDD VDD sg13_lv_pmos w=7.2u l=1u m=2
 
-* kick when run rises, twice the plate on X1
+* kick, a differential step when run rises, twice the plate on X1
 XKOP run OUTP cap_cmim w=3.45u l=3.45u
-XKON VSS OUTN cap_cmim w=3.45u l=3.45u
+XKON runb OUTN cap_cmim w=3.45u l=3.45u
 XKXP run X1P cap_cmim w=4.88u l=4.88u
-XKXN VSS X1N cap_cmim w=4.88u l=4.88u
+XKXN runb X1N cap_cmim w=4.88u l=4.88u
 
 * detector on OUT
 * Each sense pair's branch currents are copied into two steering pairs driven by the pair's own load voltages,
-* so S+ minus S- follows the square of the swing. X1 has twice the weight, near C1/C2, so the sum follows the
-* stored energy and carries little ripple.
+* so S+ minus S- follows the square of the swing. X1 has twice the weight, as C1 is twice C2, so the sum
+* follows the stored energy and carries little ripple.
 XSA da OUTP sa VSS sg13_lv_nmos w=1u l=4u
 XSB db OUTN sa VSS sg13_lv_nmos w=1u l=4u
 XSAT sa vbt VSS VSS sg13_lv_nmos w=0.5u l=8u $ ITUNE/16
@@ -83,29 +83,32 @@ XWD2 shi dd td VDD sg13_lv_pmos w=12u l=0.4u ng=2
 * S+ mirror and target, into the regulation node
 XMD shi shi VSS VSS sg13_lv_nmos w=0.3u l=20u
 XMC vc shi VSS VSS sg13_lv_nmos w=0.3u l=20u
-XTG shi vbt VSS VSS sg13_lv_nmos w=0.3u l=35u $ sets the swing
+XTG shi vbt VSS VSS sg13_lv_nmos w=0.3u l=30u $ sets the swing
 
 * integrator with a zero, on vbt
 * Its plate rides on vbt, so vc starts at VBN when run rises and the preset needs no settling time.
 XRZ vc vm VSS rhigh w=0.5u l=19u b=25 $ 1.5 MOhm
 XCI vm vbt cap_cmim w=25.8u l=25.8u
+* The detector's ripple at twice the frequency modulates the pair's tail, which pulls f_osc, so vc carries
+* its own filter capacitor.
+XCF2 vc vbt cap_cmim w=10u l=10u
 XPS vm runb vbt VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* OSC comparator on the OUT detector's load voltages
-XET qt2 pb VDD VDD sg13_lv_pmos w=0.5u l=2u
-XEA q1 da qt2 VDD sg13_lv_pmos w=4u l=0.5u
-XEB q2 db qt2 VDD sg13_lv_pmos w=4u l=0.5u
-XEL1 q1 q1 VSS VSS sg13_lv_nmos w=0.5u l=2u
-XEL2 q2 q2 VSS VSS sg13_lv_nmos w=0.5u l=2u
-XEX1 q1 q2 VSS VSS sg13_lv_nmos w=0.56u l=2u
-XEX2 q2 q1 VSS VSS sg13_lv_nmos w=0.56u l=2u
-XEO1 o1 q1 VSS VSS sg13_lv_nmos w=2u l=2u
-XEO2 o2 q2 VSS VSS sg13_lv_nmos w=2u l=2u
-XEP o1 o1 VDD VDD sg13_lv_pmos w=1u l=1u
-XEPC o2 o1 VDD VDD sg13_lv_pmos w=1u l=1u
-XEC o2 run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XEQ1 q1 runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XEQ2 q2 runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XON OSC o2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XOP OSC o2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* OSC comparator
+* Copies of the OUT detector's load currents meet in an NMOS mirror, so q2 swings from rail to rail with the sign
+* of OUTN - OUTP. A latch on the load voltages had no room for its PMOS pair at low VDD and stuck in 3 of 20
+* samples at tt.
+XOA q1 da VDD VDD sg13_lv_pmos w=1u l=4u
+XOB q2 db VDD VDD sg13_lv_pmos w=1u l=4u
+XOD q1 q1 VSS VSS sg13_lv_nmos w=1u l=4u
+XOM q2 q1 VSS VSS sg13_lv_nmos w=1u l=4u
+XOQ q2 runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ a DC path outside tune mode, for the operating point
+
+* OSC = run and q2
+XNA1 osn q2 na VSS sg13_lv_nmos w=0.3u l=0.13u
+XNA2 na run VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNP1 osn q2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNP2 osn run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XON OSC osn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XOP OSC osn VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends nt_osc
