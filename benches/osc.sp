@@ -3,9 +3,10 @@ Numbat-Tune tune mode at the corner's 1 MHz code: start with EN, count, exit, st
 .include harness.inc
 xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 
-* The supply ramps with EN low, because the sleeping operating point fails at slow and -40 C. TUNE is
-* already high when EN rises, as the search leaves it, so the first start comes with HOLD's release.
-.param en_rise=1.5u tune_start=1.1u tune_stop=11.5u tune_again={tune_stop+2.5u} tend={tune_again+5.5u}
+* The supply ramps with EN low, because the sleeping operating point fails at slow and -40 C. TUNE rises
+* with EN, as the search raises it, so the first start comes with HOLD's release. A TUNE edge 0.4 us ahead of
+* EN stalled the transient at slow and -40 C ("trouble with node tune").
+.param en_rise=1.5u tune_start={en_rise} tune_stop=11.5u tune_again={tune_stop+2.5u} tend={tune_again+5.5u}
 vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 ven enin 0 dc {vdd} pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})
 venir irenin 0 dc {vdd} pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})

@@ -4,7 +4,7 @@ Numbat-Tune tune mode for mismatch samples: the osc bench's start with EN and it
 xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 
 * as in the osc bench, but the record ends once enough settled periods have been counted
-.param en_rise=1.5u tune_start=1.1u tune_stop=1 tend=12.5u
+.param en_rise=1.5u tune_start={en_rise} tune_stop=1 tend=14u
 vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 ven enin 0 dc {vdd} pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})
 venir irenin 0 dc {vdd} pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})

@@ -484,24 +484,85 @@ The sense pairs in moderate inversion lowered the squarer's gain, so the target 
 mirror's mismatch (about 1% of 180 nA) reach that size. Three samples lost the oscillation, two settled too late
 for the count, and one regulated at 19.2 mVpp (`osc`, tt, 10 samples). See the open items.
 
+## Output common mode with fixed sources on the pair
+
+The cross-coupled pair's PMOS sources first gave a fixed 1.2 ITUNE while the regulation moved the pair's tail, so
+the output CM loop took up the difference. With TUNE high at DC there is no swing, the regulation winds up, and
+the operating point of `numbat` with TUNE high (fast, 85 C, code 40) put the outputs at 0.750 V against 0.804 V
+in filter mode. In the running tune mode the outputs sat 14 mV above their filter-mode level (`osc`, tt). The
+sources now mirror a replica of the tail (its three devices at a sixteenth of W/L, gate on vc), so they follow
+the regulation, and a limiter in series with the trimmed part bounds the tail near 2 ITUNE. At the DC limit the
+outputs now move by 12 mV at fast and 85 C, and in the running tune mode by 2 mV at tt. A replica of 0.3u-wide
+devices carried 1/6.2 to 1/7.7 of the tail over the corners instead of 1/8, so the replica's devices are 0.6u wide
+and longer. With TUNE high (`--at tune=1`) the CM loops keep 77.9 to 80.4 deg and 76.7 to 78.1 deg of phase
+margin (`cmstab` at tt, slow and fast), and `headroom` gives 0.141, 0.083 and 0.171 V.
+
+## Tune-mode frequency pulled by mismatch
+
+With the fixed sources K spread from 0.9926 to 1.0118 over four mismatch samples at tt, against a sigma of 0.35%
+for the filter's own fc/f90 (`osc_mc`, tt). Two causes were found. The output CM moved with each sample's
+regulated tail, which the replica sources removed (0.9955 to 1.0066 over the same four samples). The detector's
+ripple at twice the frequency also reaches vc through the zero resistor (1.35 mV at fast and 85 C) and modulates
+the pair's tail, and a conductance that varies at twice the frequency acts partly as a susceptance. A 0.15 pF
+capacitor on vc now filters it. With the zero resistor doubled the ripple grew and the swing alternated from
+period to period by 7% (`osc`, tt), so the resistor stayed at 1.5 MOhm. Over 19 of 20 samples at tt K now runs
+from 0.9915 to 1.0091, a sigma of 0.43% (`osc_mc`, tt, 20 samples).
+
+## Start held back by the zero's drop
+
+At zero swing the whole target current flows through the zero resistor, so vc starts 60 to 75 mV above VBN. The
+swing then overshot to 56 mVpp against a final 45.6 mVpp, and the start took 4.0 us at fast and 85 C (`osc`).
+Both plates of each kick capacitor are now driven, the P side by run and the N side by its inverse, which
+doubles the kick without adding capacitance to X1 or the outputs. The first period then comes within 10 to 20% of
+the final swing, and the start is 0 to 2.95 us over the corners and temperatures (`osc`).
+
+## OSC comparator stuck over mismatch
+
+The OSC comparator was a latch with a PMOS pair on the detector's load voltages, which sit one PMOS gate voltage
+below VDD, so its tail had almost no room. One sample in 20 at tt gave no OSC edge at all, and three in 20 after
+its devices were made longer (`osc_mc`, tt). The comparator now copies the OUT detector's two load currents and
+compares them in an NMOS mirror, which needs no headroom beyond one PMOS gate voltage. One sample in 20 still
+gives no OSC edge (`osc_mc`, tt, sample 16, 22 to 26 mVpp). There the load voltages carry 19 mV of DC offset
+(the sense pair's offset times the loads' gain) against a swing of about 33 mV, and the copies' own mismatch
+holds q2 between 0.02 and 0.35 V. A comparator with its own NMOS pair on the outputs was tried and dropped,
+because its output cannot fall below the pair's common source (about 0.5 V), so the NAND after it saw a
+mid-level input and OSC stuck at fast and 85 C.
+
+## Leakage of the tune-mode parts in filter mode
+
+In filter mode the draft of the new tune mode drew 90 nA at fast and 85 C, against 1 nA expected (`numbat`
+operating point, code 40, against a stub of `nt_osc`). The dummy pair on X1 had its own tail device with the
+gate at VSS, which leaked 28 nA with the source of the dummy pair pulled up by X1, and the comparator's output
+branch leaked through nodes that floated at a few hundred millivolts. The dummy tail is gone (the dummies' sources
+float, as the pair's own do in filter mode) and the new comparator draws no standing current outside tune mode.
+What is left is 28 nA, of which the pair's tail devices carry 17 nA as off current.
+
+## Amplitude over temperature
+
+The squarer's gain goes as 1/UT² while its target follows ITUNE, so the regulated swing grows with absolute
+temperature, from 32 mVpp at -40 C to 51 mVpp at 85 C at tt (`osc`). The target is set for 41 mVpp at tt and
+27 C, so that the mismatch samples at tt stay above 20 mVpp and the hot corners below 60 mVpp.
+
 ## Open items
 
-- The tune mode's detector runs out of drain room where VDD - VCM is small: at slow and 85 C it regulates at
-  119 mVpp at the 1 MHz code (55), and at 87 and 127 mVpp at code 63 at 27 and 85 C (`osc`, see "Amplitude
-  detector without drain room at high codes"). Current-source loads with their own CM loop, as in the OTAs,
-  would give the sense pairs their room.
-- Over 10 mismatch samples at tt, five tune-mode runs fail and one regulates at 19.2 mVpp (see "Detector offset
-  over mismatch"). Larger sense and steering pairs and S+ mirror, and a larger target with more detector current,
-  are the next step.
-- `osc_start_us` is 5.02 us at fast against the plan's 5 us.
-- K = fc/f_osc runs from 0.967 to 1.069 over the corners, temperatures and codes 16, 32 and 63 (the calibration of
-  the tune mode). The filter's fc/w0 makes most of it, and the tune mode's own f_osc/w0 stays within 0.989 to
-  1.015 where the swing is regulated, but it rises by about 1% from code 16 to code 63, so one K will not serve
-  even with Q held. `rtl/nt_k.svh` holds K_PPM = 1015700, the value at tt's 1 MHz code.
-- The tune-mode parts load the filter in filter mode too. The cutoff at tt is 0.3% lower at code 33 (0.99593
-  against 0.99923 MHz on the commit before), the wake-up 0.06 us longer at tt and fast, and the power-down current
-  at fast and 85 C 66 nA higher (see "Sleep current of the tune-mode parts"). Noise and HD3 at tt are unchanged
-  within 0.1 uV and 0.1 dB. The kick capacitors (2 x 18 fF MIM on OUT) have no counterpart on X1.
+- The regulated swing at the 1 MHz codes runs from 32 mVpp at -40 C to 52 mVpp at 85 C (`osc` at every corner,
+  see "Amplitude over temperature"), inside 20 to 60 mVpp but wider than the 30 to 40 mVpp aimed at. Codes 16 and
+  63 were not rerun with this detector. A target that follows absolute temperature squared would flatten it.
+- The supply current in tune mode at fast and 85 C is 69.0 uA (`osc`, fast), of which the filter draws 62.3 uA and
+  the tune-mode parts 6.7 uA, against 60 uA. The cross-coupled pair carries about 4 uA of that. At tt and 85 C it
+  is 72.7 uA and at slow and 85 C 74.8 uA, where the filter alone draws 66.2 and 67.9 uA.
+- At the 1 MHz codes K = fc/f_osc runs from 0.9962 to 1.0043 over the corners and -40, 27 and 85 C (`osc`), and
+  from 0.9915 to 1.0091 over 19 mismatch samples at tt (`osc_mc`). One K of 1.0002 holds all of them within 0.88%.
+  `rtl/nt_k.svh` still holds K_PPM = 1015700 from the tune mode before, which gives `osc_cal_err_pct` of 0.7 to
+  2.4%. The calibration table over codes 16, 32 and 63 in "Calibration of the tune mode" was not rerun with this
+  tune mode.
+- One mismatch sample of 20 at tt gives no OSC edge, so `osc_mc` fails there (see "OSC comparator stuck over
+  mismatch"). A comparator that removes the load voltages' DC offset, or a second gain stage after a pair of its
+  own on the outputs, is the next step.
+- The tune-mode parts still load the filter in filter mode, as an equal share of C1 and C2. At tt the cutoff of
+  code 34 is 0.9918 MHz, HD3 -55.6 dBc and noise 90.2 uVrms (`tune`, `hd3`, `noise`). The power-down current at
+  fast is 309 nA and the enabled current at tt 52.7 uA (`wake`). In filter mode at fast and 85 C the tune-mode
+  parts leak 28 nA (see "Leakage of the tune-mode parts in filter mode").
 - The code step (`itune_dip_pct`) stays above 5%, with three attempts recorded under "ITUNE glitch on a code
   step". A 32 to 31 step dips ITUNE by 28% at tt, 24% at slow and 38% at fast (`codestep` in the sign-off run),
   more than a 31 to 32 step. ITUNE is back within 1% after at most 0.28 us.
