@@ -524,9 +524,11 @@ its devices were made longer (`osc_mc`, tt). The comparator now copies the OUT d
 compares them in an NMOS mirror, which needs no headroom beyond one PMOS gate voltage. One sample in 20 still
 gives no OSC edge (`osc_mc`, tt, sample 16, 22 to 26 mVpp). There the load voltages carry 19 mV of DC offset
 (the sense pair's offset times the loads' gain) against a swing of about 33 mV, and the copies' own mismatch
-holds q2 between 0.02 and 0.35 V. A comparator with its own NMOS pair on the outputs was tried and dropped,
-because its output cannot fall below the pair's common source (about 0.5 V), so the NAND after it saw a
-mid-level input and OSC stuck at fast and 85 C.
+holds q2 between 0.02 and 0.35 V. A comparator with its own NMOS pair on the outputs (matched on X1) was tried
+twice. Alone, its output could not fall below the pair's common source (about 0.5 V), so the NAND after it saw a
+mid-level input and OSC stuck at fast and 85 C. With a PMOS stage after it OSC toggled, but its gates, biased
+only in tune mode, lowered f_osc/w0 and moved K by +0.6% at slow and +1.1% at fast and 85 C, and at fast and -40
+and 27 C the count found only three settled periods (`osc`, fast). Both were dropped.
 
 ## Leakage of the tune-mode parts in filter mode
 
