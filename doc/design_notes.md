@@ -528,7 +528,9 @@ holds q2 between 0.02 and 0.35 V. A comparator with its own NMOS pair on the out
 twice. Alone, its output could not fall below the pair's common source (about 0.5 V), so the NAND after it saw a
 mid-level input and OSC stuck at fast and 85 C. With a PMOS stage after it OSC toggled, but its gates, biased
 only in tune mode, lowered f_osc/w0 and moved K by +0.6% at slow and +1.1% at fast and 85 C, and at fast and -40
-and 27 C the count found only three settled periods (`osc`, fast). Both were dropped.
+and 27 C the count found only three settled periods (`osc`, fast). Both were dropped. Copies and mirror of four
+times the area loaded the detector's load nodes, raised the swing by 12% and gave no OSC edge in two of the first
+ten samples (`osc_mc`, tt), so they went back to w=1u l=4u.
 
 ## Leakage of the tune-mode parts in filter mode
 
