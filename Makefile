@@ -89,9 +89,10 @@ model:
 	openvaf model/numbat.va -o build/model/numbat.osdi
 
 # the model's tuning curves and cards at every corner and temperature, for the start-up search bench (outside CI,
-# about 10 CPU-minutes); the drawn core comes first, because every bench simulates it extracted
+# about 10 CPU-minutes, JOBS at a time); the drawn core comes first, because every bench simulates it extracted
+JOBS ?= 2
 curves: netlists kit layout model
-	$(PYTHON) tests/cases/curves/generate.py
+	$(PYTHON) tests/cases/curves/generate.py -j $(JOBS)
 
 # doc/results.md from the last sign-off run of the filter
 results:

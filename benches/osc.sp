@@ -1,11 +1,11 @@
-Numbat-Tune tune mode at the corner's 1 MHz code: start with EN, count, exit, start again, then the cutoff
+Numbat-Tune tune mode at the corner's 1 MHz code: the cutoff, then a start with EN, count, exit and start again
 .include ../spice/numbat.sp
 .include harness.inc
 xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
 
-* The supply ramps with EN low, because the sleeping operating point fails at slow and -40 C. TUNE rises
-* with EN, as the search raises it, so the first start comes with HOLD's release. A TUNE edge 0.4 us ahead of
-* EN stalled the transient at slow and -40 C ("trouble with node tune").
+* The supply ramps with EN low. TUNE rises with EN, as the search raises it, so the first start comes with
+* HOLD's release. A TUNE edge 0.4 us ahead of EN stalled the transient at slow and -40 C ("trouble with node
+* tune").
 .param en_rise=1.5u tune_start={en_rise} tune_stop=11.5u tune_again={tune_stop+2.5u} tend={tune_again+5.5u}
 vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 ven enin 0 dc {vdd} pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})
@@ -40,6 +40,16 @@ alter eb1 gain = $&bit1
 alter eb0 gain = $&bit0
 echo "osc_code = $&code"
 
+* The cutoff first, from the search's last operating point. The transient then starts from zero supply,
+* because a fresh enabled operating point can fail at slow (as it did in job at code 28).
+ac dec 40 10k 10meg
+let gdb = real(db((v(outp) - v(outn)) / (v(inp) - v(inn))))
+let gph = 180 / pi * cph((v(outp) - v(outn)) / (v(inp) - v(inn)))
+wrdata osc_ac.txt gdb gph
+alter vvdd dc = 0
+alter ven dc = 0
+alter venir dc = 0
+
 save outp outn inp inn tune osc xdut.hold vvdd#branch
 tran 2n $&tend 0 10n
 let idd = -i(vvdd)
@@ -49,10 +59,5 @@ let tune = v(tune)
 let hold = v(xdut.hold)
 let osc = v(osc)
 wrdata osc.txt idd vod vocm tune hold osc
-
-ac dec 40 10k 10meg
-let gdb = real(db((v(outp) - v(outn)) / (v(inp) - v(inn))))
-let gph = 180 / pi * cph((v(outp) - v(outn)) / (v(inp) - v(inn)))
-wrdata osc_ac.txt gdb gph
 .endc
 .end

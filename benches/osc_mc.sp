@@ -1,4 +1,4 @@
-Numbat-Tune tune mode for mismatch samples: the osc bench's start with EN and its count, then the cutoff
+Numbat-Tune tune mode for mismatch samples: the cutoff, then the osc bench's start with EN and its count
 .include ../spice/numbat.sp
 .include harness.inc
 xdut vdd 0 en iref d5 d4 d3 d2 d1 d0 inp inn outp outn vcm tune osc numbat
@@ -18,6 +18,15 @@ set wr_vecnames
 set wr_singlescale
 echo "osc_code = $&best"
 
+* The cutoff first, from the search's last operating point. The transient then starts from zero supply,
+* because a fresh enabled operating point can fail at slow (as it did in job at code 28).
+ac dec 40 10k 10meg
+let gdb = real(db((v(outp) - v(outn)) / (v(inp) - v(inn))))
+wrdata osc_mc_ac.txt gdb
+alter vvdd dc = 0
+alter ven dc = 0
+alter venir dc = 0
+
 save outp outn inp inn tune osc xdut.hold
 tran 2n $&tend 0 10n
 let vod = v(outp) - v(outn)
@@ -25,9 +34,5 @@ let tune = v(tune)
 let hold = v(xdut.hold)
 let osc = v(osc)
 wrdata osc_mc.txt vod tune hold osc
-
-ac dec 40 10k 10meg
-let gdb = real(db((v(outp) - v(outn)) / (v(inp) - v(inn))))
-wrdata osc_mc_ac.txt gdb
 .endc
 .end

@@ -2,15 +2,15 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first cut, by working concrete cases through it at the worst
-corner, with real loads, and keeping only the faults that a case could show. The first cut itself was then
-reviewed by reading its netlists and by runs of the project with conditions changed and the circuit untouched,
-and the plan for the drawn core, the model and the search was reviewed once more. Each finding below is kept with
-the case that fails, the fix that the circuit carries, and the test or run that covers it. Rows named here are
-rows of ``signoff/numbat.toml`` or of the locked limits that it includes. A finding that is not covered yet is
-on ``signoff/pending``. The second review's cases were found by reading alone. Cases C1 and C3 to C6 are covered
-by the rows named below, which the sign-off run simulates at all three corners. Case C2 concerns the tune mode,
-which is not built, and was not simulated. Every case of the third and fourth tables is covered by a row that
-the sign-off run simulates, or by the run named. D3 is covered but not yet met.
+corner, with real loads, and keeping only the faults that a case could show. The first cut itself was then reviewed
+by reading its netlists and by runs of the project with conditions changed and the circuit untouched. The plans for
+the drawn core, the model and the search, and then for the tune mode, were reviewed in turn. Each finding is kept
+with the case that fails, the fix that the circuit carries, and the test or run that covers it. Rows named here are
+rows of ``signoff/numbat.toml`` or of the locked limits that it includes. A finding that is not covered yet is on
+``signoff/pending``. The second review's cases were found by reading alone. Cases C1 and C3 to C6 are covered by
+the rows named below, which the sign-off run simulates at all three corners. Case C2 concerns the tune mode, which
+is covered by the rows of the last table. Every case of the third and fourth tables is covered by a row that the
+sign-off run simulates, or by the run named.
 
 First review
 ------------
@@ -69,9 +69,10 @@ First review
      - ``tune`` at −40, 27 and 85 C at every corner (rows ``fc_err_pct`` and ``code_tt``).
    * - R8
      - A tune mode with all of gm4 reversed oscillates near 0.90·w0, so a search picks a code about 11% high.
-     - serious, later
-     - The tune mode is not built yet. The rule for it is in the section on later parts of the datasheet.
-     - Not built yet, listed as ``tune-mode`` on ``signoff/pending``.
+     - serious
+     - gm4 is left as it is in tune mode. A separate cross-coupled pair in ``nt_osc`` cancels its damping and
+       an amplitude loop holds the swing small, so the oscillation runs at w0 (f_osc/w0 of 1.003 at tt, ``osc``).
+     - Rows ``osc_cal_err_pct`` and ``osc_amp_mvpp`` from ``osc`` (see the last table).
 
 Second review
 -------------
@@ -95,10 +96,11 @@ Second review
    * - C2
      - A tune mode that reverses a quarter of gm4 still damps, and with the rest of gm4 off it grows until the
        pairs compress, at a frequency set by output conductance and supply.
-     - serious, later
-     - Not built yet. The tune mode must switch off the rest of gm4, keep the pairs linear with amplitude
-       control, and be tested with one fixed frequency ratio over all corners and temperatures.
-     - Listed as ``tune-mode`` on ``signoff/pending``.
+     - serious
+     - gm4 keeps its bias and its damping, and ``nt_osc`` adds a regulated negative conductance, so the pairs
+       stay linear. The search is tested with one ratio K over every corner and temperature.
+     - Rows ``osc_cal_err_pct`` (one K at −40, 27 and 85 C at every corner) and ``osc_amp_mvpp`` from ``osc``;
+       ``search_failures`` on the model's tune-mode frequency.
    * - C3
      - The radio's reference arrives 0.4 us after EN, when a fixed pre-charge is over.
      - serious
@@ -220,12 +222,11 @@ Review of the plan for the drawn core, the model and the search
      - A search judged on w0 picks a code 3.35% off at fast and −40 C and still reports found, because fc/w0
        moves from 0.985 to 1.018 with the corner's Q.
      - serious, later
-     - The search's bench models ``osc`` at w0 and judges the chosen code on its cutoff, over the model's
-       curves at every corner and temperature and their perturbed copies. The search is calibrated once, on the
-       typical curve (fc = 0.968 w0).
-     - ``search_failures`` and ``search_cases`` (54 searches, ``search`` in the sign-off run). The model puts
-       fc/w0 between 0.941 and 0.986, and one case (slow, 85 C, divider gain 10% high) misses at 3.08%. The row
-       is pending, with three calibrations recorded in the design notes.
+     - The search's bench models ``osc`` at each code's tune-mode frequency and judges the chosen code on its
+       cutoff, over the model's curves at every corner and temperature and their perturbed copies.
+     - ``search_failures`` and ``search_cases`` (54 searches, ``search`` in the sign-off run). The search now
+       counts the tune-mode frequency, and its target comes from one K = fc/f_osc, which holds within 1% on
+       transistors at every corner and temperature (``osc``). All 54 searches pass.
    * - D4
      - A count that starts at the code edge can be biased by half a code step, because ITUNE dips and
        overshoots for up to 2 us after a step.
@@ -241,3 +242,80 @@ Review of the plan for the drawn core, the model and the search
      - ``tune`` uses the binary search, ``dnl`` steps its codes without a reset, and the whole run aims at
        about 60 CPU-minutes.
      - The wall and CPU time that ``.ci/run`` prints.
+
+Review of the plan for the tune mode, code steps, wake-up and more drawn blocks
+--------------------------------------------------------------------------------
+
+The plan for the tune mode was reviewed against the landed netlists by hand and by describing-function estimates,
+and the search was run on perturbed tuning curves that its bench does not carry. The code steps, the faster wake-up
+and the drawn transconductors come later. Findings E1 to E5, E7 and E8 are covered by the rows and runs named. E4's
+part in the search logic and E6 belong to the search closed on transistors, which is not built yet, and stand on
+``signoff/pending`` as ``search-on-transistors``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A tune mode whose swing is set by saturating conductances settles anywhere from 130 mVpp to above 1 Vpp,
+       and the main pairs then lower f_osc by up to several percent.
+     - serious
+     - An energy detector (squarers on OUT and on X1, weighted 1 to 2 as C2 to C1) trims the cross-coupled
+       pair's tail through an integrator with a zero, and a limiter bounds that tail where the loop winds up at
+       DC. The swing is 32 to 53 mVpp over the corners at −40, 27 and 85 C (``osc``).
+     - Rows ``osc_amp_mvpp`` (20 to 60 mVpp) and ``osc_cal_err_pct`` from ``osc``.
+   * - E2
+     - Tails of five 1u/4u units give about 1% of current mismatch each, so sigma(K) is near 0.9% and the worst of
+       20 samples near 2%.
+     - serious
+     - Each tail is fifteen stacks of three separate 1u/4u units. The fc over −90 deg proxy has a sigma of 0.38%
+       over 40 samples at tt (``ratio`` block bench), and 4 x 4 arrays, at 0.22%, stopped the operating points
+       at slow.
+     - Row ``osc_cal_mc_pct`` (each of 20 samples at tt within 1%), from ``osc_mc``.
+   * - E3
+     - K moves with the output load, with the pair gates' inversion level and with a tune mode that cuts gm4's
+       tail.
+     - serious
+     - C1 and C2 are both about half MIM, with gate capacitance on C1 (``nt_gatecap``) that follows the pairs'
+       inversion as the pair gates on C2 do. gm4 keeps its bias in tune mode, and ``nt_osc`` puts on X1 twice
+       what it puts on the outputs. K at the corners' 1 MHz codes lies between 0.9955 and 1.0041, so one K serves.
+     - Row ``osc_cal_err_pct`` at −40, 27 and 85 C at every corner. The K table at codes 16, 32 and 63
+       (``make ktable``) was made on the first tune mode and not rerun on this one.
+   * - E4
+     - A kick on TUNE's edge lands while HOLD still shorts the nodes when EN and TUNE rise together, and the
+       oscillation never starts.
+     - serious
+     - The kick fires when "TUNE high and HOLD low" becomes true. ``osc`` raises EN and TUNE together, and TUNE
+       again once HOLD is low. The search's wait for a ready oscillation and its time-out are not built yet.
+     - Row ``osc_start_us``; the planted fault ``kick_on_tune``. The search's part is on ``signoff/pending``.
+   * - E5
+     - A second VG buffer or a gm4 bias line built like VBC takes the enabled current past 60 uA.
+     - serious
+     - The tune-mode parts take their bias from VBN and draw nothing outside tune mode (4.9 uA in tune mode at
+       tt). The VCM follower steps down to ITUNE/2 once HOLD falls, and the CMFB tails and the VBC line were cut,
+       which saves 3 ITUNE.
+     - Rows ``idd_on_ua`` and ``idd_tune_ua`` (at most 60 uA at every corner); the budget table of the datasheet.
+   * - E6
+     - The search, run on perturbed tuning curves that its bench does not carry, missed in 28 of 198 cases and
+       raised ``found`` wrongly both ways.
+     - serious, later
+     - Not fixed yet. The search counts the tune-mode frequency with one K, which now holds on transistors, and
+       it is made robust when it is closed on transistors.
+     - On ``signoff/pending`` as ``search-on-transistors``.
+   * - E7
+     - The model counted the 0.5 pF load twice and was 0.98 dB low at 3 MHz at slow and 85 C.
+     - moderate
+     - The node runs of the ``model`` bench leave out the fixture's load (``cload=0``), and the model adds it
+       once.
+     - Row ``model_gain3m_db`` (within 0.5 dB at every corner).
+   * - E8
+     - The model's output-conductance law missed the transconductor by up to 9.6%.
+     - moderate
+     - go/gm is fitted as a quadratic in the inversion coefficient.
+     - ``go_fit_pct``, printed by the ``model`` bench; rows ``model_fc16_pct`` to ``model_fc63_pct`` and
+       ``model_osc32_pct``.

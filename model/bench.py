@@ -27,6 +27,10 @@ OSDI = ROOT / "build/model/numbat.osdi"
 # running codes in DC from 63 down, each point starting from the last.
 STEP_MARK = "block step at code "
 FALLBACK = re.compile(r"transient op started", re.I)
+GMIN_START = re.compile(r"starting dynamic gmin stepping", re.I)
+GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.I)
+GMIN_FAILED = re.compile(r"gmin stepping failed", re.I)
+SINGULAR = re.compile(r"singular matrix", re.I)
 # gm and go from DC steps either side of zero, which agree with a 1 kHz AC run within 1e-5
 STEP = 1e-3
 
@@ -106,16 +110,26 @@ def simulate(setup, name, deck):
 
 def read_log(text):
     """The error lines of an ngspice log, and {code: lines} of the marked steps whose operating point fell back on
-    the transient method."""
-    bad, fallbacks, code = [], {}, None
+    the transient method. A singular matrix met on the way through a gmin stepping that then completes belongs to
+    one of its intermediate solutions, not to the operating point, and is dropped."""
+    bad, fallbacks, code, stepping = [], {}, None, None
     for line in text.splitlines():
         if line.startswith(STEP_MARK):
             code = int(line[len(STEP_MARK):])
+        elif GMIN_START.search(line):
+            stepping = []
+        elif GMIN_DONE.search(line) and stepping is not None:
+            stepping = None
+        elif stepping is not None and SINGULAR.search(line):
+            stepping.append(line.strip())
         elif code is not None and FALLBACK.search(line):
             fallbacks.setdefault(code, []).append(line.strip())
         elif fit.is_error(line):
             bad.append(line.strip())
-    return bad, fallbacks
+        if stepping is not None and GMIN_FAILED.search(line):
+            bad += stepping
+            stepping = None
+    return bad + (stepping or []), fallbacks
 
 
 def check_fallbacks(name, fallbacks, lowest):
@@ -148,8 +162,10 @@ def itune_deck(setup):
 
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
-ven ensrc 0 {{vdd}}
-xen en ensrc vbench 0 sg13g2_buf_1
+* EN from a kit inverter, as in the benches, because a kit buffer's inner node idles at zero VDS and stalled the
+* operating point at tt and -40 C
+ven enbar 0 0
+xen en enbar vbench 0 sg13g2_inv_1
 
 * radio's reference mirror
 iradio rgate 0 {{iref}}

@@ -18,8 +18,10 @@ module nt_search (
     localparam int PERIODS = 64;
     localparam int CLOCK_MHZ = 32;
 
-    // Calibration K = fc / f_osc at the 1 MHz code, in parts per million. The bench scripts read K from this line.
-    localparam int K_PPM = 1000000;
+    // Calibration K = fc / f_osc at the 1 MHz code, in parts per million, from the osc benches on transistors
+    // (0.9962 to 1.0043 over the corners at -40, 27 and 85 C, 0.9915 to 1.0091 over mismatch at tt). The bench
+    // scripts read K from this line.
+    localparam int K_PPM = 1000200;
 
     // Target count of PERIODS periods of f_osc = 1 MHz / K, rounded. The product is taken in 64 bits, because it
     // leaves the range of an int above K = 1.048.

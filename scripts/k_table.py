@@ -26,10 +26,10 @@ CASE = re.compile(r"^(tt|slow|fast)_kcode_(\d+)\.0_temp_(-?\d+)\.0")
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
 
 
-def run():
-    """The sweeps, one corner at a time on two cores, then the mismatch samples at the 1 MHz code."""
+def run(cores):
+    """The sweeps, one corner at a time, then the mismatch samples at the 1 MHz code."""
     RUNS.mkdir(parents=True, exist_ok=True)
-    common = ["signoff", "sim", "signoff/numbat.toml", "osc", "-j", "2"]
+    common = ["signoff", "sim", "signoff/numbat.toml", "osc", "-j", str(cores)]
     for corner in CORNERS:
         subprocess.run(common + ["--corner", corner, "--at", "temp=" + ",".join(map(str, TEMPERATURES)),
                                  "--at", "kcode=" + ",".join(map(str, CODES)), "--at", f"tune_stop={TUNE_STOP}",
@@ -147,9 +147,10 @@ def write(sweep, samples, missing):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", action="store_true", help="run the sweeps and samples before collecting")
+    parser.add_argument("--cores", type=int, default=2, help="cores for each signoff sim (default 2)")
     arguments = parser.parse_args()
     if arguments.run:
-        run()
+        run(arguments.cores)
     sweep, samples, missing = collect()
     if not write(sweep, samples, missing):
         sys.exit("k_table.py: no run measured a K")

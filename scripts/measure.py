@@ -23,6 +23,15 @@ class BadData(Exception):
     pass
 
 
+class Partial(BadData):
+    """A measurement that failed after some of its figures were found. Those figures are printed and the rest
+    are missing, so their rows fail for want of a value."""
+
+    def __init__(self, figures, reason):
+        super().__init__(reason)
+        self.figures = figures
+
+
 # Tables
 
 def read_table(path, columns):
@@ -538,6 +547,19 @@ def count_stretch(time, data, start, stop, supply):
     return settle, edge_frequency(osc_edges), float(np.mean(counted)), osc_edges
 
 
+def first_start_bound(time, data, start, stop):
+    """The start of a stretch whose count failed: its settling time if the swing settled, else the whole stretch,
+    which the start exceeds."""
+    periods = [period for period in cycles(time, data["vod"]) if start <= period[0] and period[1] <= stop]
+    if len(periods) < FINAL_PERIODS:
+        return stop - start
+    final = float(np.mean([swing for _, _, swing in periods[-FINAL_PERIODS:]]))
+    try:
+        return envelope_settle(periods, start, final, START_BAND * final)
+    except BadData:
+        return stop - start
+
+
 def calibration(response, f_osc):
     """Cutoff from the AC run, and K = fc / f_osc against the design's K."""
     fc = cutoff(response["frequency"], response["gdb"])
@@ -556,7 +578,11 @@ def osc(folder):
                       "to the end of the record")
     (first, tune_off), (again, end) = stretches
 
-    settle, f_osc, amplitude, osc_edges = count_stretch(time, data, first, tune_off, supply)
+    try:
+        settle, f_osc, amplitude, osc_edges = count_stretch(time, data, first, tune_off, supply)
+    except BadData as error:
+        raise Partial({"osc_start_us": first_start_bound(time, data, first, tune_off) * 1e6},
+                      f"the first tune stretch: {error}") from None
     idd_tune = time_average(time, data["idd"], osc_edges[0], osc_edges[-1])
 
     # TUNE falling back to filtering: supply current, output common mode and the decay of the oscillation
@@ -616,6 +642,11 @@ def main(argv):
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = BENCHES[argv[1]](folder)
+    except Partial as error:
+        for name, value in error.figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"measure.py {argv[1]}: {error}; only {', '.join(error.figures)} measured", file=sys.stderr)
+        return
     except BadData as error:
         sys.exit(f"measure.py {argv[1]}: {error}")
     for name, value in figures.items():

@@ -93,6 +93,37 @@ def wake(run):
     save(figure, "wake.png")
 
 
+# tune mode: the first start with EN, the exit and the second start, and a few settled periods with OSC
+def osc(run):
+    data = measure.read_table(find(run, "osc", "tt", "osc.txt"), ["time", "idd", "vod", "vocm", "tune", "hold", "osc"])
+    time, supply = data["time"], float(np.max(data["tune"]))
+    running = (data["tune"] > supply / 2) & (data["hold"] < supply / 2)
+    starts = time[1:][running[1:] & ~running[:-1]]
+    if len(starts) == 0:
+        sys.exit("plots.py: the osc record holds no tune stretch")
+    figure, axes = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110)
+    axes[0].plot(time * 1e6, data["vod"] * 1e3, linewidth=0.5)
+    axes[0].plot(time * 1e6, np.where(running, 35.0, np.nan), color="tab:orange", linewidth=2,
+                 label="TUNE and not HOLD")
+    axes[0].set_xlabel("time (us)")
+    axes[0].set_ylabel("OUTP - OUTN (mV)")
+    axes[0].set_ylim(-40, 45)
+    axes[0].legend(fontsize=7, loc="lower left", ncol=2)
+    axes[0].set_title("Tune mode at the 1 MHz code, tt")
+    # four periods near the end of the first stretch
+    stops = time[1:][~running[1:] & running[:-1]]
+    end = stops[0] if len(stops) else time[-1]
+    keep = (time > end - 4.2e-6) & (time < end - 0.2e-6)
+    axes[1].plot((time[keep] - time[keep][0]) * 1e6, data["vod"][keep] * 1e3, label="OUTP - OUTN (mV)")
+    axes[1].plot((time[keep] - time[keep][0]) * 1e6, data["osc"][keep] / supply * 20 - 10, label="OSC (scaled)")
+    axes[1].set_xlabel("time (us)")
+    axes[1].set_ylabel("mV")
+    axes[1].set_ylim(-30, 35)
+    axes[1].legend(fontsize=7, loc="upper right", ncol=2)
+    axes[1].grid(True, linewidth=0.3)
+    save(figure, "osc.png")
+
+
 # DNL of the extracted core over the mismatch samples
 def dnl(run):
     folders = sorted((Path(run) / "spec/dnl").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
@@ -197,6 +228,7 @@ if __name__ == "__main__":
         sys.exit(__doc__)
     tuning()
     wake(sys.argv[1])
+    osc(sys.argv[1])
     dnl(sys.argv[1])
     hd3(sys.argv[1])
     noise(sys.argv[1])

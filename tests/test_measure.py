@@ -606,6 +606,28 @@ class TuneMode(unittest.TestCase):
         with self.assertRaises(BadData):
             self.run_osc(self.record(rise=6e-6))
 
+    def test_osc_late_first_start_gives_its_bound_alone(self):
+        # no oscillation until just before TUNE falls, so the start is at least the whole first stretch
+        columns = self.record()
+        quiet = columns["time"] < self.TUNE_OFF - 0.4e-6
+        columns["vod"] = np.where(quiet, 0.0, columns["vod"])
+        columns["osc"] = np.where(quiet, 0.0, columns["osc"])
+        with self.assertRaises(measure.Partial) as caught:
+            self.run_osc(columns)
+        self.assertEqual(list(caught.exception.figures), ["osc_start_us"])
+        self.assertAlmostEqual(caught.exception.figures["osc_start_us"], (self.TUNE_OFF - self.RELEASE) * 1e6,
+                               delta=0.01)
+        # a slow rise settles within 10% after about 5 us, but never within the count's band
+        with self.assertRaises(measure.Partial) as caught:
+            self.run_osc(self.record(rise=6e-6))
+        self.assertTrue(4.5 < caught.exception.figures["osc_start_us"] < 6, caught.exception.figures)
+        # a swing that settles but gives no OSC edge: the start is measured, the count is not
+        columns = self.record()
+        columns["osc"] = np.zeros_like(columns["time"])
+        with self.assertRaises(measure.Partial) as caught:
+            self.run_osc(columns)
+        self.assertLess(caught.exception.figures["osc_start_us"], 2.5)
+
     def test_osc_without_oscillation_fails(self):
         columns = self.record()
         columns["vod"] = np.zeros_like(columns["time"])

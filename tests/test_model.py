@@ -165,6 +165,16 @@ class BlockLogs(unittest.TestCase):
         bad, _ = bench.read_log(f"{bench.STEP_MARK}3\nError: Transient op failed, timestep too small\n")
         self.assertEqual(len(bad), 1)
 
+    def test_singular_matrix_only_inside_a_completed_gmin_stepping(self):
+        passing = ["Note: Starting dynamic gmin stepping", "Warning: singular matrix:  check node x.t4b", "",
+                   "Note: Dynamic gmin stepping completed"]
+        self.assertEqual(bench.read_log("\n".join(passing)), ([], {}))
+        for lines in (passing[:3],
+                      passing[:3] + ["Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping"],
+                      ["Warning: singular matrix:  check node x.t4b"]):
+            bad, _ = bench.read_log("\n".join(lines))
+            self.assertEqual(bad, ["Warning: singular matrix:  check node x.t4b"], lines)
+
     def test_fallback_only_where_the_bias_waits(self):
         bench.check_fallbacks("itune", {0: [], 2: []}, 3)
         for fallbacks in ({3: []}, {1: [], 40: []}):

@@ -4,6 +4,7 @@ and the fitted model cards beside the model, for the datasheet."""
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -53,9 +54,12 @@ def generate(corner, temperature):
 
 
 def main():
-    for corner in CORNERS:
-        for temperature in TEMPERATURES:
-            generate(corner, temperature)
+    # one corner and temperature a worker, each in its own run folder
+    jobs = int(sys.argv[sys.argv.index("-j") + 1]) if "-j" in sys.argv else 1
+    cases = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for done in [pool.submit(generate, *case) for case in cases]:
+            done.result()
 
 
 if __name__ == "__main__":

@@ -100,17 +100,98 @@ The curves (w0, cutoff and tune-mode frequency of every code) come from the Veri
 and temperature by the `model` bench (`make curves`, which writes `tests/cases/curves/` and `model/cards/`), and
 are plotted by `scripts/plots.py`.
 
+## Tune mode
+
+With EN and TUNE high, once HOLD has fallen, `nt_osc` turns the biquad into an oscillator at its natural
+frequency w0, and OSC carries the oscillation at CMOS level for the start-up search. gm4 keeps its bias and its
+damping, and a cross-coupled NMOS pair on the outputs, at gm4's current density, cancels it. The pair's PMOS
+sources copy a replica of its tail, so the output common-mode loop sees little of the tune mode. An energy
+detector (squarers on OUTP − OUTN and on X1P − X1N, weighted 1 to 2 as C2 is to C1, so that the sum has little
+ripple at twice the frequency) trims the pair's tail through an integrator with a zero, and holds the swing at
+30 to 55 mVpp. A limiter bounds the tail near 2·ITUNE where the loop winds up, as it does at DC. The kick is a
+differential step from small MIM capacitors, driven when "TUNE high and HOLD low" becomes true, because HOLD
+shorts X1 and the outputs until the wake-up ends and a symmetric circuit does not start by itself. OSC comes from
+a current comparator on copies of the OUT detector's load currents.
+
+Every gate on X1 and the outputs keeps its filter-mode bias, and `nt_osc` puts on X1 twice the pair, sources and
+kick plates that it puts on the outputs, so C2/C1, and with it Q, is the same in both modes. Outside tune mode
+its bias line sits at VSS and it draws only leakage (28 nA at fast and 85 C). It takes its bias from VBN, so its
+current follows the code.
+
+![Tune mode](osc.png)
+
+The waveform is `osc` at tt (`signoff sim signoff/numbat.toml osc --corner tt`). EN and TUNE rise together, so
+the oscillation starts with HOLD's release; TUNE then falls, the filter returns to filtering, and TUNE rises
+again. The lower plot shows four settled periods with OSC.
+
+The `osc` bench runs the whole filter at the corner's 1 MHz code, found by the same binary search as in the other
+benches. It counts f_osc over whole periods of OSC once the swing has settled, then takes that code's cutoff from
+an AC run. K = fc / f_osc is the calibration that the search uses. At each corner and temperature
+(`signoff sim signoff/numbat.toml osc --corner tt,slow,fast`, which runs −40, 27 and 85 C for `osc_cal_err_pct`):
+
+| Corner | Temperature | Code | f_osc | fc | K | Swing | Start | Supply current | TUNE falling to filtering |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 C | 25 | 1.0071 MHz | 1.0034 MHz | 0.9964 | 32.2 mVpp | 0.0 us | 39.5 uA | 0.62 us |
+| tt | 27 C | 34 | 0.9944 MHz | 0.9921 MHz | 0.9977 | 41.1 mVpp | 0.95 us | 49.2 uA | 0.63 us |
+| tt | 85 C | 46 | 1.0063 MHz | 1.0061 MHz | 0.9998 | 51.0 mVpp | 2.93 us | 61.6 uA | 0.58 us |
+| slow | −40 C | 29 | 1.0075 MHz | 1.0057 MHz | 0.9982 | 32.1 mVpp | 1.93 us | 39.8 uA | 0.57 us |
+| slow | 27 C | 40 | 1.0047 MHz | 1.0034 MHz | 0.9987 | 41.1 mVpp | 1.93 us | 51.0 uA | 0.62 us |
+| slow | 85 C | 53 | 1.0016 MHz | 0.9970 MHz | 0.9955 | 52.7 mVpp | 2.95 us | 63.5 uA | 0.63 us |
+| fast | −40 C | 22 | 1.0178 MHz | 1.0142 MHz | 0.9964 | 33.3 mVpp | 1.91 us | 40.4 uA | 0.58 us |
+| fast | 27 C | 30 | 1.0027 MHz | 1.0011 MHz | 0.9985 | 41.9 mVpp | 1.94 us | 49.2 uA | 0.62 us |
+| fast | 85 C | 39 | 0.9894 MHz | 0.9935 MHz | 1.0041 | 51.5 mVpp | 0.95 us | 58.9 uA | 0.63 us |
+
+The start runs from "TUNE high and HOLD low" to the swing within 10% of its final value, the worse of the start
+with EN and the start with TUNE alone, and is resolved to about one period. The rows at each corner's own
+temperature are `osc_start_us`, `osc_amp_mvpp`, `idd_tune_ua` and `tune_exit_us`. The supply current in tune mode
+is above 60 uA at tt and slow at 85 C, where the 1 MHz codes are 46 and 53, which no row covers.
+
+One K serves: the design's K is 1.0002 (`K_PPM` in `rtl/nt_search.sv`), and K lies within 0.48% of it at every
+corner and temperature above. Over 20 mismatch samples at tt (`osc_mc`, `signoff sim signoff/numbat.toml osc_mc
+--corner tt --samples 20`), 17 samples give K from 0.9909 to 1.0099 (sigma 0.45%), all within 1% of the design's
+K. In three samples the swing dips to 18 to 23 mVpp after the start and recovers slowly, so OSC stops toggling or
+the count does not settle within the bench's 14 us, and those samples give no K. The row `osc_cal_mc_pct` is on
+the pending list for that reason. The K table at codes 16, 32 and 63 in `k_table.md` was made on the first tune
+mode, before C1 and C2 were rebuilt, and is not valid for this one.
+
+K depends on the load on the outputs, which is part of C2. With 0.6 pF on each output instead of 0.5 pF, f_osc at
+tt falls by 1.6% while the cutoff moves by only 0.03%, because the Butterworth cutoff rises with Q as w0 falls.
+K therefore rises by 1.66% per 100 fF of load on each output (`signoff sim signoff/numbat.toml osc --corner tt
+--at cload=6e-13`), and the load must stay within about ±30 fF of 0.5 pF for K to stay within 0.5%.
+
+| Current at the 1 MHz code | slow | tt | fast |
+|---|---|---|---|
+| ITUNE diode | 2.20 uA | 2.72 uA | 3.16 uA |
+| Four transconductor tails | 10.37 uA | 13.47 uA | 16.10 uA |
+| Two CMFB amplifiers | 4.43 uA | 6.08 uA | 7.51 uA |
+| VCM follower, after HOLD falls | 1.10 uA | 1.45 uA | 1.75 uA |
+| VCM target | 2.10 uA | 2.77 uA | 3.33 uA |
+| ITUNE copy | 2.23 uA | 2.92 uA | 3.51 uA |
+| VBC line | 1.12 uA | 1.47 uA | 1.77 uA |
+| `nt_gatecap` replica | 0.55 uA | 0.71 uA | 0.84 uA |
+| VG buffer | 6.11 uA | 7.66 uA | 8.92 uA |
+| Divider, drivers and leakage | 5.00 uA | 5.08 uA | 5.29 uA |
+| Filter mode | 35.2 uA | 44.3 uA | 52.2 uA |
+| Tune-mode parts | 3.8 uA | 4.9 uA | 6.7 uA |
+| Tune mode | 39.8 uA | 49.2 uA | 58.9 uA |
+
+The groups come from the `current` block bench 4 us after enable (`benches/blocks/current.sp`), the filter-mode
+total from `wake` and the tune-mode figures from `osc`, each at the corner's own temperature. The tune-mode parts
+are the current in tune mode less the current after TUNE falls in the same `osc` run, so the last three lines do
+not add up exactly.
+
 ## Start-up search
 
 `nt_search` finds the code whose cutoff is nearest 1 MHz by counting the tune mode's oscillation. The tune mode
-runs on transistors (`osc` bench), but the search is not yet connected to it, so today it runs only in its
+runs on transistors (see Tune mode), but the search is not yet connected to it, so today it runs only in its
 testbench. The search sets the six bits by successive approximation, then measures the result and the codes on
 either side and keeps the one nearest the target. Each measurement counts crystal cycles over 64 periods of `osc`,
 after a wait of 3 us (96 cycles) for ITUNE to settle from the code change.
 
 The target comes from one calibration, K = fc / f_osc at the 1 MHz code, which the RTL holds in parts per million
-as `K_PPM`. The target is 64 periods of f_osc = 1 MHz / K at 32 MHz, rounded, so K = 1.0157 gives 2080 cycles. The
-scripts that need K (the `search` and `osc` benches and the results block below) read it from that line of
+as `K_PPM`, 1000200 from the `osc` runs above. The target is 64 periods of f_osc = 1 MHz / K at 32 MHz, rounded,
+so K = 1.0002 gives 2048 cycles. The scripts that need K (the `search`, `osc` and `osc_mc` benches) read it from
+that line of
 `rtl/nt_search.sv`. `found` is high when the kept code's count lies within 3% of the target. A search takes 9
 measurements. Counted from the design (not measured), that is about 0.6 ms near 1 MHz, and at most about 72,000
 clock cycles (2.3 ms) if `osc` stops, because each count ends at twice the target.
@@ -303,14 +384,15 @@ The picture is written by `layout/nt_div.py`.
 | Block | Contents | Sizing |
 |---|---|---|
 | `nt_ota` | NMOS pair, PMOS loads on VCMFB, tail of five bias units | pair w=9u l=8u at gm/ID 16 at the typical code; loads 5 × w=1u l=3u per side; each tail unit a 3 × 3 array of w=1u l=4u, for a tail current sigma near 0.35% |
-| `nt_cmfb` | two differential pairs comparing each output with VCM, six-unit PMOS master on VCMFB | sense devices w=2u l=2u, tails 3 units a pair, 1.5·ITUNE in all |
+| `nt_cmfb` | two differential pairs comparing each output with VCM, four-unit PMOS master on VCMFB | sense devices w=2u l=2u, tails 2 units a pair, ITUNE in all |
 | `nt_div` | 26 ladder units w=1.8u l=14u (25 um²) with the replica, PMOS output mirror w=20u l=2u with an `rhigh` filter, and a PMOS diode twin on DUMP | unit current sigma about 0.5% by the kit's matching coefficients |
 | `nt_bitdrv` | a VDD inverter and two drivers supplied from VG with current-limited pull-downs, one a bit | T rises and C falls in about 40 ns, T falls over 60 to 100 ns |
 | `nt_vgbuf` | class-AB follower: an input pair whose sources are held by flipped followers of the other input, 1:3 output mirrors | 18 um² followers and pair at gm/ID 16, 0.83 uA branches; offset sigma 1.5 mV (`vgoffset` block bench, tt) |
 | `nt_itune` | the parent of `nt_div`, `nt_vgbuf`, six `nt_bitdrv` and the enable buffer | |
-| `nt_bias` | ITUNE diode of 4 units on its own gate line, VBN pre-charge buffer, VBC copy, VCM target and PMOS follower, ITUNE detector, HOLD timer, enable logic | VCM from 0.68 V at code 16 to 0.82 V at code 63 (`bias` block bench); the buffer drives VBN from ITUNE's arrival until HOLD falls |
+| `nt_bias` | ITUNE diode of 4 units on its own gate line, VBN pre-charge buffer, VBC copy at ITUNE/2, VCM target and PMOS follower, ITUNE detector, HOLD timer, enable logic | VCM from 0.68 V at code 16 to 0.82 V at code 63 (`bias` block bench); the buffer drives VBN from ITUNE's arrival until HOLD falls; the follower runs at 2·ITUNE until HOLD falls and at ITUNE/2 after |
 | `nt_gatecap` | gate capacitors on X1P and X1N whose source and drain sit on a replica of gm3's tail | 4 × w=9u l=8u a side, replica pair 2 × w=1.8u l=8u on one bias unit |
 | `nt_hold` | transmission gates from X1P, X1N, OUTP, OUTN to VCM | w=6u l=0.13u each device |
+| `nt_osc` | tune mode: cross-coupled pair with replica-fed PMOS sources, energy detector on OUT and X1, integrator with a zero, tail limiter, kick, OSC comparator, dummies on X1 | pair w=4u l=2u, about 1.05·ITUNE at the preset; detector tails ITUNE/16 (OUT) and twice that (X1); 74 instances |
 | `numbat` | C1 and C2 as grounded `cap_cmim` | C1 45.4 × 45.4 um, C2 33.5 × 33.5 um, plus the 0.5 pF load; both nodes about half MIM |
 | `nt_search` | synchroniser, successive-approximation and neighbour control, 12-bit cycle counter, 7-bit period counter and settling timer | 64 periods a count, 96 cycles of settling |
 

@@ -672,19 +672,55 @@ The squarer's gain goes as 1/UT² while its target follows ITUNE, so the regulat
 temperature, from 32 mVpp at -40 C to 51 mVpp at 85 C at tt (`osc`). The target is set for 41 mVpp at tt and
 27 C, so that the mismatch samples at tt stay above 20 mVpp and the hot corners below 60 mVpp.
 
+## One calibration for the search
+
+The search counts f_osc and needs fc, so its target carries K = fc / f_osc. On the first tune mode, before C1 and
+C2 were rebuilt, K ran from 0.967 to 1.069 over the corners, temperatures and codes 16, 32 and 63 (`doc/k_table.md`,
+`make ktable`), most of it from the filter's own fc/w0. With C1 and C2 of the same make-up and the second tune
+mode, K at each corner's 1 MHz code at −40, 27 and 85 C is:
+
+| Corner | −40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 0.9964 (code 25) | 0.9977 (34) | 0.9998 (46) |
+| slow | 0.9982 (29) | 0.9987 (40) | 0.9955 (53) |
+| fast | 0.9964 (22) | 0.9985 (30) | 1.0041 (39) |
+
+These come from `signoff sim signoff/numbat.toml osc --corner tt,slow,fast` on the merged tune mode and current
+cut. The search only needs K near the code that it ends on, which is the corner's 1 MHz code. Its successive
+approximation steps are decided by the sign of the count error, which a K error of a few percent flips only at
+codes whose cutoff already lies within a few percent of 1 MHz, and those are the codes that the final comparison
+of neighbours settles with the K of the 1 MHz code. So one K serves, and no table over the code is needed. We set K_PPM = 1000200, the middle of
+the range, which leaves 0.48% for the worst case. Over 20 mismatch samples at tt (`osc_mc`), 17 give K from
+0.9909 to 1.0099, all within 1% of 1.0002, and three give none (see the open items). K rises by 1.66% per 100 fF
+of load on each output (`osc` at tt with `cload` at 0.6 pF), because the Butterworth cutoff stays put while w0
+falls.
+
+## Operating points after the merge
+
+With the tune mode's second round and the current cut merged, the filter's enabled operating point at slow and
+−40 C failed in `tune` (every node at NaN after gmin and source stepping and the transient fallback), and in `osc`
+at slow the search's second code left the filter asleep. Each part had passed alone. Raising ngspice's DC
+iteration limit to 500 (`itl1` in the configuration's options) let Newton converge from the start, without a
+change to the circuit. The `model` bench's divider run then failed at tt and −40 C at code 1, where the bias
+waits, at the inner node of the kit buffer that drove EN, which idles at zero VDS as in "Transients and operating
+points that stalled". A kit inverter drives EN there now, as in the benches. The `model` bench's transistor run at
+tt also logged "singular matrix" at a tail stack node during a dynamic gmin stepping that then completed, and the
+log reader now drops such a warning when its stepping completes, and keeps it as an error otherwise.
+
 ## Open items
 
-- The regulated swing at the 1 MHz codes runs from 32 mVpp at -40 C to 52 mVpp at 85 C (`osc` at every corner,
+- The regulated swing at the 1 MHz codes runs from 32 mVpp at -40 C to 53 mVpp at 85 C (`osc` at every corner,
   see "Amplitude over temperature"), inside 20 to 60 mVpp but wider than the 30 to 40 mVpp aimed at. Codes 16 and
   63 were not rerun with this detector. A target that follows absolute temperature squared would flatten it.
-- The supply current in tune mode at fast and 85 C is 69.0 uA (`osc`, fast), of which the filter draws 62.3 uA and
-  the tune-mode parts 6.7 uA, against 60 uA. The cross-coupled pair carries about 4 uA of that. At tt and 85 C it
-  is 72.7 uA and at slow and 85 C 74.8 uA, where the filter alone draws 66.2 and 67.9 uA.
-- At the 1 MHz codes K = fc/f_osc runs from 0.9962 to 1.0043 over the corners and -40, 27 and 85 C (`osc`), and
-  from 0.9915 to 1.0091 over 19 mismatch samples at tt (`osc_mc`). One K of 1.0002 holds all of them within 0.88%.
-  `rtl/nt_k.svh` still holds K_PPM = 1015700 from the tune mode before, which gives `osc_cal_err_pct` of 0.7 to
-  2.4%. The calibration table over codes 16, 32 and 63 in "Calibration of the tune mode" was not rerun with this
-  tune mode.
+- With the filter's own current cut (see "Enabled current at the fast corner"), the supply current in tune mode
+  is 58.9 uA at fast and 85 C, 49.2 uA at tt and 39.8 uA at slow (`signoff sim signoff/numbat.toml osc` at each
+  corner, with the two branches merged), so `idd_tune_ua` is met with 1.1 uA to spare at fast. Away from the
+  corners' own temperatures it is higher: 61.6 uA at tt and 85 C and 63.5 uA at slow and 85 C, where the 1 MHz
+  codes are 46 and 53. No row asks for those crossings.
+- At the 1 MHz codes K = fc/f_osc runs from 0.9955 (slow, 85 C) to 1.0041 (fast, 85 C) over the corners and
+  -40, 27 and 85 C (`osc` at each corner, merged branches). The search logic holds K_PPM = 1000200, which puts
+  every corner within 0.48%. The calibration table over codes 16, 32 and 63 in `doc/k_table.md` was made on the
+  first tune mode and not rerun with this one.
 - One mismatch sample of 20 at tt gives no OSC edge, so `osc_mc` fails there (see "OSC comparator stuck over
   mismatch"). A comparator that removes the load voltages' DC offset, or a second gain stage after a pair of its
   own on the outputs, is the next step.
