@@ -17,6 +17,7 @@ venir irenin 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
 alter vvdd dc = 0
 alter ven dc = 0
 alter venir dc = 0
+save inp inn outp outn
 tran 2n 15u 0 5n
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)

@@ -285,7 +285,7 @@ part in the search logic and E6 belong to the search closed on transistors, whic
        inversion as the pair gates on C2 do. gm4 keeps its bias in tune mode, and ``nt_osc`` puts on X1 twice
        what it puts on the outputs. K at the corners' 1 MHz codes lies between 0.9955 and 1.0041, so one K serves.
      - Row ``osc_cal_err_pct`` at −40, 27 and 85 C at every corner. The K table at codes 16, 32 and 63
-       (``make ktable``) was made on the first tune mode and not rerun on this one.
+       (``make ktable``), with K from 0.9924 to 1.0066 in the 24 runs of 27 that measured.
    * - E4
      - A kick on TUNE's edge lands while HOLD still shorts the nodes when EN and TUNE rise together, and the
        oscillation never starts.

@@ -141,6 +141,15 @@ def check_fallbacks(name, fallbacks, lowest):
                       f"where nt_bias runs")
 
 
+def check_running(name, fallbacks, responses, least_db=-3.0):
+    """A transient-method operating point of the whole filter is taken where the filter then runs, with a gain of
+    at least -3 dB at the lowest frequency, because the fallback can leave the filter asleep."""
+    asleep = sorted(code for code in fallbacks if not responses[code][1][0] >= least_db)
+    if asleep:
+        raise BadData(f"{name}: the operating point fell back on the transient method and left the filter asleep at "
+                      f"codes {asleep}")
+
+
 # Block runs
 
 def itune_deck(setup):
@@ -154,7 +163,7 @@ def itune_deck(setup):
   let vcm = v(vcm)
   wrdata itune.txt code itune iref vcm
   set appendwrite
-  unset wr_vecnames""" for code in range(fit.CODES))
+  unset wr_vecnames""" for code in reversed(range(fit.CODES)))
     drivers = "\n".join(f"ed{bit} b{bit}in 0 vbench 0 0\nxd{bit} d{bit} b{bit}in vbench 0 sg13g2_buf_1"
                         for bit in range(5, -1, -1))
     return f"""nt_itune divider ratios at DC, loaded by nt_bias
@@ -162,16 +171,13 @@ def itune_deck(setup):
 
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
-* EN from a kit inverter, as in the benches, because a kit buffer's inner node idles at zero VDS and stalled the
-* operating point at tt and -40 C
-ven enbar 0 0
-xen en enbar vbench 0 sg13g2_inv_1
+* EN straight from a source, because this run is DC only. Kit gates on EN idle with one device at zero VDS, and
+* the operating points at the codes where the bias waits stalled on them (buffer at tt and -40 C, inverter at tt).
+ven en 0 {{vdd}}
 
-* radio's reference mirror
-iradio rgate 0 {{iref}}
-xrdiode rgate rgate vbench vbench sg13_lv_pmos w=8u l=2u
-xrout rout rgate vbench vbench sg13_lv_pmos w=8u l=2u
-viref rout iref 0
+* the radio's reference, straight from a source in this DC run
+viref vbench rsource 0
+iradio rsource iref {{iref}}
 
 * code through kit buffers
 {drivers}
@@ -249,6 +255,7 @@ wrdata ota.txt code itune tail gm go vcmout
 
 def transistors_deck(setup):
     steps = "".join(f"""
+  echo "{STEP_MARK}{code}"
 {bits(code, "eb")}
   {SWEEP}
   let gdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
@@ -400,7 +407,7 @@ def main():
     lowest = fit.lowest_running(setup.folder / "itune.txt", setup.vdd)
     check_fallbacks("itune", fallbacks, lowest)
     simulate(setup, "ota", ota_deck(setup, {code: ratios[code] * setup.iref for code in range(lowest, fit.CODES)}))
-    simulate(setup, "transistors", transistors_deck(setup))
+    running = simulate(setup, "transistors", transistors_deck(setup))
     simulate(setup, "nodes", nodes_deck(setup, "nodes", tune=False))
     simulate(setup, "tune", nodes_deck(setup, "tune", tune=True))
     parameters, misfit = fit.fit_all(setup.folder, ratios, setup.temp, setup.vdd, NODE_CODES)
@@ -411,6 +418,7 @@ def main():
     simulate(setup, "model", model_deck(setup, card))
     model = fit.responses(setup.folder / "model.txt", CHECKED)
     transistors = fit.responses(setup.folder / "transistors.txt", CHECKED)
+    check_running("transistors", running, transistors)
     curve = fit.curve(setup.folder / "model.txt")
     fit.write_curve(setup.folder / "curve.csv", curve)
     fit.write_comparison(setup.folder / "model_vs_transistors.csv", model, transistors)

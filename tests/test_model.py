@@ -175,6 +175,14 @@ class BlockLogs(unittest.TestCase):
             bad, _ = bench.read_log("\n".join(lines))
             self.assertEqual(bad, ["Warning: singular matrix:  check node x.t4b"], lines)
 
+    def test_fallback_of_the_whole_filter_only_where_it_runs(self):
+        frequency = np.logspace(3, 7, 11)
+        responses = {16: (frequency, np.full(11, -0.6)), 63: (frequency, np.full(11, -158.0))}
+        bench.check_running("transistors", {16: []}, responses)
+        bench.check_running("transistors", {}, responses)
+        with self.assertRaises(bench.BadData):
+            bench.check_running("transistors", {16: [], 63: []}, responses)
+
     def test_fallback_only_where_the_bias_waits(self):
         bench.check_fallbacks("itune", {0: [], 2: []}, 3)
         for fallbacks in ({3: []}, {1: [], 40: []}):

@@ -151,8 +151,10 @@ corner and temperature above. Over 20 mismatch samples at tt (`osc_mc`, `signoff
 --corner tt --samples 20`), 17 samples give K from 0.9909 to 1.0099 (sigma 0.45%), all within 1% of the design's
 K. In three samples the swing dips to 18 to 23 mVpp after the start and recovers slowly, so OSC stops toggling or
 the count does not settle within the bench's 14 us, and those samples give no K. The row `osc_cal_mc_pct` is on
-the pending list for that reason. The K table at codes 16, 32 and 63 in `k_table.md` was made on the first tune
-mode, before C1 and C2 were rebuilt, and is not valid for this one.
+the pending list for that reason. The K table at codes 16, 32 and 63 (`k_table.md`, written by `make ktable`) puts K between 0.9924 and
+1.0066 at every corner, temperature and code that measured, 24 of 27 (three runs at code 16 when hot give no
+figure, because the swing of the second start had not settled by the end of the record), so one K also serves
+away from the 1 MHz codes.
 
 K depends on the load on the outputs, which is part of C2. With 0.6 pF on each output instead of 0.5 pF, f_osc at
 tt falls by 1.6% while the cutoff moves by only 0.03%, because the Butterworth cutoff rises with Q as w0 falls.
@@ -209,10 +211,10 @@ K follows Q, which C1 and C2 now hold by construction (see Design). The search's
 searches on the model's curves at every corner and temperature and on perturbed copies (a DNL step of 0.5 LSB at
 a major carry, the divider gain 10% off either way, a top code below 1 MHz). Its `osc` runs at each code's
 tune-mode frequency from the curves (`fosc_hz`), follows every code change with the worst ITUNE transient of
-`codestep`, and each kept code is judged on its cutoff. On the curves of this design the model's own K at the 1 MHz
-code lies between 0.9953 (slow, 85 C) and 1.0057 (fast, −40 C). Every search passes for each K tried from 0.995
-to 1.0157 (steps of 0.005), and two fail at 0.990 and at 1.020 (`search` bench, K set by hand in copies of the
-RTL). The RTL holds K = 1.000000 until K is set from the transistors' tune mode.
+`codestep`, and each kept code is judged on its cutoff. On the curves of this design (`make curves`) the model's
+own K at the 1 MHz code lies between 0.9884 (slow, 85 C) and 1.0013 (fast, −40 C), against 0.9955 to 1.0041 on
+transistors (see Tune mode), and with the design's K of 1.0002 all 54 searches pass (`python3
+benches/search/run.py` on those curves).
 
 In the `flow` bench of the sign-off run the logic goes through the kit's stock OpenROAD flow (`flow/run.sh`)
 with 747 cells on a 29,500 um² core at 39% utilisation. It routes with no DRC or antenna violation, and with a 5% derate it keeps 0.28 ns of slack at
@@ -351,17 +353,18 @@ at DC, gm and output conductance of one `nt_ota` on `nt_bias` with its CMFB over
 at which the bias runs, and the node admittances of `numbat` without its load, with TUNE low and high). In the
 tune-mode runs the amplitude control's regulation node is held at its preset, because at DC it would run to a
 rail. The bench then compares the model with the transistors: the cutoff at codes 16, 32 and 63, the gain at 3 MHz
-at code 32, and f_osc at code 32 from a transient of `numbat` in tune mode after a wake-up. In the sign-off run the
-worst cutoff difference was 1.18% (fast, code 63), against 3%. With the tune mode on transistors the `model` bench
-gave these differences (the gain and f_osc at code 32):
+at code 32, and f_osc at code 32 from a transient of `numbat` in tune mode after a wake-up. The sign-off run's
+figures are in the results above (rows `model_fc16_pct` to `model_osc32_pct`), and one run at each corner gave
+these (`signoff sim signoff/numbat.toml model --corner tt,slow,fast`):
 
-| Corner | Cutoff, worst of 16, 32, 63 | Gain at 3 MHz | f_osc, model | f_osc, transistors | Difference |
+| Corner | Cutoff, worst of 16, 32, 63 | Gain at 3 MHz | f_osc at code 32, model | f_osc, transistors | Difference |
 |---|---|---|---|---|---|
-| tt | 0.53% | 0.08 dB | 0.9729 MHz | 0.9688 MHz | 0.42% |
-| slow | 0.99% | 0.13 dB | 1.0890 MHz | 1.0841 MHz | 0.44% |
-| fast | 0.24% | 0.04 dB | 0.8944 MHz | 0.8918 MHz | 0.30% |
-| slow, 85 C | 1.32% | 0.17 dB | 0.7607 MHz | 0.7528 MHz | 1.05% |
-| fast, −40 C | 0.13% | 0.03 dB | 1.2980 MHz | 1.2970 MHz | 0.08% |
+| tt | 0.49% | 0.08 dB | 0.9642 MHz | 0.9591 MHz | 0.53% |
+| slow | 1.01% | 0.13 dB | 1.0790 MHz | 1.0712 MHz | 0.73% |
+| fast | 1.34% | 0.03 dB | 0.8864 MHz | 0.8826 MHz | 0.43% |
+
+The model holds its tune-mode swing at 35 mVpp, while the transistors regulate at 32 to 50 mVpp at code 32 over
+these corners.
 
 ## Layout of the divider core
 

@@ -675,8 +675,8 @@ temperature, from 32 mVpp at -40 C to 51 mVpp at 85 C at tt (`osc`). The target 
 ## One calibration for the search
 
 The search counts f_osc and needs fc, so its target carries K = fc / f_osc. On the first tune mode, before C1 and
-C2 were rebuilt, K ran from 0.967 to 1.069 over the corners, temperatures and codes 16, 32 and 63 (`doc/k_table.md`,
-`make ktable`), most of it from the filter's own fc/w0. With C1 and C2 of the same make-up and the second tune
+C2 were rebuilt, K ran from 0.967 to 1.069 over the corners, temperatures and codes 16, 32 and 63 (`make
+ktable` on that design), most of it from the filter's own fc/w0. With C1 and C2 of the same make-up and the second tune
 mode, K at each corner's 1 MHz code at −40, 27 and 85 C is:
 
 | Corner | −40 C | 27 C | 85 C |
@@ -689,7 +689,9 @@ These come from `signoff sim signoff/numbat.toml osc --corner tt,slow,fast` on t
 cut. The search only needs K near the code that it ends on, which is the corner's 1 MHz code. Its successive
 approximation steps are decided by the sign of the count error, which a K error of a few percent flips only at
 codes whose cutoff already lies within a few percent of 1 MHz, and those are the codes that the final comparison
-of neighbours settles with the K of the 1 MHz code. So one K serves, and no table over the code is needed. We set K_PPM = 1000200, the middle of
+of neighbours settles with the K of the 1 MHz code. The K table over codes 16, 32 and 63 (`make ktable` on this
+design) puts K between 0.9924 and 1.0066 in every run that measured, so K hardly follows the code either. One K
+serves, and no table over the code is needed. We set K_PPM = 1000200, the middle of
 the range, which leaves 0.48% for the worst case. Over 20 mismatch samples at tt (`osc_mc`), 17 give K from
 0.9909 to 1.0099, all within 1% of 1.0002, and three give none (see the open items). K rises by 1.66% per 100 fF
 of load on each output (`osc` at tt with `cload` at 0.6 pF), because the Butterworth cutoff stays put while w0
@@ -703,7 +705,15 @@ at slow the search's second code left the filter asleep. Each part had passed al
 iteration limit to 500 (`itl1` in the configuration's options) let Newton converge from the start, without a
 change to the circuit. The `model` bench's divider run then failed at tt and −40 C at code 1, where the bias
 waits, at the inner node of the kit buffer that drove EN, which idles at zero VDS as in "Transients and operating
-points that stalled". A kit inverter drives EN there now, as in the benches. The `model` bench's transistor run at
+points that stalled". A kit inverter in its place stalled at tt and 27 C at code 2, on node `en`, so EN comes
+straight from a source in that run, which is DC only. At fast and −40 C the same run then failed at code 4, the
+first code where the bias wakes, on the diode of the radio's reference mirror (`rgate`), whether the codes were
+stepped up or down. The radio's reference is an ideal current source in that run now, and every code converges
+without a fallback. With the planted fault `gm4_tail_unit`, the transistors' AC run at slow fell back on the
+transient method at code 63 and finished, and the bench refused the fallback, so the fault's row had no value.
+That run now takes a transient-method operating point where the filter then runs (gain at least −3 dB at the
+lowest frequency), and the fault gives `model_fc32_pct` of 11.9% at slow (`signoff sim signoff/numbat.toml model
+--corner slow` on a patched copy). The `model` bench's transistor run at
 tt also logged "singular matrix" at a tail stack node during a dynamic gmin stepping that then completed, and the
 log reader now drops such a warning when its stepping completes, and keeps it as an error otherwise.
 
@@ -719,11 +729,16 @@ log reader now drops such a warning when its stepping completes, and keeps it as
   codes are 46 and 53. No row asks for those crossings.
 - At the 1 MHz codes K = fc/f_osc runs from 0.9955 (slow, 85 C) to 1.0041 (fast, 85 C) over the corners and
   -40, 27 and 85 C (`osc` at each corner, merged branches). The search logic holds K_PPM = 1000200, which puts
-  every corner within 0.48%. The calibration table over codes 16, 32 and 63 in `doc/k_table.md` was made on the
-  first tune mode and not rerun with this one.
-- One mismatch sample of 20 at tt gives no OSC edge, so `osc_mc` fails there (see "OSC comparator stuck over
-  mismatch"). A comparator that removes the load voltages' DC offset, or a second gain stage after a pair of its
-  own on the outputs, is the next step.
+  every corner within 0.48%. Over codes 16, 32 and 63 at every corner and temperature K runs from 0.9924 to
+  1.0066 (`make ktable`, `doc/k_table.md`), where three runs at code 16 when hot give no figure because the
+  second start's swing had not settled by the end of the record.
+- Three mismatch samples of 20 at tt give no K in `osc_mc` (4, 6 and 18, `signoff sim signoff/numbat.toml osc_mc
+  --corner tt --samples 20` on the merged branches). In each the swing dips to 18 to 23 mVpp after the start and
+  recovers over several microseconds, and in two of them the OSC comparator's offset stops its edges at that
+  swing (see "OSC comparator stuck over mismatch"). In the longer `osc` bench, 4 of 10 samples at tt had not
+  settled within 3% before TUNE fell (`make ktable`). The amplitude loop's settling, which the detector's offset
+  slows at the low end of the swing, is the next step, together with a comparator that removes the load
+  voltages' DC offset.
 - The tune-mode parts still load the filter in filter mode, as an equal share of C1 and C2. At tt the cutoff of
   code 34 is 0.9918 MHz, HD3 -55.6 dBc and noise 90.2 uVrms (`tune`, `hd3`, `noise`). The power-down current at
   fast is 309 nA and the enabled current at tt 52.7 uA (`wake`). In filter mode at fast and 85 C the tune-mode
@@ -754,8 +769,8 @@ log reader now drops such a warning when its stepping completes, and keeps it as
 - The whole filter's operating point at slow and −40 C fails at codes 5 to 12, and the transient method that
   ngspice then tries fails too ("trouble with node en"). The `model` bench's node runs start at code 16 for that
   reason (see "Block runs stalled where the bias waits").
-- The model holds its tune-mode swing at 35 mVpp, while the transistors regulate at 26 to 50 mVpp at code 32 over
-  the corners. The f_osc difference is 1.05% at slow and 85 C and at most 0.44% elsewhere (`model` bench).
+- The model holds its tune-mode swing at 35 mVpp, while the transistors regulate at 32 to 50 mVpp at code 32 over
+  tt, slow and fast. The f_osc difference is at most 0.73% there (`model` bench at each corner).
 - The `model` bench holds `nt_osc`'s regulation node by its name, `vc`, in its tune-mode node runs.
 - Margins that are thin: `vg_settle_us` is 0.47 us against 0.5 us at fast and 1.08 V (`make crossings`).
   `job_gain_cold_low_db` was −0.93 dB against −1 dB and is −0.80 dB with C1's gate capacitance (`job`, fast).

@@ -8,15 +8,15 @@ K = fc / f_osc:
 
 | Corner | Temperature | Code 16 | Code 32 | Code 63 |
 |---|---|---|---|---|
-| tt | -40 C | 0.9981 | 1.0200 | 1.0385 |
-| tt | 27 C | 0.9918 | 1.0142 | 1.0331 |
-| tt | 85 C | 0.9888 | 1.0111 | 1.0300 |
-| slow | -40 C | 0.9739 | 0.9948 | 1.0119 |
-| slow | 27 C | 0.9691 | 0.9893 | 1.0104 |
-| slow | 85 C | 0.9672 | 0.9869 | 1.0087 |
-| fast | -40 C | 1.0274 | 1.0503 | 1.0689 |
-| fast | 27 C | 1.0204 | 1.0435 | 1.0626 |
-| fast | 85 C | 1.0171 | 1.0408 | 1.0597 |
+| tt | -40 C | 0.9978 | 0.9959 | 0.9971 |
+| tt | 27 C | 1.0020 | 0.9978 | 0.9968 |
+| tt | 85 C | failed | 1.0013 | 0.9973 |
+| slow | -40 C | 0.9979 | 0.9978 | 0.9982 |
+| slow | 27 C | 1.0008 | 0.9986 | 0.9954 |
+| slow | 85 C | 1.0051 | 1.0004 | 0.9924 |
+| fast | -40 C | 0.9982 | 0.9947 | 0.9955 |
+| fast | 27 C | failed | 0.9974 | 0.9951 |
+| fast | 85 C | failed | 1.0066 | 1.0002 |
 
 K splits into the filter's own fc / w0, which follows its Q, and the tune mode's f_osc / w0, where w0 is the frequency at which the filter's phase passes -90 deg.
 
@@ -24,62 +24,68 @@ fc / w0 of the filter:
 
 | Corner | Temperature | Code 16 | Code 32 | Code 63 |
 |---|---|---|---|---|
-| tt | -40 C | 0.9993 | 1.0282 | 1.0510 |
-| tt | 27 C | 0.9881 | 1.0181 | 1.0414 |
-| tt | 85 C | 0.9820 | 1.0123 | 1.0337 |
-| slow | -40 C | 0.9730 | 0.9996 | 1.0162 |
-| slow | 27 C | 0.9629 | 0.9892 | 1.0020 |
-| slow | 85 C | 0.9563 | 0.9823 | 0.9890 |
-| fast | -40 C | 1.0294 | 1.0610 | 1.0853 |
-| fast | 27 C | 1.0183 | 1.0506 | 1.0762 |
-| fast | 85 C | 1.0139 | 1.0464 | 1.0718 |
+| tt | -40 C | 0.9971 | 1.0018 | 1.0055 |
+| tt | 27 C | 0.9967 | 1.0000 | 1.0019 |
+| tt | 85 C | failed | 1.0000 | 0.9986 |
+| slow | -40 C | 0.9935 | 0.9992 | 0.9994 |
+| slow | 27 C | 0.9933 | 0.9962 | 0.9896 |
+| slow | 85 C | 0.9922 | 0.9940 | 0.9776 |
+| fast | -40 C | 1.0006 | 1.0038 | 1.0076 |
+| fast | 27 C | failed | 1.0029 | 1.0051 |
+| fast | 85 C | failed | 1.0076 | 1.0069 |
 
 f_osc / w0 in tune mode:
 
 | Corner | Temperature | Code 16 | Code 32 | Code 63 |
 |---|---|---|---|---|
-| tt | -40 C | 1.0012 | 1.0080 | 1.0120 |
-| tt | 27 C | 0.9962 | 1.0039 | 1.0081 |
-| tt | 85 C | 0.9931 | 1.0012 | 1.0036 |
-| slow | -40 C | 0.9990 | 1.0048 | 1.0043 |
-| slow | 27 C | 0.9937 | 0.9999 | 0.9918 |
-| slow | 85 C | 0.9887 | 0.9953 | 0.9805 |
-| fast | -40 C | 1.0020 | 1.0102 | 1.0154 |
-| fast | 27 C | 0.9979 | 1.0068 | 1.0127 |
-| fast | 85 C | 0.9968 | 1.0054 | 1.0113 |
+| tt | -40 C | 0.9993 | 1.0059 | 1.0084 |
+| tt | 27 C | 0.9947 | 1.0022 | 1.0052 |
+| tt | 85 C | failed | 0.9986 | 1.0013 |
+| slow | -40 C | 0.9956 | 1.0013 | 1.0013 |
+| slow | 27 C | 0.9925 | 0.9976 | 0.9942 |
+| slow | 85 C | 0.9872 | 0.9936 | 0.9851 |
+| fast | -40 C | 1.0024 | 1.0092 | 1.0122 |
+| fast | 27 C | failed | 1.0056 | 1.0100 |
+| fast | 85 C | failed | 1.0010 | 1.0067 |
 
 Regulated swing at the outputs, mVpp:
 
 | Corner | Temperature | Code 16 | Code 32 | Code 63 |
 |---|---|---|---|---|
-| tt | -40 C | 27.6 | 30.1 | 34.4 |
-| tt | 27 C | 34.2 | 36.9 | 43.0 |
-| tt | 85 C | 39.7 | 43.2 | 59.8 |
-| slow | -40 C | 22.3 | 25.3 | 41.6 |
-| slow | 27 C | 29.1 | 33.2 | 87.3 |
-| slow | 85 C | 35.5 | 44.9 | 126.6 |
-| fast | -40 C | 35.5 | 37.0 | 40.8 |
-| fast | 27 C | 41.8 | 43.8 | 48.0 |
-| fast | 85 C | 47.8 | 50.2 | 55.2 |
+| tt | -40 C | 30.9 | 33.4 | 37.0 |
+| tt | 27 C | 37.9 | 40.9 | 45.2 |
+| tt | 85 C | failed | 48.2 | 53.8 |
+| slow | -40 C | 30.0 | 32.3 | 35.7 |
+| slow | 27 C | 36.9 | 39.8 | 45.1 |
+| slow | 85 C | 43.6 | 47.0 | 55.5 |
+| fast | -40 C | 32.0 | 34.7 | 38.6 |
+| fast | 27 C | failed | 42.2 | 46.9 |
+| fast | 85 C | failed | 50.0 | 56.8 |
 
-Over the 27 runs that measured, K runs from 0.9672 to 1.0689.
-At code 16 it runs from 0.9672 to 1.0274 (6.05% wide).
-At code 32 it runs from 0.9869 to 1.0503 (6.24% wide).
-At code 63 it runs from 1.0087 to 1.0689 (5.81% wide).
+Over the 24 runs that measured, K runs from 0.9924 to 1.0066.
+At code 16 it runs from 0.9978 to 1.0051 (0.73% wide).
+At code 32 it runs from 0.9947 to 1.0066 (1.20% wide).
+At code 63 it runs from 0.9924 to 1.0002 (0.78% wide).
+
+Runs without a figure:
+
+- fast, 27 C, code 16: measure.py osc: the swing is still outside its band in the last period
+- fast, 85 C, code 16: measure.py osc: the swing is still outside its band in the last period
+- tt, 85 C, code 16: measure.py osc: the swing is still outside its band in the last period
 
 ## Mismatch at tt
 
 | Sample | Code | K | f_osc / w0 | Swing (mVpp) | Start (us) | osc_cal_err_pct |
 |---|---|---|---|---|---|---|
-| 2 | 33 | 1.0130 | 1.0044 | 39.0 | 4.78 | 1.28 |
-| 5 | 33 | 1.0147 | 1.0056 | 27.8 | 2.78 | 1.45 |
-| 6 | 32 | 1.0232 | 0.9996 | 42.4 | 3.77 | 2.27 |
-| 7 | 34 | 1.0123 | 1.0080 | 19.2 | 3.77 | 1.21 |
-| 10 | 33 | 1.0204 | 1.0029 | 34.3 | 3.74 | 2.00 |
+| 1 | 34 | 1.0032 | 1.0026 | 45.4 | 0.97 | 0.30 |
+| 2 | 35 | 0.9964 | 0.9976 | 32.3 | 0.96 | 0.38 |
+| 3 | 35 | 0.9947 | 0.9968 | 40.0 | 1.88 | 0.55 |
+| 5 | 35 | 0.9979 | 1.0026 | 43.5 | 0.93 | 0.23 |
+| 7 | 35 | 0.9999 | 1.0029 | 38.6 | 0.94 | 0.03 |
+| 10 | 34 | 1.0062 | 1.0010 | 42.3 | 0.92 | 0.59 |
 
-Over 5 samples K has a mean of 1.0167 and a standard deviation of 0.48%.
-- Sample 1: measure.py osc: the swing is still outside its band in the last period
-- Sample 3: measure.py osc: only 0 whole periods in the count window
-- Sample 4: measure.py osc: only 0 whole periods in the count window
-- Sample 8: measure.py osc: only 0 whole periods in the count window
-- Sample 9: measure.py osc: the swing settles 8.76 us after the start, inside the count window
+Over 6 samples K has a mean of 0.9997 and a standard deviation of 0.43%.
+- Sample 4: measure.py osc: the first tune stretch: the swing is still outside its band in the last period; only osc_start_us measured
+- Sample 6: measure.py osc: the first tune stretch: the swing is still outside its band in the last period; only osc_start_us measured
+- Sample 8: measure.py osc: the first tune stretch: only 3 whole OSC periods after the swing settles; only osc_start_us measured
+- Sample 9: measure.py osc: the first tune stretch: only 3 whole OSC periods after the swing settles; only osc_start_us measured
