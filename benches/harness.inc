@@ -1,5 +1,5 @@
 * Numbat-Tune test fixture: the radio around the filter
-* The deck defines vvdd, ven (EN ahead of its kit buffer), venir (the radio's reference enable) and the filter.
+* The deck defines vvdd, ven (EN), venir (the radio's reference enable) and the filter.
 * TUNE is low unless a deck sets tune=1 (high throughout) or moves tune_start, tune_stop and tune_again
 * (the second rise) into its run.
 
@@ -10,20 +10,18 @@
 * bench supply for the drivers and the radio
 vbench vbench 0 {vdd}
 
-* enable and code drivers
-* EN and the radio's enable come from single-stage kit inverters. The internal node of a kit buffer, idle at
-* exactly zero drain-source voltage, stalled whole-filter transients at random times.
-eenbar enbar 0 vbench enin 1
-eirenbar irenbar 0 vbench irenin 1
-xendrive en enbar vbench 0 sg13g2_inv_1
-xirdrive iren irenbar vbench 0 sg13g2_inv_1
+* enable, tune and code drivers
+* EN, the radio's enable and TUNE are ideal copies of the deck's sources. Kit gates driving them idle with one
+* device at exactly zero drain-source voltage, and whole-filter transients stalled there at random times (a kit
+* buffer's inner node, then node en behind a kit inverter, in wake at tt at 35.6 and 36.0 us).
+een en 0 enin 0 1
+eiren iren 0 irenin 0 1
 
 * tune-mode driver
 .param tune=0 tune_start=1 tune_stop=2 tune_again=3
 vtune tunein 0 pwl(0 {tune*vdd} {tune_start} {tune*vdd} {tune_start+1n} {vdd} {tune_stop} {vdd} {tune_stop+1n} {tune*vdd}
 + {tune_again} {tune*vdd} {tune_again+1n} {vdd})
-etunebar tunebar 0 vbench tunein 1
-xtunedrive tune tunebar vbench 0 sg13g2_inv_1
+etune tune 0 tunein 0 1
 
 * A deck's .control sets a bit by altering its gain, 0 or 1.
 eb5 b5in 0 vbench 0 {b5}

@@ -285,8 +285,9 @@ From `signoff run signoff/numbat.toml in .ci/run on a fresh clone of commit 26b9
 
 <!-- end of results -->
 
-Two rows are not met and stand on the pending list: the ITUNE dip on a code step, and one case of the start-up
-search. Both have three recorded attempts in the design notes. The stretch row for a 1 us wake-up is missed.
+Two rows are not met and stand on the pending list: the ITUNE dip on a code step, with three recorded attempts
+in the design notes, and the calibration over mismatch samples (`osc_cal_mc_pct`), where 3 of 20 samples give no
+K (see Tune mode). The stretch row for a 1 us wake-up is missed.
 
 ## Curves
 

@@ -143,6 +143,13 @@ binary digits of one code voltage, an equivalent bench, `wake` at fast with IREF
 node `en` at 36.0 us, 1 us after the second enable (`.ci/run` on a clean clone at commit 9e146ff). The bench
 change was reverted; the transient's sensitivity at EN stays an open item.
 
+It came back with the tune mode and the current cut merged: `wake` at tt with IREF 0.4 us late stopped at node
+`en` at 36.0 us (`.ci/run` on a clean clone at commit f275627), and with 10 fF on the EN line the plain `wake` at
+tt stopped there at 35.6 us instead. The fixture now drives EN, the radio's enable and TUNE as ideal copies of the
+decks' sources, so no kit gate sits on those nodes at zero VDS. `wake` at tt and fast then give the same figures
+as before within 0.01 us, with the power-down current at fast at 293 nA (`signoff sim signoff/numbat.toml wake
+--corner tt,fast`).
+
 The enabled operating point fails too, now and then. With the tune mode and the new capacitors, `job` at slow
 (code 28) and at slow with the input common mode 0.1 V low lost its transient's operating point ("Transient op
 failed, timestep too small", every node at NaN), although the search before it had solved the same code by
