@@ -150,6 +150,21 @@ def check_running(name, fallbacks, responses, least_db=-3.0):
                       f"codes {asleep}")
 
 
+def check_nodes_running(name, fallbacks, folder, least_share=0.1):
+    """A transient-method operating point in a node run is taken where the filter then runs: the transconductance
+    from X1 to OUT at that code must be at least a tenth of the smallest at the other codes, because a filter left
+    asleep has its nodes held and none."""
+    if not fallbacks:
+        return
+    matrices = fit.node_matrices(folder / f"{name}_x.txt", folder / f"{name}_y.txt", NODE_CODES)
+    transfer = {code: abs(matrices[code][1][1, 0]) for code in NODE_CODES}
+    others = [transfer[code] for code in NODE_CODES if code not in fallbacks]
+    for code in fallbacks:
+        if not others or not transfer[code] >= least_share * min(others):
+            raise BadData(f"{name}: the operating point fell back on the transient method at code {code} and the "
+                          "filter does not run there")
+
+
 # Block runs
 
 def itune_deck(setup):
@@ -286,6 +301,7 @@ def nodes_deck(setup, name, tune):
     for code in NODE_CODES:
         for node, other in (("x", "y"), ("y", "x")):
             steps.append(f"""
+  echo "{STEP_MARK}{code}"
 {bits(code, "eb")}
   alter iinj{node} acmag = 1
   alter iinj{other} acmag = 0
@@ -408,8 +424,9 @@ def main():
     check_fallbacks("itune", fallbacks, lowest)
     simulate(setup, "ota", ota_deck(setup, {code: ratios[code] * setup.iref for code in range(lowest, fit.CODES)}))
     running = simulate(setup, "transistors", transistors_deck(setup))
-    simulate(setup, "nodes", nodes_deck(setup, "nodes", tune=False))
-    simulate(setup, "tune", nodes_deck(setup, "tune", tune=True))
+    for name, tune in (("nodes", False), ("tune", True)):
+        fallbacks = simulate(setup, name, nodes_deck(setup, name, tune=tune))
+        check_nodes_running(name, fallbacks, setup.folder)
     parameters, misfit = fit.fit_all(setup.folder, ratios, setup.temp, setup.vdd, NODE_CODES)
 
     # the model against the transistors

@@ -183,6 +183,24 @@ class BlockLogs(unittest.TestCase):
         with self.assertRaises(bench.BadData):
             bench.check_running("transistors", {16: [], 63: []}, responses)
 
+    def test_node_run_fallback_only_where_the_filter_runs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, gm in (("running", 1.0), ("asleep", 0.0)):
+                for node in ("x", "y"):
+                    rows = ["frequency code xr xi yr yi"]
+                    for code in bench.NODE_CODES:
+                        scale = gm if code == bench.NODE_CODES[0] else 1.0
+                        for frequency in (1e5, 1e6, 1e7):
+                            # X1 and OUT of an integrator pair: from X1, OUT follows by -gm/(jwC)
+                            rows.append(f"{frequency} {code} 1e3 0 {1e3 * scale} 0" if node == "x"
+                                        else f"{frequency} {code} 0 0 1e3 0")
+                    Path(folder, f"{name}_{node}.txt").write_text("\n".join(rows) + "\n")
+            first = bench.NODE_CODES[0]
+            bench.check_nodes_running("running", {first: []}, Path(folder))
+            bench.check_nodes_running("asleep", {}, Path(folder))
+            with self.assertRaises(bench.BadData):
+                bench.check_nodes_running("asleep", {first: []}, Path(folder))
+
     def test_fallback_only_where_the_bias_waits(self):
         bench.check_fallbacks("itune", {0: [], 2: []}, 3)
         for fallbacks in ({3: []}, {1: [], 40: []}):

@@ -528,8 +528,9 @@ failed with "timestep too small". Three changes followed.
    63 down, each point starting from the last. gm and go come from steps of ±0.5 mV either side of zero and agree
    with the 1 kHz AC run within 1e-5 at fast. The run takes 2 s instead of 86 s at tt.
 3. The whole filter's operating point at slow and −40 C failed at every code from 5 to 12 ("trouble with node
-   en", about 80 s each) and converged at 14. The node runs now use codes 16, 24, 40 and 60 instead of 6, 20, 40
-   and 60.
+   en", about 80 s each) and converged at 14. The node runs then used codes 16, 24, 40 and 60 instead of 6, 20, 40
+   and 60, and use 20, 28, 40 and 60 since code 16 fell back on the transient method at slow once the fixture
+   drove EN from a source (`.ci/run` on a clean clone at commit 5902655).
 
 The `model` bench at tt now takes 1.7 CPU-minutes in all, against 4.1 before.
 
@@ -774,7 +775,7 @@ log reader now drops such a warning when its stepping completes, and keeps it as
   at some codes (code 32 with TUNE high, code 35 with TUNE low), so the `model` bench's tune-mode runs start
   awake and raise TUNE at 0.2 us.
 - The whole filter's operating point at slow and −40 C fails at codes 5 to 12, and the transient method that
-  ngspice then tries fails too ("trouble with node en"). The `model` bench's node runs start at code 16 for that
+  ngspice then tries fails too ("trouble with node en"). The `model` bench's node runs start at code 20 for that
   reason (see "Block runs stalled where the bias waits").
 - The model holds its tune-mode swing at 35 mVpp, while the transistors regulate at 32 to 50 mVpp at code 32 over
   tt, slow and fast. The f_osc difference is at most 0.73% there (`model` bench at each corner).
