@@ -4,7 +4,7 @@ Numbat-Tune is a fully differential second-order gm-C low-pass filter (Butterwor
 receiver of a duty-cycled radio, on IHP SG13G2. Four identical transconductors form a Tow-Thomas biquad on
 grounded MIM capacitors, and their bias comes from a 6-bit M-2M current divider made of one `sg13_lv_nmos` unit,
 whose units are also its bit switches. The tuning code is a pin that the radio holds through sleep, so the
-filter needs no relock. It is filtering 1.47 us after enable at the worst corner, or 1.85 us when the reference
+filter needs no relock. It is filtering 1.42 us after enable at the worst corner, or 1.82 us when the reference
 current arrives 0.4 us late (`wake` in the sign-off run below). In tune mode (TUNE high) the biquad oscillates
 at its natural frequency with a regulated swing, and OSC carries that oscillation, whose frequency times one
 calibration K = 1.0002 gives the cutoff within 0.5% at every corner and temperature. A start-up search in
@@ -41,28 +41,33 @@ from its layout. The other blocks are simulated from their schematics with estim
 
 | Requirement | Limit | Result | Worst at |
 |---|---|---|---|
-| Wake-up: supply current within 2%, output CM within 10 mV, output within 5% of its sine | at most 2 us | 1.47 us | slow |
-| Cutoff of the best code, distance from 1 MHz, at −40, 27 and 85 C | at most 3% | 1.05% | tt, −40 C |
-| 1 MHz code at typical | 32 to 44 | 33 | tt |
+| Wake-up: supply current within 2%, output CM within 10 mV, output within 5% of its sine | at most 2 us | 1.42 us | slow |
+| Cutoff of the best code, distance from 1 MHz, at −40, 27 and 85 C | at most 3% | 1.42% | fast, −40 C |
+| 1 MHz code at typical | 32 to 44 | 34 | tt |
 | Untrimmed DNL of the extracted core, 20 mismatch samples | at most 0.5 LSB | 0.28 LSB | tt |
-| HD3, 50 mVpp at 200 kHz | at most −40 dBc | −50.2 dBc | slow |
-| Input-referred noise, 1 kHz to 1 MHz | at most 200 uVrms | 89 uVrms | tt |
-| Enabled supply current | at most 60 uA | 51.6 uA | tt |
-| Power-down supply current | at most 500 nA | 301 nA | fast, 85 C |
-| 200 kHz tone against a 3 MHz blocker, from enable | at least 17 dB | 18.8 dB | tt |
-| 200 kHz gain | −1 to 1 dB | −0.66 dB | slow |
-| Common-mode loop phase margin, codes 16, 32 and 63 | at least 45 deg | 83 deg (X1), 74 deg (output) | fast |
-| Model cutoff against the transistors, codes 16, 32 and 63 | at most 3% | 1.18% | fast, code 63 |
-| Start-up search: searches whose code misses 3% or whose found is wrong, of 54 | 0 | 2 failures from one case, not met | slow, 85 C |
+| HD3, 50 mVpp at 200 kHz | at most −40 dBc | −50.4 dBc | slow |
+| Input-referred noise, 1 kHz to 1 MHz | at most 200 uVrms | 90 uVrms | tt |
+| Enabled supply current | at most 60 uA | 44.3 uA | tt |
+| Power-down supply current | at most 500 nA | 293 nA | fast, 85 C |
+| 200 kHz tone against a 3 MHz blocker, from enable | at least 17 dB | 18.7 dB | tt |
+| 200 kHz gain | −1 to 1 dB | −0.68 dB | fast |
+| Common-mode loop phase margin, codes 16, 32 and 63 | at least 45 deg | 71 deg (X1), 65 deg (output) | fast |
+| Tune mode: cutoff against K·f_osc with one K, at −40, 27 and 85 C | at most 1% | 0.48% | slow, 85 C |
+| Tune mode: the same over 20 mismatch samples | at most 1% | 0.80% in 18 samples, 2 give no K, not met | tt |
+| Tune mode: start, swing, supply current, return to filtering | 5 us; 20 to 60 mVpp; 60 uA; 2 us | 1.93 us; 32 to 51 mVpp; 58.9 uA; 0.63 us | slow; slow and fast; fast; fast |
+| Model cutoff against the transistors, codes 16, 32 and 63 | at most 3% | 1.33% | fast, code 16 |
+| Model gain at 3 MHz and f_osc against the transistors, code 32 | 0.5 dB; 2% | 0.13 dB; 0.73% | slow |
+| Start-up search on the model's curves with one K: failed searches of 54 | 0 | 0 | |
 | Start-up search: outputs unknown after reset | 0 | 0 | |
-| Search logic after the OpenROAD flow: violations; slack at slow and fast with a 5% derate | 0; at least 0 | 0; 0.28 and 0.11 ns | |
-| Stretch: wake-up | at most 1 us | 1.47 us, missed | slow |
-| Stretch: HD3 | at most −45 dBc | −50.2 dBc | slow |
+| Search logic after the OpenROAD flow: violations; slack at slow and fast with a 5% derate | 0; at least 0 | 0; 0.27 and 0.11 ns | |
+| Stretch: wake-up | at most 1 us | 1.42 us, missed | slow |
+| Stretch: HD3 | at most −45 dBc | −50.4 dBc | slow |
 
 The drawn core passes the kit's DRC and LVS, and its own configuration `signoff/nt_div.toml` holds the DNL of
 the extracted core alone to 0.5 LSB (0.28 LSB worst of 20 samples). Rows that are not met are listed in
-`signoff/pending`, which CI prints: the ITUNE dip on a code step (38% at fast against 5%) and one case of the
-start-up search, each with three recorded attempts, and the tune mode, a later part.
+`signoff/pending`, which CI prints: the ITUNE dip on a code step (38% at fast against 5%, with three recorded
+attempts), the tune mode's calibration over mismatch (two samples of 20 give no K), and the search closed on
+transistors, a later part. The figures are from `.ci/run` on a clean clone at commit 37213d9.
 
 ## Set-up
 

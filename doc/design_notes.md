@@ -700,8 +700,8 @@ codes whose cutoff already lies within a few percent of 1 MHz, and those are the
 of neighbours settles with the K of the 1 MHz code. The K table over codes 16, 32 and 63 (`make ktable` on this
 design) puts K between 0.9924 and 1.0066 in every run that measured, so K hardly follows the code either. One K
 serves, and no table over the code is needed. We set K_PPM = 1000200, the middle of
-the range, which leaves 0.48% for the worst case. Over 20 mismatch samples at tt (`osc_mc`), 17 give K from
-0.9909 to 1.0099, all within 1% of 1.0002, and three give none (see the open items). K rises by 1.66% per 100 fF
+the range, which leaves 0.48% for the worst case. Over 20 mismatch samples at tt (`osc_mc` in `.ci/run` at commit
+37213d9), 18 give K from 0.9929 to 1.0083, all within 0.80% of 1.0002, and two give none (see the open items). K rises by 1.66% per 100 fF
 of load on each output (`osc` at tt with `cload` at 0.6 pF), because the Butterworth cutoff stays put while w0
 falls.
 
@@ -721,7 +721,12 @@ without a fallback. With the planted fault `gm4_tail_unit`, the transistors' AC 
 transient method at code 63 and finished, and the bench refused the fallback, so the fault's row had no value.
 That run now takes a transient-method operating point where the filter then runs (gain at least −3 dB at the
 lowest frequency), and the fault gives `model_fc32_pct` of 11.9% at slow (`signoff sim signoff/numbat.toml model
---corner slow` on a patched copy). The `model` bench's transistor run at
+--corner slow` on a patched copy). Once the fixture drove EN from a source (see "Transients that stalled on EN"),
+the node runs at slow fell back on the transient method at code 16 too (`.ci/run` on a clean clone at commit
+5902655). They take such an operating point now where the transconductance from X1 to OUT at that code is at
+least a tenth of the smallest at the other node codes, since a filter left asleep has none, and the `model` bench
+at slow then gives the same differences as before within 0.01 percentage point (`signoff sim signoff/numbat.toml model --corner
+slow`). The `model` bench's transistor run at
 tt also logged "singular matrix" at a tail stack node during a dynamic gmin stepping that then completed, and the
 log reader now drops such a warning when its stepping completes, and keeps it as an error otherwise.
 
@@ -740,10 +745,10 @@ log reader now drops such a warning when its stepping completes, and keeps it as
   every corner within 0.48%. Over codes 16, 32 and 63 at every corner and temperature K runs from 0.9924 to
   1.0066 (`make ktable`, `doc/k_table.md`), where three runs at code 16 when hot give no figure because the
   second start's swing had not settled by the end of the record.
-- Three mismatch samples of 20 at tt give no K in `osc_mc` (4, 6 and 18, `signoff sim signoff/numbat.toml osc_mc
-  --corner tt --samples 20` on the merged branches). In each the swing dips to 18 to 23 mVpp after the start and
-  recovers over several microseconds, and in two of them the OSC comparator's offset stops its edges at that
-  swing (see "OSC comparator stuck over mismatch"). In the longer `osc` bench, 4 of 10 samples at tt had not
+- Two mismatch samples of 20 at tt give no K in `osc_mc` (10 and 16 in `.ci/run` on a clean clone at commit
+  37213d9; with the fixture's kit gates before, 4, 6 and 18). In each the swing dips to 21 to 23 mVpp after the
+  start and recovers over several microseconds, and in one of them the OSC comparator's offset stops its edges at
+  that swing (see "OSC comparator stuck over mismatch"). The other 18 give K from 0.9929 to 1.0083. In the longer `osc` bench, 4 of 10 samples at tt had not
   settled within 3% before TUNE fell (`make ktable`). The amplitude loop's settling, which the detector's offset
   slows at the low end of the swing, is the next step, together with a comparator that removes the load
   voltages' DC offset.
@@ -751,6 +756,13 @@ log reader now drops such a warning when its stepping completes, and keeps it as
   code 34 is 0.9918 MHz, HD3 -55.6 dBc and noise 90.2 uVrms (`tune`, `hd3`, `noise`). The power-down current at
   fast is 309 nA and the enabled current at tt 52.7 uA (`wake`). In filter mode at fast and 85 C the tune-mode
   parts leak 28 nA (see "Leakage of the tune-mode parts in filter mode").
+- CI takes 128 CPU-minutes and 23.6 minutes of wall time on this machine (`.ci/run` on a clean clone at commit
+  37213d9), against the 75 CPU-minutes aimed at, so a 2-core machine would need a little over an hour. Summed over
+  their runs, the tune mode's benches (`osc` at 12 cases, `osc_mc` at 20 samples) take about a quarter of the
+  simulation time and the planted faults another quarter (`swapped_bits` reruns the 20 DNL samples and
+  `gm4_tail_unit` the `model` bench at three corners), and every whole-filter run costs more since the tails became
+  arrays and `nt_osc` joined. Cheaper ways to the same rows (a shorter `osc_mc` start, fewer duplicated `osc`
+  cases, a `model` bench that reuses the `osc` count) are not built yet.
 - The code step (`itune_dip_pct`) stays above 5%, with three attempts recorded under "ITUNE glitch on a code
   step". A 32 to 31 step dips ITUNE by 28% at tt, 24% at slow and 38% at fast (`codestep` in the sign-off run),
   more than a 31 to 32 step. ITUNE is back within 1% after at most 0.28 us.
