@@ -8,8 +8,9 @@ XMENBN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMENBP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMENIN eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMENIP eni enb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* EN sinks about 0.2 uA while high, so that the driver's pull-up never idles at exactly zero drain-source
-* voltage. Whole-filter transients stalled with "timestep too small" at the EN pin otherwise.
+* A long NMOS diode from EN to VSS loads EN with a DC current while high, so that the driver's pull-up never
+* idles at exactly zero drain-source voltage. Whole-filter transients stalled with "timestep too small" at the
+* EN pin otherwise.
 XMENLD EN EN VSS VSS sg13_lv_nmos w=0.15u l=40u
 
 * ITUNE diode, 4 units like the tails (gm/ID about 12 at ITUNE/4 per unit)

@@ -27,7 +27,7 @@ nt_search (logic, 32 MHz crystal) ◄── OSC;  code[5:0] ──► held by th
 | Pin | Direction | Conditions | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, −40 to 85 C | single supply |
-| EN | input | CMOS level, sinks about 0.2 uA while high | 1 runs the filter, 0 puts it to sleep |
+| EN | input | CMOS level, sinks the DC current of a long NMOS diode to VSS while high | 1 runs the filter, 0 puts it to sleep |
 | D5..D0 | input | CMOS level, static while filtering | tuning code, D5 is the MSB |
 | IREF | input, current into the pin | 5 uA while enabled, 0 in sleep, valid at most 0.4 us after EN rises | reference current; the pin sits one unit's VGS above VSS and leaves the source at least 0.27 V beyond its 0.15 V of compliance (`dnl_iref_margin`) |
 | INP, INN | input | 2 kOhm source per side, common mode VCM ± 0.1 V | 50 mVpp differential nominal |
@@ -88,11 +88,12 @@ inversion over the codes, so gm, and with it the cutoff, rises more slowly than 
 | slow | 29 | 41 | 54 |
 | fast | 19 | 27 | 35 |
 
-On transistors, the best code lies within 1.05% of 1 MHz at every corner and temperature (`fc_err_pct`), code
-63 reaches at least 1.057 MHz at slow and 85 C in every one of 20 mismatch samples (`fc_top_slow_mhz`), and at
-fast and −40 C the best code lies within 1.70% in every sample (`fc_err_fast_mc_pct`). At the 1 MHz code one
-step moves the cutoff by 1.1% at slow and 85 C and by 3.9% at fast and −40 C (model). Codes 1 and 2 at tt (up to 4 at fast and −40 C) give
-too little ITUNE to wake the bias, and the filter stays as in sleep there.
+On transistors, the best code lies within 1.42% of 1 MHz at every corner and temperature, worst at fast and −40 C
+(`fc_err_pct` in `.ci/run` on a clean clone at commit 37213d9), code 63 reaches at least 1.057 MHz at slow and 85 C
+in every one of 20 mismatch samples (`fc_top_slow_mhz`), and at fast and −40 C the best code lies within 1.70% in
+every sample (`fc_err_fast_mc_pct`). At the 1 MHz code one step moves the cutoff by 1.1% at slow and 85 C and by
+3.9% at fast and −40 C (model). Codes 1 and 2 at tt (up to 4 at fast and −40 C) give too little ITUNE to wake the
+bias, and the filter stays as in sleep there.
 
 ![Cutoff against code](tuning.png)
 

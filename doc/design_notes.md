@@ -135,8 +135,8 @@ clamps hold the idle stack nodes in sleep. `tune` at slow with bcs passives at â
 
 Three transients stalled with "timestep too small" at node `en`, among them `job` at fast, 1.08 V and âˆ’40 C with
 the input common mode 0.1 V low. The kit inverter that drives EN idles with exactly zero drain-source voltage.
-A long NMOS diode on EN inside `nt_bias` (w=0.15u l=40u, about 0.2 uA while EN is high) gives it a small load
-and removed all three. The case is the row `job_gain_cold_low_db`.
+A long NMOS diode from EN to VSS inside `nt_bias` (w=0.15u l=40u) gives it a DC load while EN is high and
+removed all three. The case is the row `job_gain_cold_low_db`.
 
 The stall is not gone for good. When the benches' six code drivers were replaced by B-sources that take the
 binary digits of one code voltage, an equivalent bench, `wake` at fast with IREF 0.4 us late stalled again at
