@@ -88,12 +88,12 @@ inversion over the codes, so gm, and with it the cutoff, rises more slowly than 
 | slow | 29 | 41 | 54 |
 | fast | 19 | 27 | 35 |
 
-On transistors, the best code lies within 1.42% of 1 MHz at every corner and temperature, worst at fast and −40 C
-(`fc_err_pct` in `.ci/run` on a clean clone at commit 37213d9), code 63 reaches at least 1.057 MHz at slow and 85 C
-in every one of 20 mismatch samples (`fc_top_slow_mhz`), and at fast and −40 C the best code lies within 1.70% in
-every sample (`fc_err_fast_mc_pct`). At the 1 MHz code one step moves the cutoff by 1.1% at slow and 85 C and by
-3.9% at fast and −40 C (model). Codes 1 and 2 at tt (up to 4 at fast and −40 C) give too little ITUNE to wake the
-bias, and the filter stays as in sleep there.
+In the sign-off run (`.ci/run` on a clean clone at commit 37213d9), on transistors, the best code lies within 1.42%
+of 1 MHz at every corner and temperature, worst at fast and −40 C (`fc_err_pct`), code 63 reaches at least 1.07 MHz
+at slow and 85 C in every one of 20 mismatch samples (`fc_top_slow_mhz`), and at fast and −40 C the best code lies
+within 1.23% in every sample (`fc_err_fast_mc_pct`). At the 1 MHz code one step moves the cutoff by 1.1% at slow
+and 85 C and by 3.9% at fast and −40 C (model). Codes 1 and 2 at tt (up to 4 at fast and −40 C) give too little
+ITUNE to wake the bias, and the filter stays as in sleep there.
 
 ![Cutoff against code](tuning.png)
 
